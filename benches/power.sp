@@ -1,0 +1,69 @@
+clatune power bench
+* ==========================================================================
+* power.sp  Supply ramp from zero, high range, n = 15, input at V_CM
+* ==========================================================================
+.include spice/dtgm.sp
+.include spice/clkdrv.sp
+.include spice/bias.sp
+.include spice/opamp.sp
+.include spice/integ.sp
+.include spice/clatune.sp
+.include benches/gen.sp
+
+* The flops of the generator switch 150 ps after the clock edge.
+.model pulsegen_cosim d_cosim simulation="$ROOT/build/cosim/pulsegen_cosim.so" delay=150p
+
+* --------------------------------------------------------------------------
+* Analog supply from zero in 100 ns, generator on its own supply
+* --------------------------------------------------------------------------
+VDD    vdd   0  PWL(0 0 100n {vdd})
+VDDD   vddd  0  {vddd}
+IBIAS  vdd   ibias PWL(0 0 100n 20u)
+
+VCLK   clk   0  PULSE(0 {vddd} 0 50p 50p 1.5125n 3.125n)
+VRSTN  rst_n 0  PWL(0 0 10n 0 10.05n {vddd})
+VRNG   range 0  0
+VCODE3 code3 0  {vddd}
+VCODE2 code2 0  {vddd}
+VCODE1 code1 0  {vddd}
+VCODE0 code0 0  {vddd}
+XGEN   clk rst_n range code3 code2 code1 code0
++      trk_d on_d trk_f on_f trk_c on_c cm1 cm2 vddd 0 gen
+
+VSP    srcp  0  0.3
+VSN    srcn  0  0.3
+RSP    srcp  vinp  25
+RSN    srcn  vinn  25
+XDUT   vinp vinn voutp voutn trk_d on_d trk_f on_f trk_c on_c cm1 cm2
++      ibias vdd 0 clatune
+CLP    voutp 0  2p
+CLN    voutn 0  2p
+
+.control
+set num_threads=1
+save v(vdd) i(vdd) v(voutp) v(voutn) v(xdut.vcm) v(xdut.vb) v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n)
+tran 1n 1.5u
+let idd = -i(vdd)
+let ocm = (v(voutp) + v(voutn))/2
+let odiff = v(voutp) - v(voutn)
+meas tran idd_avg avg idd from=1.0u to=1.5u
+meas tran vdd_end find v(vdd) at=1.5u
+meas tran vcm_v avg v(xdut.vcm) from=1.0u to=1.5u
+meas tran vb_v avg v(xdut.vb) from=1.0u to=1.5u
+meas tran ocm_v avg ocm from=1.0u to=1.5u
+meas tran odiff_v avg odiff from=1.0u to=1.5u
+let vg1cm = (v(xdut.vg1p) + v(xdut.vg1n))/2
+let vg2cm = (v(xdut.vg2p) + v(xdut.vg2n))/2
+meas tran vg1_v avg vg1cm from=1.0u to=1.5u
+meas tran vg2_v avg vg2cm from=1.0u to=1.5u
+let p_mw = 1e3 * vdd_end * idd_avg
+let idd_ma = 1e3 * idd_avg
+let vcm_mv = 1e3 * vcm_v
+let vb_mv = 1e3 * vb_v
+let out_cm_mv = 1e3 * ocm_v
+let out_offset_mv = 1e3 * odiff_v
+let vg1_cm_mv = 1e3 * vg1_v
+let vg2_cm_mv = 1e3 * vg2_v
+print p_mw idd_ma vcm_mv vb_mv out_cm_mv out_offset_mv vg1_cm_mv vg2_cm_mv
+.endc
+.end

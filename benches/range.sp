@@ -1,0 +1,54 @@
+clatune range bench
+* ==========================================================================
+* range.sp  Steps at code 15 in the low and the high range
+* ==========================================================================
+.include spice/dtgm.sp
+.include spice/clkdrv.sp
+.include spice/bias.sp
+.include spice/opamp.sp
+.include spice/integ.sp
+.include spice/clatune.sp
+.include benches/gen.sp
+.include benches/fixture.sp
+
+* The flops of the generator switch 150 ps after the clock edge.
+.model pulsegen_cosim d_cosim simulation="$ROOT/build/cosim/pulsegen_cosim.so" delay=150p
+
+* --------------------------------------------------------------------------
+* Step of 200 mV differential at a frame start, 418.75 ns in both ranges
+* --------------------------------------------------------------------------
+.param lowrange=1
+VSP   srcp  0  PWL(0 0.3  418.75n 0.3  418.80n 0.4)
+VSN   srcn  0  PWL(0 0.3  418.75n 0.3  418.80n 0.2)
+VRNG  range 0  {vddd*lowrange}
+
+* The integrators start at the common mode, so the first frames are not
+* spent recovering from an open-loop operating point.
+.ic v(xdut.v1p)=0.30 v(xdut.v1n)=0.30 v(voutp)=0.30 v(voutn)=0.30
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* low range, n = 15
+alterparam code=15
+alterparam lowrange=1
+reset
+save v(voutp) v(voutn) v(srcp) v(srcn)
+tran 1n 6.42u
+let vout = v(voutp) - v(voutn)
+let vin = v(srcp) - v(srcn)
+wrdata step_low15.txt vout vin
+
+* high range, n = 15
+alterparam code=15
+alterparam lowrange=0
+reset
+save v(voutp) v(voutn) v(srcp) v(srcn)
+tran 1n 2.42u
+let vout = v(voutp) - v(voutn)
+let vin = v(srcp) - v(srcn)
+wrdata step_high15.txt vout vin
+.endc
+.end

@@ -1,0 +1,32 @@
+* ==========================================================================
+* integ.sp  Fully differential integrator around the opamp
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* Integrating network
+* --------------------------------------------------------------------------
+.subckt integ_net vgp vgn outp outn vcm vss cint=82p
+
+* integrating capacitors, to the opposite output
+XCIP   vgp    outn   cap_cmim w={sqrt(cint/1.5e-3)} l={sqrt(cint/1.5e-3)}
+XCIN   vgn    outp   cap_cmim w={sqrt(cint/1.5e-3)} l={sqrt(cint/1.5e-3)}
+
+* virtual-ground capacitors, 8 pF
+XCVP   vgp    vss    cap_cmim w=73.03u l=73.03u
+XCVN   vgn    vss    cap_cmim w=73.03u l=73.03u
+
+* input common mode, 2 kOhm to vcm
+XRVP   vgp    vcm    vss rppd w=2u l=15.3u
+XRVN   vgn    vcm    vss rppd w=2u l=15.3u
+
+.ends integ_net
+
+* --------------------------------------------------------------------------
+* Integrator
+* --------------------------------------------------------------------------
+* A current i pushed into vgp and pulled out of vgn makes v(outp) - v(outn)
+* rise at 2*i/cint.
+.subckt integ vgp vgn outp outn vcm cm1 cm2 ib vdd vss cint=82p
+XA     vgp vgn outp outn vcm cm1 cm2 ib vdd vss opamp
+XN     vgp vgn outp outn vcm vss integ_net cint={cint}
+.ends integ

@@ -1,0 +1,175 @@
+# ==========================================================================
+# test_post.py  Bench post scripts on synthetic records
+# ==========================================================================
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from clatune_meas.biquad import step_response
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write_record(path, time, vout, vin):
+    lines = [" time            vout            vin            "]
+    lines += [f" {t:.8e}  {y:.8e}  {x:.8e} " for t, y, x in zip(time, vout, vin)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_step(path, fc, q, gain, delay, window, t_step=0.2e-6, amplitude=0.1, seed=5):
+    rng = np.random.default_rng(seed)
+    end = t_step + window + 0.1e-6
+    corners = [t_step - 25e-12, t_step + 25e-12]
+    time = np.unique(np.concatenate([np.linspace(0, end, 3000), rng.uniform(0, end, 3000), corners]))
+    vin = amplitude * np.clip((time - t_step) / 50e-12 + 0.5, 0, 1)
+    vout = 0.3 + gain * amplitude * step_response(time - t_step - delay, fc, q)
+    write_record(path, time, vout, vin)
+
+
+def run(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return result, figures
+
+
+# --------------------------------------------------------------------------
+# Tuning
+# --------------------------------------------------------------------------
+
+def tuning_records(folder, scale4, scale8):
+    write_step(folder / "step_n4.txt",  400e3 * scale4, 0.75, -0.95, 2e-9,  3e-6)
+    write_step(folder / "step_n8.txt",  800e3 * scale8, 0.72, -0.95, 18e-9, 2e-6)
+    write_step(folder / "step_n15.txt", 1.5e6,          1.10, -0.95, 45e-9, 2e-6)
+
+
+@pytest.mark.parametrize("scale4, scale8", [(1.03, 0.99), (0.99, 1.03)])
+def test_tuning_figures(tmp_path, scale4, scale8):
+    tuning_records(tmp_path, scale4, scale8)
+    result, figures = run("post_tuning.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["err_pct"] == pytest.approx(3.0, abs=0.02)
+    assert figures["err4_pct"] == pytest.approx(100 * (scale4 - 1), abs=0.02)
+    assert figures["err8_pct"] == pytest.approx(100 * (scale8 - 1), abs=0.02)
+    assert figures["q8"] == pytest.approx(0.72, abs=0.002)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.95), abs=0.01)
+    assert figures["fc8_khz"] == pytest.approx(800 * scale8, rel=2e-3)
+    assert figures["td8_ns"] == pytest.approx(18.0, abs=0.5)
+    assert figures["k8_sign"] == -1
+
+
+def test_tuning_missing_record(tmp_path):
+    tuning_records(tmp_path, 1.0, 1.0)
+    (tmp_path / "step_n8.txt").unlink()
+    result, figures = run("post_tuning.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "step_n8.txt: no such file" in result.stderr
+
+
+def test_tuning_garbled_records(tmp_path):
+    tuning_records(tmp_path, 1.0, 1.0)
+    shutil.copy(CASES / "wave_short_row.txt", tmp_path / "step_n4.txt")
+    (tmp_path / "step_n15.txt").write_text("")
+    result, figures = run("post_tuning.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "step_n4.txt: line 22 has 2 fields" in result.stderr
+    assert "step_n15.txt: file is empty" in result.stderr
+
+
+def test_tuning_record_without_step(tmp_path):
+    tuning_records(tmp_path, 1.0, 1.0)
+    time = np.linspace(0, 3e-6, 500)
+    write_record(tmp_path / "step_n4.txt", time, np.full_like(time, 0.3), np.zeros_like(time))
+    result, figures = run("post_tuning.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "step_n4.txt: vin holds no step" in result.stderr
+
+
+# --------------------------------------------------------------------------
+# Range
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("scale_low, scale_high, error", [
+    (1.02, 1.00, 2.0),
+    (1.00, 1.02, 100 * (1 - 1 / 1.02)),
+])
+def test_range_figures(tmp_path, scale_low, scale_high, error):
+    write_step(tmp_path / "step_low15.txt",  187.5e3 * scale_low, 0.69, -0.98, -110e-9, 6e-6)
+    write_step(tmp_path / "step_high15.txt", 1.5e6 * scale_high,  1.10, -0.98, 45e-9,   2e-6)
+    result, figures = run("post_range.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["err_pct"] == pytest.approx(error, abs=0.02)
+    assert figures["fc_low_khz"] == pytest.approx(187.5 * scale_low, rel=2e-3)
+    assert figures["fc_high_khz"] == pytest.approx(1500 * scale_high, rel=2e-3)
+    assert figures["td_low_ns"] == pytest.approx(-110, abs=0.5)
+
+
+def test_range_missing_record(tmp_path):
+    write_step(tmp_path / "step_high15.txt", 1.5e6, 1.10, -0.98, 45e-9, 2e-6)
+    result, figures = run("post_range.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "step_low15.txt: no such file" in result.stderr
+
+
+# --------------------------------------------------------------------------
+# HD3
+# --------------------------------------------------------------------------
+
+def write_tone(path, drive=0.15, hd3_db=-50.0, seed=7):
+    rng = np.random.default_rng(seed)
+    time = np.unique(np.concatenate([np.linspace(0, 3.1e-6, 3000), rng.uniform(0, 3.1e-6, 3000)]))
+    w = 2 * np.pi * 500e3
+    vin = drive * np.sin(w * time)
+    out = 0.14
+    vout = -(out * np.sin(w * time - 0.5) + out * 10 ** (hd3_db / 20) * np.sin(3 * w * time + 0.2))
+    write_record(path, time, vout, vin)
+
+
+def test_hd3_figures(tmp_path):
+    write_tone(tmp_path / "hd3.txt")
+    result, figures = run("post_hd3.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["hd3_dbc"] == pytest.approx(-50.0, abs=0.05)
+    assert figures["fund_mv"] == pytest.approx(140.0, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.14 / 0.15), abs=0.01)
+
+
+def test_hd3_wrong_drive(tmp_path):
+    write_tone(tmp_path / "hd3.txt", drive=0.075)
+    result, figures = run("post_hd3.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "hd3.txt: vin carries 150.0 mVppd" in result.stderr
+
+
+def test_hd3_short_record(tmp_path):
+    time = np.linspace(0, 2.5e-6, 2000)
+    write_record(tmp_path / "hd3.txt", time, np.sin(time * 3e6), 0.15 * np.sin(time * 3e6))
+    result, figures = run("post_hd3.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "hd3.txt" in result.stderr and "not covered" in result.stderr
+
+
+def test_hd3_missing_record(tmp_path):
+    result, figures = run("post_hd3.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "hd3.txt: no such file" in result.stderr
