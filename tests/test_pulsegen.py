@@ -10,7 +10,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "tests" / "pulsegen"
 SOURCES = [ROOT / "rtl" / "pulsegen.sv", ROOT / "tests" / "pulsegen_driver.sv"]
 
@@ -97,8 +96,8 @@ def driver():
 
 def simulate(driver, name, stimulus):
     """Run one stimulus and return (before, after) output dicts per line."""
-    CASES.mkdir(parents=True, exist_ok=True)
-    stimulus_file = CASES / f"pulsegen_{name}.txt"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    stimulus_file = BUILD / f"{name}.stimulus"
     stimulus_file.write_text("".join(f"{r} {g} {c}\n" for r, g, c in stimulus))
     response_file = BUILD / f"{name}.out"
     response_file.unlink(missing_ok=True)
