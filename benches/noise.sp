@@ -41,8 +41,8 @@ VGON   gon   vcm 0
 * --------------------------------------------------------------------------
 VCM1   cm1   0  0
 VCM2   cm2   0  {vdd}
-XINT1  vg1p vg1n o1p o1n vcm cm1 cm2 iba1 vdd 0 integ cint=82p
-XINT2  vg2p vg2n o2p o2n vcm cm1 cm2 iba2 vdd 0 integ cint=137p
+XINT1  vg1p vg1n o1p o1n vcm cm1 cm2 iba1 vdd 0 integ cint=90p
+XINT2  vg2p vg2n o2p o2n vcm cm1 cm2 iba2 vdd 0 integ cint=138p
 
 * DC paths of the bench only, open above 10 kHz and noiseless
 RD1P   vg1p  o1n  200k noisy=0

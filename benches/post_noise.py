@@ -15,8 +15,8 @@ from clatune_meas.post import read_printed, report, run_folder
 CODE        = 15
 CYCLES      = 16
 FREQUENCY   = 200e3
-C1          = 82e-12
-C2          = 137e-12
+C1          = 90e-12
+C2          = 138e-12
 PARTS       = ("temp_c", "cell_200k", "cell_white", "ieq1", "ieq2", "out1_rms", "out2_rms",
                "c_hold", "gm0")
 

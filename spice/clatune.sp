@@ -15,8 +15,8 @@ XBIAS ibias ib1 ib2 ib3 ib4 iba1 iba2 vcm vb vdd vss bias
 * --------------------------------------------------------------------------
 * Integrators
 * --------------------------------------------------------------------------
-XINT1 vg1p vg1n v1p v1n vcm cm1 cm2 iba1 vdd vss integ cint=82p    ; C1, Q = sqrt(C1/C2) ahead of frame delays
-XINT2 vg2p vg2n voutp voutn vcm cm1 cm2 iba2 vdd vss integ cint=137p ; C2, C1/C2 = 0.60
+XINT1 vg1p vg1n v1p v1n vcm cm1 cm2 iba1 vdd vss integ cint=90p  ; C1, fc8 near 800 kHz
+XINT2 vg2p vg2n voutp voutn vcm cm1 cm2 iba2 vdd vss integ cint=138p ; C2, C1/C2 = 0.65 for Q8 near 0.69
 
 * --------------------------------------------------------------------------
 * Sampled transconductors

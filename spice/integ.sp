@@ -5,7 +5,7 @@
 * --------------------------------------------------------------------------
 * Integrating network
 * --------------------------------------------------------------------------
-.subckt integ_net vgp vgn outp outn vcm vss cint=82p
+.subckt integ_net vgp vgn outp outn vcm vss cint=90p
 
 * integrating capacitors, to the opposite output
 XCIP   vgp    outn   cap_cmim w={sqrt(cint/1.5e-3)} l={sqrt(cint/1.5e-3)}
@@ -26,7 +26,7 @@ XRVN   vgn    vcm    vss rppd w=2u l=15.3u
 * --------------------------------------------------------------------------
 * A current i pushed into vgp and pulled out of vgn makes v(outp) - v(outn)
 * rise at 2*i/cint.
-.subckt integ vgp vgn outp outn vcm cm1 cm2 ib vdd vss cint=82p
+.subckt integ vgp vgn outp outn vcm cm1 cm2 ib vdd vss cint=90p
 XA     vgp vgn outp outn vcm cm1 cm2 ib vdd vss opamp
 XN     vgp vgn outp outn vcm vss integ_net cint={cint}
 .ends integ

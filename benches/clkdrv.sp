@@ -1,0 +1,55 @@
+clatune clkdrv bench
+* ==========================================================================
+* clkdrv.sp  Phase driver edges on the switches of one cell
+* ==========================================================================
+.include spice/dtgm.sp
+.include spice/clkdrv.sp
+.include spice/bias.sp
+
+* --------------------------------------------------------------------------
+* Logic phases through kit buffers, one track and one steer pulse a frame
+* --------------------------------------------------------------------------
+VDD    vdd   0  {vdd}
+VDDD   vddd  0  {vddd}
+VTL    tl    0  PULSE(0 {vddd} 2n 100p 100p 3.025n 50n)
+VOL    ol    0  PULSE(0 {vddd} 5.125n 100p 100p 24.9n 50n)
+XBT    trk_l tl vddd 0 sg13g2_buf_1
+XBO    on_l  ol vddd 0 sg13g2_buf_1
+
+* the driver loaded by a real cell
+IBIAS  vdd   ibias 20u
+XBIAS  ibias ib1 ib2 ib3 ib4 iba1 iba2 vcm vb vdd 0 bias
+XDRV   trk_l on_l trk trkb on onb vdd 0 clkdrv
+XCELL  vcm vcm vcm vcm vcm vb trk trkb on onb ib1 vdd 0 dtgm
+
+.control
+set num_threads=1
+tran 2p 40n 0 5p
+let half = 0.5*v(vdd)
+let low  = 0.1*v(vdd)
+let high = 0.9*v(vdd)
+meas tran vhalf find half at=1n
+meas tran vlow  find low  at=1n
+meas tran vhigh find high at=1n
+meas tran trk_f   when v(trk)=vhalf  fall=1
+meas tran trkb_r  when v(trkb)=vhalf rise=1
+meas tran trk_r   when v(trk)=vhalf  rise=1
+meas tran trkb_f  when v(trkb)=vhalf fall=1
+meas tran on_r    when v(on)=vhalf   rise=1
+meas tran on_f    when v(on)=vhalf   fall=1
+meas tran onb_r   when v(onb)=vhalf  rise=1
+meas tran onb_f   when v(onb)=vhalf  fall=1
+meas tran onl_r   when v(on_l)=vhalf rise=1
+meas tran onl_f   when v(on_l)=vhalf fall=1
+meas tran trk_rise  trig v(trk)  val=vlow  rise=1 targ v(trk)  val=vhigh rise=1
+meas tran trk_fall  trig v(trk)  val=vhigh fall=1 targ v(trk)  val=vlow  fall=1
+meas tran trkb_rise trig v(trkb) val=vlow  rise=1 targ v(trkb) val=vhigh rise=1
+meas tran trkb_fall trig v(trkb) val=vhigh fall=1 targ v(trkb) val=vlow  fall=1
+let edge_ps = 1e12*max(max(trk_rise, trk_fall), max(trkb_rise, trkb_fall))
+let cross_ps = 1e12*max(abs(trk_f - trkb_r), abs(trk_r - trkb_f))
+let overlap_rise_ps = 1e12*(onb_f - on_r)
+let overlap_fall_ps = 1e12*(on_f - onb_r)
+let on_asym_ps = 1e12*abs((on_f - onl_f) - (on_r - onl_r))
+print edge_ps cross_ps overlap_rise_ps overlap_fall_ps on_asym_ps
+.endc
+.end

@@ -1,0 +1,81 @@
+=====================================
+clatune design failures
+=====================================
+
+1. Notes
+========
+
+Each failure met while the first cut was built is kept below with its cause and its fix, block
+by block.
+
+1.1 Transconductor cell (dtgm)
+------------------------------
+
+**Tail current 20 % low and loads 24 % high.** The reference diode, the tails and the replica
+load used fingers of different widths, and the kit's model gives narrow fingers a different
+threshold. Every mirror now ratios whole fingers of one width (4.8 um for the PMOS tails, 3 um
+for the NMOS loads).
+
+**Cell common-mode current of 14 to 18 uA a side.** The replica load ran as a diode at
+V_DS = V_GS, about 0.16 V above the cell loads' drains, and its extra current was mirrored into
+the loads. An rppd between the replica's gate and drain now drops most of that difference, which
+left 0.5 uA at typical and under 3 uA at the slow and fast corners with the outputs at vcm.
+
+**Cell noise of 22 nV/rtHz at 200 kHz.** Flicker noise of the 30 um by 1 um NMOS loads
+dominated, with the pair second. The loads are now 120 um by 4 um and the pair 240 um by 0.7 um,
+which brought one cell to 13.8 nV/rtHz at 200 kHz (10.3 nV/rtHz white), input-referred.
+
+1.2 Phase driver (clkdrv)
+-------------------------
+
+**Edges of 200 to 300 ps and a 110 ps trk crossing.** The kit's buf_1 could not drive a pass
+gate into a driver of 60 um of gate directly. The trkb path now has its own input stage and the
+trk pre-driver is sized one stage slower, with a weak latch across both driver inputs.
+
+**Make-before-break overlap of up to 170 ps with mismatched on delays.** A four-stage delay line
+with a NAND of its early and late taps stretched the overlap at the slow corner. A cross-coupled
+NAND pair now sets the overlap to one gate delay at both edges.
+
+1.3 Bias block
+--------------
+
+**Every mirror output 9 % high.** The outputs sit at their blocks' PMOS diodes, near 0.65 to
+0.75 V, and carry 8 % more than the diode at its own V_GS whatever the channel length. The two
+diode units are 8 % wider, and the V_CM and V_B resistors were set again for 10 uA.
+
+1.4 Op-amp and integrator
+-------------------------
+
+**A PMOS of 352 um in one finger carried almost nothing.** The kit's model fails for very wide
+single fingers. Every PMOS uses fingers of 10 um or less.
+
+**Output common mode off by 47 to 113 mV.** The CMFB's range was too small for a 10 % error in
+the load-bias mirror. A replica of the input side now feeds the load diode, and the CMFB sinks
+moved to the cascode sources.
+
+**CMFB pair in triode at fast_hot.** The sink diode's gate voltage left 0.05 V across the pair. A
+wider diode with a x5 mirror fixed it.
+
+**No operating point with both CMFB clocks low.** The switched-capacitor plates floated. Each
+plate now bleeds through a long NMOS to the node that it joins in cm2.
+
+**DC gain of 51 to 57 dB.** NMOS intrinsic gain in this kit is only 15 to 40. PMOS input
+cascodes, 4 um NMOS loads and a 0.6 um output NMOS give 63 to 70 dB.
+
+**Loop crossover at 32 MHz, a 5 ns lag.** The crossover followed the nulling resistor more than
+the Miller capacitor. 0.68 kohm with 10 pF moved it to about 47 MHz.
+
+1.5 Benches and simulation
+--------------------------
+
+**Code changes lost between the steps of one deck.** ngspice's reset rereads the deck and drops
+earlier alter commands. The code is a parameter set by alterparam before each reset.
+
+**6.6 minutes of CPU per simulated microsecond.** Every clock edge is a breakpoint, after which
+ngspice restarts with small steps, so the 320 MHz clock alone costs about 13,000 time points per
+microsecond, and each point evaluates some 300 PSP transistors. The phase driver went from 36 to
+24 transistors, the bias resistor chains became single resistors, and the benches run the
+trapezoidal method at reltol 1e-3, which brought a run to about 3.5 minutes per microsecond.
+
+**Cutoff 10 % high at typical.** With Gm0 = 1.17 mS the planned C1 = 82 pF and C2 = 137 pF put
+fc at 882 kHz for n = 8, and Q at n = 8 read 0.654. C1 and C2 are now 96 pF and 148 pF.

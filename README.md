@@ -1,0 +1,82 @@
+# clatune
+
+clatune is a fully differential second-order Butterworth lowpass for the analog baseband of a
+multi-standard receiver on IHP SG13G2. Its cutoff is set only by the duty cycle of four identical
+sampled transconductor cells: each cell samples its input on a hold capacitor once a frame and
+steers its output current into an integrator for n of the N cycles of the frame, so
+Gm_eff = Gm0 n/N. A SystemVerilog pulse generator on a 320 MHz clock makes the windows. Range and
+code are pins: the high range covers 0.2 to 1.5 MHz (N = 16, 50 ns frames) and the low range
+25 to 187.5 kHz (N = 128), with n = 2 to 15.
+
+```
+          input Gm1              C1                          C2
+ vin ─50Ω─[S/H]─Gm─►┬──────────||───────┐   coupling Gm2   ┌───||───┐
+                    ├─► A1 ──────────── V1 ──[S/H]─Gm─►─────┴─► A2 ──┴── V2 = vout ─► 2 pF
+   damping Gm3  ◄──[S/H]── V1           │                           │
+   feedback Gm4 ◄──[S/H]── V2 ──────────┴───────────────────────────┘
+
+ clk 320 MHz ─► pulsegen ─► trk/on of groups D, F, C ─► clkdrv x4 ─► cell switches
+                          └► cm1, cm2 ─► SC-CMFB of A1 and A2
+ ibias 20 uA ─► bias tree, V_CM, V_B ─► every block
+```
+
+## 1. Results
+
+The figures below come from the schematic (every analog block at transistor level with
+estimated wire loads, the generator in Verilator through d_cosim) at the typical corner
+(tt, 1.2 V, 27 C). Each names the bench of `signoff/clatune.toml` that made it. No figure comes
+from the model or an extracted layout yet.
+
+RESULTS_TABLE
+
+The slow and fast corners, the mismatch run and every part not built yet are listed with their
+reasons in `signoff/pending`, which CI prints.
+
+## 2. Use
+
+The main job simulates the typical corner and writes the step-response plot:
+
+    make sim
+
+CI runs the test suite and the sign-off:
+
+    make test
+
+`make test` builds the generator library (`make cosim`), runs pytest, and then runs
+`signoff run` whole on every configuration in `signoff/`. It passes on SIGNOFF PASS or SIGNOFF
+OPEN and fails on anything else. Only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every
+failing item stands in `signoff/pending`.
+
+The project needs these tools:
+
+| tool | use |
+|------|-----|
+| ngspice 45 with XSPICE d_cosim | every bench |
+| IHP SG13G2 PDK under `$PDK_ROOT` | models and standard cells |
+| Verilator | the generator in ngspice, and its tests |
+| Python 3 with numpy, scipy, pytest, matplotlib (`requirements.txt`) | measurement code, tests, plot |
+| signoff | the project's sign-off, run on `signoff/clatune.toml` |
+| make, g++ | the build |
+
+`.ci/run` installs the Python and Debian packages and prints its own wall time.
+
+## 3. Blocks
+
+Every block is one hand-written SPICE file in `spice/`; the leaves are listed as cells in
+`signoff/clatune.toml` and the levels above are included by the benches.
+
+BLOCK_TABLE
+
+## 4. Measurement
+
+`python/clatune_meas` is the measurement code of the benches' post scripts. Its step fit takes
+the step time and size from the source record and fits vout with a lowpass biquad step of free
+gain, offset, f0, Q and dead time, the dead time held within one frame either way. The reported
+fc is the fitted f0. The same fitter serves the per-cycle calculation of the ideal filter
+(`python3 -m clatune_meas.percycle table`, run from `python/`).
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench
+runs `.noise` on one cell in its on phase (track closed, output steered), on each integrator with
+its loads, and adds by formula the N/n folding of the cells' white noise, each cell's sampled
+kT/C and the op-amp output noise that the damping, coupling and feedback cells hold, each
+referred to the input by its position's gain.
