@@ -32,16 +32,24 @@ test: cosim pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, so a short one shares the cores of the long
+# one. Only SIGNOFF PASS and SIGNOFF OPEN let the target pass.
 signoff: cosim
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
-	  status=$$?; cat build/$$(basename $$config .toml).signoff.log; \
-	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  cat $$log; \
+	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	    *) echo "$$config: $$verdict (exit $$status)"; exit 1 ;; \
+	    *) echo "$$config: $$verdict"; status=1 ;; \
 	  esac; \
-	done
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

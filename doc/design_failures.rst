@@ -77,5 +77,11 @@ microsecond, and each point evaluates some 300 PSP transistors. The phase driver
 24 transistors, the bias resistor chains became single resistors, and the benches run the
 trapezoidal method at reltol 1e-3, which brought a run to about 3.5 minutes per microsecond.
 
-**Cutoff 10 % high at typical.** With Gm0 = 1.17 mS the planned C1 = 82 pF and C2 = 137 pF put
-fc at 882 kHz for n = 8, and Q at n = 8 read 0.654. C1 and C2 are now 96 pF and 148 pF.
+**Cutoff 10 % high at typical.** The planned C1 = 82 pF and C2 = 137 pF put fc at 882 kHz for
+n = 8 with Q = 0.654 there. C1 = 96 pF and C2 = 148 pF then gave 749 kHz and Q = 0.690 once the
+bias mirror was corrected, and C1 and C2 are now 90 pF and 138 pF.
+
+**Supply current read during start-up.** The power bench first averaged the current from 1.0 to
+1.5 us after the supply ramp, while V_CM was still 20 mV low and the virtual ground of A2 sat
+70 mV under it. The references and the integrators' common modes take about 2 us to settle, so
+the bench now runs 3 us and averages the last 0.5 us.

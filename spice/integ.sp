@@ -19,6 +19,14 @@ XCVN   vgn    vss    cap_cmim w=73.03u l=73.03u
 XRVP   vgp    vcm    vss rppd w=2u l=15.3u
 XRVN   vgn    vcm    vss rppd w=2u l=15.3u
 
+* estimated wire loads
+* The bottom plates of the integrating capacitors face the outputs, and their
+* Metal5 area adds about 5 fF per pF to the substrate.
+CWOP   outp   vss    {0.005*cint}
+CWON   outn   vss    {0.005*cint}
+CWGP   vgp    vss    20f
+CWGN   vgn    vss    20f
+
 .ends integ_net
 
 * --------------------------------------------------------------------------

@@ -61,6 +61,14 @@ XRZN   fn     zn     vss    rppd w=2u l=5u                                      
 XCCP   zp     outp   cap_cmim w=81.6u l=81.6u                                                                          ; 10 pF, loop lag 3.5 ns
 XCCN   zn     outn   cap_cmim w=81.6u l=81.6u                                                                          ; 10 pF, loop lag 3.5 ns
 
+* estimated wire loads
+CWFP   fp     vss    15f
+CWFN   fn     vss    15f
+CWGP   gp     vss    10f
+CWGN   gn     vss    10f
+CWOP   outp   vss    30f
+CWON   outn   vss    30f
+
 .ends opamp_amp
 
 * --------------------------------------------------------------------------

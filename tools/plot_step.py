@@ -27,7 +27,7 @@ def main(folder, output):
         base = before[-1] if len(before) else 0.0
         axes.plot(1e6 * (record["time"] - t_step), (record["vout"] - base) / amplitude,
                   label=f"n = {code}")
-    axes.set_xlim(-0.1, 2.0)
+    axes.set_xlim(-0.1, 3.0)
     axes.set_xlabel("time after the step (us)")
     axes.set_ylabel("vout / step")
     axes.set_title("Step response, high range, typical corner, schematic")

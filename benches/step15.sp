@@ -1,0 +1,40 @@
+clatune step15 bench
+* ==========================================================================
+* step15.sp  High-range step at code 15 alone
+* ==========================================================================
+.include spice/dtgm.sp
+.include spice/clkdrv.sp
+.include spice/bias.sp
+.include spice/opamp.sp
+.include spice/integ.sp
+.include spice/clatune.sp
+.include benches/gen.sp
+.include benches/fixture.sp
+
+* The flops of the generator switch 150 ps after the clock edge.
+.model pulsegen_cosim d_cosim simulation="$ROOT/build/cosim/pulsegen_cosim.so" delay=150p
+
+* --------------------------------------------------------------------------
+* Step of 200 mV differential at the frame that starts at 218.75 ns
+* --------------------------------------------------------------------------
+VSP   srcp  0  PWL(0 0.3  218.75n 0.3  218.80n 0.4)
+VSN   srcn  0  PWL(0 0.3  218.75n 0.3  218.80n 0.2)
+VRNG  range 0  0
+
+* The integrators start at the common mode, so the first frames are not
+* spent recovering from an open-loop operating point.
+.ic v(xdut.v1p)=0.30 v(xdut.v1n)=0.30 v(voutp)=0.30 v(voutn)=0.30
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alterparam code=15
+reset
+save v(voutp) v(voutn) v(srcp) v(srcn)
+tran 1n 2.22u
+let vout = v(voutp) - v(voutn)
+let vin = v(srcp) - v(srcn)
+wrdata step_n15.txt vout vin
+.endc
+.end

@@ -62,10 +62,19 @@ The project needs these tools:
 
 ## 3. Blocks
 
-Every block is one hand-written SPICE file in `spice/`; the leaves are listed as cells in
-`signoff/clatune.toml` and the levels above are included by the benches.
+Every block is one hand-written SPICE file in `spice/`. The leaves are listed as cells in
+`signoff/clatune.toml`, and the levels above are included by the benches.
+The blocks and where the first cut departs from the plan's numbers are given in the next table.
 
-BLOCK_TABLE
+| block | file | content | first cut against the plan |
+|-------|------|---------|----------------------------|
+| `dtgm` | `spice/dtgm.sp` | level-shifting sample on 8 pF cap_cmim a side with the gate plate at vb and half-size dummies, PMOS pair in source-tied wells with split 250 uA tails and R_S = 1 kohm between the sources, NMOS loads biased from a replica half-cell, NMOS steering to iout or vcm | Gm0 = 1.14 mS a side (plan 1.0 mS). The loads are 120 um by 4 um and the pair 240 um by 0.7 um, longer than planned, because their flicker noise dominated. |
+| `opamp` | `spice/opamp.sp` | two-stage Miller op-amp, PMOS input with cascodes, push-pull output with a capacitive level shift to the PMOS, 10 pF Miller capacitor with a 0.68 kohm rppd, SC-CMFB on cm1 and cm2 | 1.05 mA (plan 1.0 mA), input noise 4.1 nV/rtHz white (plan 3.5). |
+| `integ` | `spice/integ.sp` | op-amp with cint to the opposite output, C_VG = 8 pF and R_VG = 2 kohm a side | C1 = 90 pF and C2 = 138 pF (plan 82 and 137 pF), C1/C2 = 0.65 (plan 0.60), set for fc near 800 kHz and Q near 0.69 at n = 8. |
+| `clkdrv` | `spice/clkdrv.sp` | trk by two inversions and trkb by a pass gate and one inversion with a crossing latch, on and onb from a cross-coupled NAND pair that overlaps at both edges | edges up to 127 ps (plan below 120 ps), on/onb overlap 97 and 113 ps (plan 20 to 100 ps), at the typical corner. |
+| `bias` | `spice/bias.sp` | NMOS mirror tree from the 20 uA bench current, V_CM and V_B as 10 uA into rppd behind NMOS followers with matched diodes | V_CM and V_B follow the rppd sheet resistance, so they move with the resistor corner (plan within 15 mV). |
+| `clatune` | `spice/clatune.sp` | four dtgm, two integ, four clkdrv and the bias block, with estimated wire loads | as planned |
+| `pulsegen` | `rtl/pulsegen.sv` | the schedule of groups D, F and C and the CMFB phases, code and range taken at the frame start, codes 0 and 1 act as 2 | as planned. The benches run it through `benches/gen.sp` with a 150 ps flop delay and a kit `sg13g2_buf_1` on every output. |
 
 ## 4. Measurement
 
