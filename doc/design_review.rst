@@ -88,11 +88,12 @@ fixes and the test or run that covers each are listed in the table below.
    * - 10
      - In the high range at n = 15 the F and C windows run past the next sampling instants. The
        per-cycle calculation gives Q = 0.99 for ideal cells and 1.12 with a 3.5 ns lag, while the
-       q row tests only n = 8.
+       q row tests only n = 8. On transistors Q reaches 1.55 at typical and 1.75 at fast_hot,
+       which also moves the tuning, range and hd3 rows.
      - high
      - Not fixed. A code-dependent C1/C2 bank with a new schedule holds Q within 0.65 to 0.76 for
        every code in the calculation, but it changes the integrators, the generator and the
        ports, so it waits for its own review.
-     - ``python -m clatune_meas.percycle table``; the tuning bench prints ``q15``, which the goal
-       on ``tuning.q15`` of ``signoff/clatune.toml`` holds to 0.707 +-10 % (listed in
-       ``signoff/pending``).
+     - ``python3 -m clatune_meas.percycle table``; row q15 of ``signoff/review.toml`` holds the
+       fitted Q of the n = 15 step to 0.707 +-10 % at the typical corner. It reads 1.55 on
+       transistors and stands in ``signoff/pending``.

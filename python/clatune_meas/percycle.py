@@ -304,7 +304,8 @@ def format_fit(fit, code, cycles):
 
 
 def print_table(filt):
-    print(f"lag {filt.lag * 1e9:.1f} ns, track residual {100 * filt.residual:.0f} %")
+    print(f"Gm0 {filt.gm0 * 1e3:.3f} mS, C1 {filt.c1 * 1e12:.1f} pF, C2 {filt.c2 * 1e12:.1f} pF, "
+          f"lag {filt.lag * 1e9:.1f} ns, track residual {100 * filt.residual:.0f} %")
     print(f"{'n':>3} | {'high fc kHz':>11} {'ratio':>5} {'Q':>6} {'td ns':>7}"
           f" | {'low fc kHz':>11} {'ratio':>5} {'Q':>6} {'td ns':>7}")
     high, low = sweep(filt, HIGH_CYCLES), sweep(filt, LOW_CYCLES)
@@ -343,6 +344,9 @@ def main(argv=None):
     parser.add_argument("--lag", type=float, help="op-amp lag in ns")
     parser.add_argument("--residual", type=float, help="track residual as a fraction")
     parser.add_argument("--fixed-dead-time", action="store_true", help="fit with td = 0")
+    parser.add_argument("--c1", type=float, help="C1 in pF")
+    parser.add_argument("--c2", type=float, help="C2 in pF")
+    parser.add_argument("--gm0", type=float, help="Gm0 in mS")
     arguments = parser.parse_args(argv)
 
     filt = CONFIGURATIONS[arguments.config]
@@ -350,6 +354,12 @@ def main(argv=None):
         filt = replace(filt, lag=arguments.lag * 1e-9)
     if arguments.residual is not None:
         filt = replace(filt, residual=arguments.residual)
+    if arguments.c1 is not None:
+        filt = replace(filt, c1=arguments.c1 * 1e-12)
+    if arguments.c2 is not None:
+        filt = replace(filt, c2=arguments.c2 * 1e-12)
+    if arguments.gm0 is not None:
+        filt = replace(filt, gm0=arguments.gm0 * 1e-3)
     for line in describe(filt):
         print(line)
 

@@ -22,12 +22,52 @@ code are pins: the high range covers 0.2 to 1.5 MHz (N = 16, 50 ns frames) and t
 
 ## 1. Results
 
-The figures below come from the schematic (every analog block at transistor level with
-estimated wire loads, the generator in Verilator through d_cosim) at the typical corner
-(tt, 1.2 V, 27 C). Each names the bench of `signoff/clatune.toml` that made it. No figure comes
-from the model or an extracted layout yet.
+Every figure below comes from the schematic: every analog block at transistor level with
+estimated wire loads, and the generator in Verilator through d_cosim. No figure comes from the
+model or an extracted layout yet. The rows of the specification at the typical corner (tt,
+1.2 V, 27 C) are listed below. Every figure comes from
+`signoff run signoff/clatune.toml` (bench named in the last column), except the project's own
+Q row at n = 15, which comes from `signoff run signoff/review.toml`, and Gm0, which comes from
+`signoff sim signoff/clatune.toml cell --corner typ`.
 
-RESULTS_TABLE
+| figure | limit | typical | bench |
+|--------|-------|---------|-------|
+| tuning error, worst of n = 4 and 8 against n = 15 | at most 5 % | 3.81 % | tuning |
+| fitted fc at n = 8 | 720 to 880 kHz | 803 kHz | tuning |
+| Q at n = 8 | 0.636 to 0.778 | 0.690 | tuning |
+| DC gain at n = 8 | -1 to +1 dB | +0.04 dB | tuning |
+| range error, low over high fc at n = 15 against 1/8 | at most 5 % | 10.0 % (missed) | range |
+| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -46.3 dBc | hd3 |
+| input noise at 200 kHz, n = 15, estimate | at most 50 nV/rtHz | 44.7 at 27 C, 48.9 at 105 C | noise |
+| op-amp phase margin, worse integrator | at least 55 deg | 83.8 deg | opamp |
+| op-amp common-mode phase margin | at least 55 deg | 77.1 deg | opamp |
+| analog power, generator excluded | at most 6 mW | 5.47 mW | power |
+| tuning error over five mismatch samples | at most 5 % | 3.39 to 4.12 % | tuning |
+| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.687 to 0.699 | tuning |
+| Q at n = 15 (project row) | 0.636 to 0.778 | 1.55 (missed) | step15 |
+| integrator lag and op-amp A0 | none | 3.36 ns, 68.6 dB | opamp |
+| Gm0 of one cell, half circuit | none | 1.14 mS | cell |
+| V_CM and V_B after the supply ramp | none | 299 mV, 122 mV | power |
+
+The same run at the slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C) corners gave the
+figures below.
+
+| figure | slow_cold | fast_hot |
+|--------|-----------|----------|
+| tuning error | 3.89 % | 8.27 % (missed) |
+| range error | 7.99 % (missed) | 17.2 % (missed) |
+| Q at n = 8 | 0.719 | 0.660 |
+| DC gain at n = 8 | +0.05 dB | +0.06 dB |
+| HD3 | -41.4 dBc (missed) | -43.7 dBc (missed) |
+| input noise at 200 kHz, worst temperature | 48.5 nV/rtHz | 49.8 nV/rtHz |
+| op-amp phase margin, worst temperature | 79.3 deg | 77.4 deg |
+
+The misses share one cause. At the top high-range codes the steering windows run past the next
+sampling instants, which adds loop delay and raises Q at n = 15 to 1.5 to 1.75. That pulls the
+fitted fc at n = 15 low, which moves the tuning and range ratios, and the resonance near 1.5 MHz
+lifts the third harmonic of 500 kHz. The per-cycle calculation of the ideal filter shows the same
+rise (Q = 1.15 at n = 15 with a 3.5 ns lag), and a code-dependent C1/C2 bank holds Q within 0.65
+to 0.76 there, but the bank is not built.
 
 The slow and fast corners, the mismatch run and every part not built yet are listed with their
 reasons in `signoff/pending`, which CI prints.
