@@ -95,5 +95,5 @@ fixes and the test or run that covers each are listed in the table below.
        every code in the calculation, but it changes the integrators, the generator and the
        ports, so it waits for its own review.
      - ``python3 -m clatune_meas.percycle table``; row q15 of ``signoff/review.toml`` holds the
-       fitted Q of the n = 15 step to 0.707 +-10 % at the typical corner. It reads 1.55 on
+       fitted Q of the n = 15 step to 0.707 +-10 % at the typical corner. It reads 1.56 on
        transistors and stands in ``signoff/pending``.

@@ -44,7 +44,7 @@ Q row at n = 15, which comes from `signoff run signoff/review.toml`, and Gm0, wh
 | analog power, generator excluded | at most 6 mW | 5.47 mW | power |
 | tuning error over five mismatch samples | at most 5 % | 3.39 to 4.12 % | tuning |
 | Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.687 to 0.699 | tuning |
-| Q at n = 15 (project row) | 0.636 to 0.778 | 1.55 (missed) | step15 |
+| Q at n = 15 (project row) | 0.636 to 0.778 | 1.56 (missed) | step15 |
 | integrator lag and op-amp A0 | none | 3.36 ns, 68.6 dB | opamp |
 | Gm0 of one cell, half circuit | none | 1.14 mS | cell |
 | V_CM and V_B after the supply ramp | none | 299 mV, 122 mV | power |
