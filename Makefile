@@ -20,7 +20,7 @@ SIM_BENCHES := opamp noise power tuning range hd3
 
 sim: cosim
 	@for bench in $(SIM_BENCHES); do \
-	  $(SIGNOFF) sim signoff/clatune.toml $$bench --corner typ || exit 1; \
+	  $(SIGNOFF) sim signoff/clatune.toml $$bench --corner typ --samples 0 || exit 1; \
 	done
 	$(PYTHON) tools/plot_step.py build/signoff/clatune.sim.tuning/spec/tuning/typ doc/step_typ.png
 

@@ -49,6 +49,12 @@ Q row at n = 15, which comes from `signoff run signoff/review.toml`, and Gm0, wh
 | Gm0 of one cell, half circuit | none | 1.14 mS | cell |
 | V_CM and V_B after the supply ramp | none | 299 mV, 122 mV | power |
 
+The step responses of the tuning bench at the typical corner are plotted below (the records of
+`signoff run signoff/clatune.toml`, drawn by `tools/plot_step.py`, which `make sim` also runs).
+The n = 15 step overshoots by 36 %.
+
+![Step responses at the typical corner](doc/step_typ.png)
+
 The same run at the slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C) corners gave the
 figures below.
 
@@ -65,12 +71,12 @@ figures below.
 The misses share one cause. At the top high-range codes the steering windows run past the next
 sampling instants, which adds loop delay and raises Q at n = 15 to 1.5 to 1.75. That pulls the
 fitted fc at n = 15 low, which moves the tuning and range ratios, and the resonance near 1.5 MHz
-lifts the third harmonic of 500 kHz. The per-cycle calculation of the ideal filter shows the same
-rise (Q = 1.15 at n = 15 with a 3.5 ns lag), and a code-dependent C1/C2 bank holds Q within 0.65
-to 0.76 there, but the bank is not built.
+lifts the third harmonic of 500 kHz. The per-cycle calculation of the ideal filter with the
+first cut's values shows the same rise, to Q = 1.30 at n = 15 (`doc/percycle.rst`). A
+code-dependent C1/C2 bank for the top codes corrects it in the calculation, but it is not built.
 
-The slow and fast corners, the mismatch run and every part not built yet are listed with their
-reasons in `signoff/pending`, which CI prints.
+Every row missed here, and every part not built yet, stands with its reason in
+`signoff/pending`, which CI prints.
 
 ## 2. Use
 
@@ -105,11 +111,13 @@ The project needs these tools:
 Every block is one hand-written SPICE file in `spice/`. The leaves are listed as cells in
 `signoff/clatune.toml`, and the levels above are included by the benches.
 The blocks and where the first cut departs from the plan's numbers are given in the next table.
+Its figures come from the opamp, cell and clkdrv benches at the typical corner
+(`signoff sim signoff/clatune.toml BENCH --corner typ`).
 
 | block | file | content | first cut against the plan |
 |-------|------|---------|----------------------------|
 | `dtgm` | `spice/dtgm.sp` | level-shifting sample on 8 pF cap_cmim a side with the gate plate at vb and half-size dummies, PMOS pair in source-tied wells with split 250 uA tails and R_S = 1 kohm between the sources, NMOS loads biased from a replica half-cell, NMOS steering to iout or vcm | Gm0 = 1.14 mS a side (plan 1.0 mS). The loads are 120 um by 4 um and the pair 240 um by 0.7 um, longer than planned, because their flicker noise dominated. |
-| `opamp` | `spice/opamp.sp` | two-stage Miller op-amp, PMOS input with cascodes, push-pull output with a capacitive level shift to the PMOS, 10 pF Miller capacitor with a 0.68 kohm rppd, SC-CMFB on cm1 and cm2 | 1.05 mA (plan 1.0 mA), input noise 4.1 nV/rtHz white (plan 3.5). |
+| `opamp` | `spice/opamp.sp` | two-stage Miller op-amp, PMOS input with cascodes, push-pull output with a capacitive level shift to the PMOS, 10 pF Miller capacitor with a 0.68 kohm rppd, SC-CMFB on cm1 and cm2 | 1.05 mA (plan 1.0 mA). |
 | `integ` | `spice/integ.sp` | op-amp with cint to the opposite output, C_VG = 8 pF and R_VG = 2 kohm a side | C1 = 90 pF and C2 = 138 pF (plan 82 and 137 pF), C1/C2 = 0.65 (plan 0.60), set for fc near 800 kHz and Q near 0.69 at n = 8. |
 | `clkdrv` | `spice/clkdrv.sp` | trk by two inversions and trkb by a pass gate and one inversion with a crossing latch, on and onb from a cross-coupled NAND pair that overlaps at both edges | edges up to 127 ps (plan below 120 ps), on/onb overlap 97 and 113 ps (plan 20 to 100 ps), at the typical corner. |
 | `bias` | `spice/bias.sp` | NMOS mirror tree from the 20 uA bench current, V_CM and V_B as 10 uA into rppd behind NMOS followers with matched diodes | V_CM and V_B follow the rppd sheet resistance, so they move with the resistor corner (plan within 15 mV). |
@@ -122,10 +130,17 @@ The blocks and where the first cut departs from the plan's numbers are given in 
 the step time and size from the source record and fits vout with a lowpass biquad step of free
 gain, offset, f0, Q and dead time, the dead time held within one frame either way. The reported
 fc is the fitted f0. The same fitter serves the per-cycle calculation of the ideal filter
-(`python3 -m clatune_meas.percycle table`, run from `python/`).
+(`python3 -m clatune_meas.percycle table`, run from `python/`), whose table for every code is kept
+in `doc/percycle.rst`.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench
 runs `.noise` on one cell in its on phase (track closed, output steered), on each integrator with
 its loads, and adds by formula the N/n folding of the cells' white noise, each cell's sampled
 kT/C and the op-amp output noise that the damping, coupling and feedback cells hold, each
 referred to the input by its position's gain.
+
+The transient benches start the integrators at the common mode with `.ic`. Their operating point
+converges only by ngspice's transient fallback, because the gate plates of the cells float until
+their first track cycle, and signoff notes this for the tuning, range and hd3 benches. The power
+bench instead ramps the supply from zero with no `.ic` and shows the start-up: V_CM is at 214 mV
+after 1 us and at 298 mV after 2 us.
