@@ -88,7 +88,7 @@ fixes and the test or run that covers each are listed in the table below.
    * - 10
      - In the high range at n = 15 the F and C windows run past the next sampling instants. The
        per-cycle calculation gives Q = 0.99 for ideal cells and 1.12 with a 3.5 ns lag, while the
-       q row tests only n = 8. On transistors Q reaches 1.55 at typical and 1.75 at fast_hot,
+       q row tests only n = 8. On transistors Q reaches 1.56 at typical and 1.76 at fast_hot,
        which also moves the tuning, range and hd3 rows.
      - high
      - Not fixed. A code-dependent C1/C2 bank with a new schedule holds Q within 0.65 to 0.76 for

@@ -25,33 +25,33 @@ code are pins: the high range covers 0.2 to 1.5 MHz (N = 16, 50 ns frames) and t
 Every figure below comes from the schematic: every analog block at transistor level with
 estimated wire loads, and the generator in Verilator through d_cosim. No figure comes from the
 model or an extracted layout yet. The rows of the specification at the typical corner (tt,
-1.2 V, 27 C) are listed below. Every figure comes from
-`signoff run signoff/clatune.toml` (bench named in the last column), except the project's own
+1.2 V, 27 C) are listed below. Every figure comes from the CI run of
+`signoff run signoff/clatune.toml` on a clean clone (bench named in the last column), except the project's own
 Q row at n = 15, which comes from `signoff run signoff/review.toml`, and Gm0, which comes from
 `signoff sim signoff/clatune.toml cell --corner typ`.
 
 | figure | limit | typical | bench |
 |--------|-------|---------|-------|
-| tuning error, worst of n = 4 and 8 against n = 15 | at most 5 % | 3.81 % | tuning |
-| fitted fc at n = 8 | 720 to 880 kHz | 803 kHz | tuning |
-| Q at n = 8 | 0.636 to 0.778 | 0.690 | tuning |
-| DC gain at n = 8 | -1 to +1 dB | +0.04 dB | tuning |
-| range error, low over high fc at n = 15 against 1/8 | at most 5 % | 10.0 % (missed) | range |
-| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -46.3 dBc | hd3 |
-| input noise at 200 kHz, n = 15, estimate | at most 50 nV/rtHz | 44.7 at 27 C, 48.9 at 105 C | noise |
-| op-amp phase margin, worse integrator | at least 55 deg | 83.8 deg | opamp |
-| op-amp common-mode phase margin | at least 55 deg | 77.1 deg | opamp |
+| tuning error, worst of n = 4 and 8 against n = 15 | at most 5 % | 4.11 % | tuning |
+| fitted fc at n = 8 | 720 to 880 kHz | 804 kHz | tuning |
+| Q at n = 8 | 0.636 to 0.778 | 0.689 | tuning |
+| DC gain at n = 8 | -1 to +1 dB | +0.05 dB | tuning |
+| range error, low over high fc at n = 15 against 1/8 | at most 5 % | 10.3 % (missed) | range |
+| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -46.2 dBc | hd3 |
+| input noise at 200 kHz, n = 15, estimate | at most 50 nV/rtHz | 44.5 at 27 C, 48.7 at 105 C | noise |
+| op-amp phase margin, worse integrator | at least 55 deg | 83.1 deg | opamp |
+| op-amp common-mode phase margin | at least 55 deg | 76.8 deg | opamp |
 | analog power, generator excluded | at most 6 mW | 5.47 mW | power |
-| tuning error over five mismatch samples | at most 5 % | 3.39 to 4.12 % | tuning |
+| tuning error over five mismatch samples | at most 5 % | 3.64 to 4.41 % | tuning |
 | Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.687 to 0.699 | tuning |
 | Q at n = 15 (project row) | 0.636 to 0.778 | 1.56 (missed) | step15 |
-| integrator lag and op-amp A0 | none | 3.36 ns, 68.6 dB | opamp |
+| integrator lag and op-amp A0 | none | 3.40 ns, 68.6 dB | opamp |
 | Gm0 of one cell, half circuit | none | 1.14 mS | cell |
 | V_CM and V_B after the supply ramp | none | 299 mV, 122 mV | power |
 
 The step responses of the tuning bench at the typical corner are plotted below (the records of
-`signoff run signoff/clatune.toml`, drawn by `tools/plot_step.py`, which `make sim` also runs).
-The n = 15 step overshoots by 36 %.
+the same CI run, drawn by `tools/plot_step.py`, which `make sim` also runs).
+The n = 15 step overshoots by about a third.
 
 ![Step responses at the typical corner](doc/step_typ.png)
 
@@ -60,16 +60,18 @@ figures below.
 
 | figure | slow_cold | fast_hot |
 |--------|-----------|----------|
-| tuning error | 3.89 % | 8.27 % (missed) |
-| range error | 7.99 % (missed) | 17.2 % (missed) |
-| Q at n = 8 | 0.719 | 0.660 |
-| DC gain at n = 8 | +0.05 dB | +0.06 dB |
-| HD3 | -41.4 dBc (missed) | -43.7 dBc (missed) |
-| input noise at 200 kHz, worst temperature | 48.5 nV/rtHz | 49.8 nV/rtHz |
-| op-amp phase margin, worst temperature | 79.3 deg | 77.4 deg |
+| tuning error | 4.12 % | 8.46 % (missed) |
+| range error | 8.15 % (missed) | 17.5 % (missed) |
+| Q at n = 8 | 0.718 | 0.660 |
+| DC gain at n = 8 | +0.05 dB | +0.07 dB |
+| HD3 | -41.3 dBc (missed) | -43.7 dBc (missed) |
+| input noise at 200 kHz, worst temperature | 48.3 nV/rtHz | 49.6 nV/rtHz |
+| op-amp phase margin, worst temperature | 78.9 deg | 76.9 deg |
+| integrator lag, worst temperature | 4.98 ns | 5.17 ns |
+| Q at n = 15 (tuning bench) | 1.47 | 1.76 |
 
 The misses share one cause. At the top high-range codes the steering windows run past the next
-sampling instants, which adds loop delay and raises Q at n = 15 to 1.5 to 1.75. That pulls the
+sampling instants, which adds loop delay and raises Q at n = 15 to 1.47 to 1.76. That pulls the
 fitted fc at n = 15 low, which moves the tuning and range ratios, and the resonance near 1.5 MHz
 lifts the third harmonic of 500 kHz. The per-cycle calculation of the ideal filter with the
 first cut's values shows the same rise, to Q = 1.30 at n = 15 (`doc/percycle.rst`). A
@@ -142,5 +144,5 @@ referred to the input by its position's gain.
 The transient benches start the integrators at the common mode with `.ic`. Their operating point
 converges only by ngspice's transient fallback, because the gate plates of the cells float until
 their first track cycle, and signoff notes this for the tuning, range and hd3 benches. The power
-bench instead ramps the supply from zero with no `.ic` and shows the start-up: V_CM is at 214 mV
+bench instead ramps the supply from zero with no `.ic` and shows the start-up: V_CM is at 213 mV
 after 1 us and at 298 mV after 2 us.
