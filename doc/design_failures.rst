@@ -85,3 +85,17 @@ bias mirror was corrected, and C1 and C2 are now 90 pF and 138 pF.
 1.5 us after the supply ramp, while V_CM was still 20 mV low and the virtual ground of A2 sat
 70 mV under it. The references and the integrators' common modes take about 2 us to settle, so
 the bench now runs 3 us and averages the last 0.5 us.
+
+1.6 Whole filter
+----------------
+
+**HD3 fell from -50.3 to -44.5 dBc at typical.** Raising C1/C2 from 0.60 to 0.65 and scaling both
+capacitors up moved the n = 15 resonance onto 1.5 MHz, the third harmonic of the 500 kHz tone.
+With C1 = 90 pF and C2 = 138 pF the typical corner reads -46.2 dBc. The slow and fast corners
+still miss, and the cause below is not fixed.
+
+**Q of 1.47 to 1.76 at n = 15.** The windows of the F and C groups run past the next sampling
+instants at the top high-range codes, which adds almost a frame of loop delay. The per-cycle
+calculation gives 1.30 with the first cut's values, and the transistors read more. A
+code-dependent C1/C2 bank with a revised schedule corrects it in the calculation. It is not built,
+because it changes the integrators, the generator's outputs and the top-level ports.

@@ -84,16 +84,18 @@ fixes and the test or run that covers each are listed in the table below.
      - medium
      - Faults go to the short benches (opamp, power), the mismatch run takes the tuning bench
        only.
-     - ``.ci/run`` prints its own wall time.
+     - ``.ci/run`` prints its own wall time. The first cut's CI run took 3045 s on 8 cores, more
+       than planned, because every 320 MHz clock edge is a breakpoint and a simulated microsecond
+       costs about 3.5 minutes instead of one. No fault is built yet.
    * - 10
      - In the high range at n = 15 the F and C windows run past the next sampling instants. The
        per-cycle calculation gives Q = 0.99 for ideal cells and 1.12 with a 3.5 ns lag, while the
        q row tests only n = 8. On transistors Q reaches 1.56 at typical and 1.76 at fast_hot,
        which also moves the tuning, range and hd3 rows.
      - high
-     - Not fixed. A code-dependent C1/C2 bank with a new schedule holds Q within 0.65 to 0.76 for
-       every code in the calculation, but it changes the integrators, the generator and the
-       ports, so it waits for its own review.
+     - Not fixed. At the plan's values a code-dependent C1/C2 bank with a new schedule holds Q
+       within 0.65 to 0.76 for every code in the calculation, but it changes the integrators, the
+       generator and the ports, so it waits for its own review.
      - ``python3 -m clatune_meas.percycle table``; row q15 of ``signoff/review.toml`` holds the
        fitted Q of the n = 15 step to 0.707 +-10 % at the typical corner. It reads 1.56 on
        transistors and stands in ``signoff/pending``.
