@@ -16,7 +16,6 @@ CODE        = 15
 CYCLES      = 16
 FREQUENCY   = 200e3
 C1          = 90e-12
-C2          = 138e-12
 PARTS       = ("temp_c", "cell_200k", "cell_white", "ieq1", "ieq2", "out1_rms", "out2_rms",
                "c_hold", "gm0")
 
