@@ -8,7 +8,7 @@
 * leaves through a kit buffer on vddd.
 
 .subckt gen clk rst_n range code3 code2 code1 code0
-+ trk_d on_d trk_f on_f trk_c on_c cm1 cm2 vddd vss
++ trk on_d on_f on_c cm1 cm2 vddd vss
 
 * --------------------------------------------------------------------------
 * Input thresholds
@@ -28,16 +28,16 @@ Ain [%vd(clk vss) %vd(rst_n vss) %vd(range vss)
 
 * Element 0 of each vector is the wrapper's most significant bit.
 Acore [bit_clk bit_rst_n bit_range bit_code3 bit_code2 bit_code1 bit_code0]
-+     [bit_trk_d bit_on_d bit_trk_f bit_on_f bit_trk_c bit_on_c bit_cm1 bit_cm2]
++     [bit_trk bit_on_d bit_on_f bit_on_c bit_cm1 bit_cm2]
 +     pulsegen_cosim
 
 * --------------------------------------------------------------------------
 * Flop outputs with 100 ps edges
 * --------------------------------------------------------------------------
 
-Aout [bit_trk_d bit_on_d bit_trk_f bit_on_f bit_trk_c bit_on_c bit_cm1 bit_cm2]
-+    [%vd(pre_trk_d vss) %vd(pre_on_d vss) %vd(pre_trk_f vss) %vd(pre_on_f vss)
-+     %vd(pre_trk_c vss) %vd(pre_on_c vss) %vd(pre_cm1 vss)   %vd(pre_cm2 vss)]
+Aout [bit_trk bit_on_d bit_on_f bit_on_c bit_cm1 bit_cm2]
++    [%vd(pre_trk vss) %vd(pre_on_d vss) %vd(pre_on_f vss) %vd(pre_on_c vss)
++     %vd(pre_cm1 vss) %vd(pre_cm2 vss)]
 +    gen_drive
 
 .model gen_drive dac_bridge (out_low=0 out_high={vddd} out_undef={vddd/2}
@@ -47,13 +47,11 @@ Aout [bit_trk_d bit_on_d bit_trk_f bit_on_f bit_trk_c bit_on_c bit_cm1 bit_cm2]
 * Output buffers
 * --------------------------------------------------------------------------
 
-Xb1 trk_d pre_trk_d vddd vss sg13g2_buf_1  ; kit buf_1, one clkdrv input
-Xb2 on_d  pre_on_d  vddd vss sg13g2_buf_1  ; kit buf_1, one clkdrv input
-Xb3 trk_f pre_trk_f vddd vss sg13g2_buf_1  ; kit buf_1, two clkdrv inputs
-Xb4 on_f  pre_on_f  vddd vss sg13g2_buf_1  ; kit buf_1, two clkdrv inputs
-Xb5 trk_c pre_trk_c vddd vss sg13g2_buf_1  ; kit buf_1, one clkdrv input
-Xb6 on_c  pre_on_c  vddd vss sg13g2_buf_1  ; kit buf_1, one clkdrv input
-Xb7 cm1   pre_cm1   vddd vss sg13g2_buf_1  ; kit buf_1, two CMFB switch sets
-Xb8 cm2   pre_cm2   vddd vss sg13g2_buf_1  ; kit buf_1, two CMFB switch sets
+Xb1 trk   pre_trk   vddd vss sg13g2_buf_4  ; four clkdrv inputs
+Xb2 on_d  pre_on_d  vddd vss sg13g2_buf_1  ; one clkdrv input
+Xb3 on_f  pre_on_f  vddd vss sg13g2_buf_2  ; two clkdrv inputs
+Xb4 on_c  pre_on_c  vddd vss sg13g2_buf_1  ; one clkdrv input
+Xb5 cm1   pre_cm1   vddd vss sg13g2_buf_1  ; two CMFB switch sets
+Xb6 cm2   pre_cm2   vddd vss sg13g2_buf_1  ; two CMFB switch sets
 
 .ends gen

@@ -21,10 +21,6 @@ VSP   srcp  0  SIN(0.3  0.075 500k)
 VSN   srcn  0  SIN(0.3 -0.075 500k)
 VRNG  range 0  0
 
-* The integrators start at the common mode, so the first frames are not
-* spent recovering from an open-loop operating point.
-.ic v(xdut.v1p)=0.30 v(xdut.v1n)=0.30 v(voutp)=0.30 v(voutn)=0.30
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -15,6 +15,7 @@ VDD    vdd   0  {vdd}
 IBIAS  vdd   ibias 20u
 XBIAS  ibias ib1 ib2 ib3 ib4 iba1 iba2 vcm vb vdd 0 bias
 BTEMP  tc    0  V=temper
+BCONE  cone  0  V={cint1}
 
 * --------------------------------------------------------------------------
 * Cell in the on phase, track closed and steered
@@ -41,8 +42,8 @@ VGON   gon   vcm 0
 * --------------------------------------------------------------------------
 VCM1   cm1   0  0
 VCM2   cm2   0  {vdd}
-XINT1  vg1p vg1n o1p o1n vcm cm1 cm2 iba1 vdd 0 integ cint=90p
-XINT2  vg2p vg2n o2p o2n vcm cm1 cm2 iba2 vdd 0 integ cint=138p
+XINT1  vg1p vg1n o1p o1n vcm cm1 cm2 iba1 vdd 0 integ cint={cint1}
+XINT2  vg2p vg2n o2p o2n vcm cm1 cm2 iba2 vdd 0 integ cint={cint2}
 
 * DC paths of the bench only, open above 10 kHz and noiseless
 RD1P   vg1p  o1n  200k noisy=0
@@ -81,6 +82,8 @@ set num_threads=1
 op
 let temp_c = v(tc)
 print temp_c > noise_temp_c.txt
+let c_int1 = v(cone)
+print c_int1 > noise_c_int1.txt
 
 * cell current noise at 200 kHz and in its white region
 noise v(icell) VSOP lin 1 200k 200k

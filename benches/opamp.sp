@@ -27,7 +27,7 @@ VCM1   cm1    0      0
 VCM2   cm2    0      {vdd}
 
 * ==========================================================================
-* Integrator 1, C1 = 90 pF
+* Integrator 1 with C1
 * ==========================================================================
 * Both loops are broken between the output stage and everything that it
 * drives, the CMFB sense included. VX and IX inject voltage and current.
@@ -37,7 +37,7 @@ VXP1   bp1    ap1    dc 0 ac 0
 VXN1   bn1    an1    dc 0 ac 0
 IXP1   0      bp1    dc 0 ac 0
 IXN1   0      bn1    dc 0 ac 0
-XN1    vgp1 vgn1 bp1 bn1 vcm 0 integ_net cint=90p
+XN1    vgp1 vgn1 bp1 bn1 vcm 0 integ_net cint={cint1}
 
 * The integrator has no DC feedback of its own. These resistors close the
 * DC loop for the operating point and are open above 10 kHz.
@@ -53,7 +53,7 @@ XS1A   bp1 bn1 vcm vcm   vcm vb vddc 0 0 vddc ibl4 vddc 0 dtgm
 XS1B   bp1 bn1 vcm vcm   vcm vb vddc 0 0 vddc ibl5 vddc 0 dtgm
 
 * ==========================================================================
-* Integrator 2, C2 = 138 pF, broken the same way
+* Integrator 2 with C2, broken the same way
 * ==========================================================================
 XA2    vgp2 vgn2 ap2 an2 vcm cd2 ib2 vdd2 0 opamp_amp
 XF2    bp2 bn2 vcm cm1 cm2 cd2 ib2 vdd2 0 opamp_cmfb
@@ -61,7 +61,7 @@ VXP2   bp2    ap2    dc 0 ac 0
 VXN2   bn2    an2    dc 0 ac 0
 IXP2   0      bp2    dc 0 ac 0
 IXN2   0      bn2    dc 0 ac 0
-XN2    vgp2 vgn2 bp2 bn2 vcm 0 integ_net cint=138p
+XN2    vgp2 vgn2 bp2 bn2 vcm 0 integ_net cint={cint2}
 
 * DC loop for the operating point, as for integrator 1
 RDP2   vgp2   bn2    200k

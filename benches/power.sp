@@ -30,14 +30,13 @@ VCODE2 code2 0  {vddd}
 VCODE1 code1 0  {vddd}
 VCODE0 code0 0  {vddd}
 XGEN   clk rst_n range code3 code2 code1 code0
-+      trk_d on_d trk_f on_f trk_c on_c cm1 cm2 vddd 0 gen
++      trk on_d on_f on_c cm1 cm2 vddd 0 gen
 
 VSP    srcp  0  0.3
 VSN    srcn  0  0.3
 RSP    srcp  vinp  25
 RSN    srcn  vinn  25
-XDUT   vinp vinn voutp voutn trk_d on_d trk_f on_f trk_c on_c cm1 cm2
-+      ibias vdd 0 clatune
+XDUT   vinp vinn voutp voutn trk on_d on_f on_c cm1 cm2 ibias vdd 0 clatune
 CLP    voutp 0  2p
 CLN    voutn 0  2p
 

@@ -15,16 +15,13 @@ clatune range bench
 .model pulsegen_cosim d_cosim simulation="$ROOT/build/cosim/pulsegen_cosim.so" delay=150p
 
 * --------------------------------------------------------------------------
-* Step of 200 mV differential at a frame start, 418.75 ns in both ranges
+* Step of 200 mV differential in the track cycle that ends at 418.75 ns,
+* the end of the first low-range frame and of the eighth high-range frame
 * --------------------------------------------------------------------------
 .param lowrange=1
-VSP   srcp  0  PWL(0 0.3  418.75n 0.3  418.80n 0.4)
-VSN   srcn  0  PWL(0 0.3  418.75n 0.3  418.80n 0.2)
+VSP   srcp  0  PWL(0 0.3  416.00n 0.3  416.05n 0.4)
+VSN   srcn  0  PWL(0 0.3  416.00n 0.3  416.05n 0.2)
 VRNG  range 0  {vddd*lowrange}
-
-* The integrators start at the common mode, so the first frames are not
-* spent recovering from an open-loop operating point.
-.ic v(xdut.v1p)=0.30 v(xdut.v1n)=0.30 v(voutp)=0.30 v(voutn)=0.30
 
 .control
 set num_threads=1
@@ -35,20 +32,22 @@ set wr_vecnames
 alterparam code=15
 alterparam lowrange=1
 reset
-save v(voutp) v(voutn) v(srcp) v(srcn)
+save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
 tran 1n 6.42u
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
-wrdata step_low15.txt vout vin
+let trk = v(trk)
+wrdata step_low15.txt vout vin trk
 
 * high range, n = 15
 alterparam code=15
 alterparam lowrange=0
 reset
-save v(voutp) v(voutn) v(srcp) v(srcn)
+save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
 tran 1n 2.42u
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
-wrdata step_high15.txt vout vin
+let trk = v(trk)
+wrdata step_high15.txt vout vin trk
 .endc
 .end

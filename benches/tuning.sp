@@ -15,15 +15,11 @@ clatune tuning bench
 .model pulsegen_cosim d_cosim simulation="$ROOT/build/cosim/pulsegen_cosim.so" delay=150p
 
 * --------------------------------------------------------------------------
-* Step of 200 mV differential at the frame that starts at 218.75 ns
+* Step of 200 mV differential in the track cycle that ends at 218.75 ns
 * --------------------------------------------------------------------------
-VSP   srcp  0  PWL(0 0.3  218.75n 0.3  218.80n 0.4)
-VSN   srcn  0  PWL(0 0.3  218.75n 0.3  218.80n 0.2)
+VSP   srcp  0  PWL(0 0.3  216.00n 0.3  216.05n 0.4)
+VSN   srcn  0  PWL(0 0.3  216.00n 0.3  216.05n 0.2)
 VRNG  range 0  0
-
-* The integrators start at the common mode, so the first frames are not
-* spent recovering from an open-loop operating point.
-.ic v(xdut.v1p)=0.30 v(xdut.v1n)=0.30 v(voutp)=0.30 v(voutn)=0.30
 
 .control
 set num_threads=1
@@ -33,28 +29,31 @@ set wr_vecnames
 * n = 4
 alterparam code=4
 reset
-save v(voutp) v(voutn) v(srcp) v(srcn)
+save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
 tran 1n 3.22u
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
-wrdata step_n4.txt vout vin
+let trk = v(trk)
+wrdata step_n4.txt vout vin trk
 
 * n = 8
 alterparam code=8
 reset
-save v(voutp) v(voutn) v(srcp) v(srcn)
+save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
 tran 1n 2.22u
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
-wrdata step_n8.txt vout vin
+let trk = v(trk)
+wrdata step_n8.txt vout vin trk
 
 * n = 15
 alterparam code=15
 reset
-save v(voutp) v(voutn) v(srcp) v(srcn)
+save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
 tran 1n 2.22u
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
-wrdata step_n15.txt vout vin
+let trk = v(trk)
+wrdata step_n15.txt vout vin trk
 .endc
 .end

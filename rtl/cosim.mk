@@ -9,7 +9,7 @@ COSIM_DIR        := build/cosim
 COSIM_OBJ        := $(COSIM_DIR)/obj
 COSIM_LIB        := $(COSIM_DIR)/pulsegen_cosim.so
 COSIM_TOP        := pulsegen_cosim
-COSIM_SOURCES    := rtl/pulsegen_cosim.sv rtl/pulsegen.sv
+COSIM_SOURCES    := rtl/pulsegen_table.sv rtl/pulsegen_cosim.sv rtl/pulsegen.sv
 COSIM_SHIM       := $(NGSPICE_SCRIPTS)/src
 
 # The same Verilator and g++ steps as ngspice's vlnggen script. vlnggen itself

@@ -1,5 +1,5 @@
 // ============================================================================
-// pulsegen.sv  Track and steer pulses of the sampled Gm cells
+// pulsegen.sv  Track, steer and CMFB pulses of the Gm cells
 // ============================================================================
 
 module pulsegen (
@@ -7,29 +7,46 @@ module pulsegen (
   input  logic       rst_n,
   input  logic       range,
   input  logic [3:0] code,
-  output logic       trk_d,
+  output logic       trk,
   output logic       on_d,
-  output logic       trk_f,
   output logic       on_f,
-  output logic       trk_c,
   output logic       on_c,
   output logic       cm1,
   output logic       cm2
 );
 
+  import pulsegen_table::*;
+
   // --------------------------------------------------------------------------
-  // Schedule in cycles of the frame
+  // Constants
   // --------------------------------------------------------------------------
 
-  localparam logic [6:0] LAST_HIGH   = 7'd15;
-  localparam logic [6:0] LAST_LOW    = 7'd127;
-  localparam logic [6:0] TRACK_F     = 7'd4;
-  localparam logic [6:0] TRACK_C     = 7'd11;
-  localparam logic [6:0] START_F     = 7'd5;
-  localparam logic [6:0] START_C     = 7'd12;
-  localparam logic [6:0] CM1_FIRST   = 7'd1;
-  localparam logic [6:0] CM2_FIRST   = 7'd7;
-  localparam logic [3:0] WIDTH_MIN   = 4'd2;
+  localparam logic [6:0] LAST_HIGH = 7'd15;
+  localparam logic [6:0] LAST_LOW  = 7'd127;
+  localparam logic [6:0] CM1_FIRST = 7'd1;
+  localparam logic [6:0] CM2_FIRST = 7'd7;
+  localparam logic [3:0] WIDTH_MIN = 4'd2;
+  localparam logic [4:0] HALF_MIN  = 5'd2;
+  localparam logic [4:0] HALF_MAX  = 5'd30;
+
+  // Table entries are held to 2 .. 30 half cycles. One half cycle cannot be
+  // made from the two flops below without running into the track cycle, and
+  // more than 30 does not fit in a high-range frame.
+  function automatic logic [4:0] limited(input logic [4:0] half);
+    if (half < HALF_MIN) return HALF_MIN;
+    if (half > HALF_MAX) return HALF_MAX;
+    return half;
+  endfunction
+
+  // rising-edge part: whole cycles 1 .. half/2 before the track cycle
+  function automatic logic steered(input logic [6:0] to_track, input logic [3:0] cycles);
+    return (to_track != 7'd0) && (to_track <= {3'd0, cycles});
+  endfunction
+
+  // cycle whose falling edge opens an odd window
+  function automatic logic leading(input logic [6:0] to_track, input logic [4:0] half);
+    return half[0] && (to_track == {3'd0, half[4:1]} + 7'd1);
+  endfunction
 
   // --------------------------------------------------------------------------
   // Reset synchronizer
@@ -51,35 +68,36 @@ module pulsegen (
   // Frame counter
   // --------------------------------------------------------------------------
 
-  // frame_end marks the last cycle of a frame, so the next edge starts cycle 0.
-  // It is set in reset, so the first edge after the internal release starts a
-  // frame.
+  // Reset leaves the counter in the last cycle of an empty frame, so the first
+  // active edge starts cycle 0.
   logic [6:0] cycle;
   logic       frame_end;
   logic       low_range;
   logic [3:0] width;
 
+  logic       range_next;
+  logic [3:0] width_next;
   logic [6:0] cycle_next;
-  logic [6:0] cycle_last;
-  logic [3:0] width_in;
+  logic [6:0] last_next;
+  logic [6:0] to_track_next;
 
-  assign cycle_next = frame_end ? 7'd0 : cycle + 7'd1;
-  assign cycle_last = low_range ? LAST_LOW : LAST_HIGH;
-  assign width_in   = (code < WIDTH_MIN) ? WIDTH_MIN : code;
+  assign range_next    = frame_end ? range : low_range;
+  assign width_next    = !frame_end ? width : (code < WIDTH_MIN) ? WIDTH_MIN : code;
+  assign cycle_next    = frame_end ? 7'd0 : cycle + 7'd1;
+  assign last_next     = range_next ? LAST_LOW : LAST_HIGH;
+  assign to_track_next = last_next - cycle_next;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      cycle     <= 7'd0;
+      cycle     <= LAST_HIGH;
       frame_end <= 1'b1;
       low_range <= 1'b0;
       width     <= WIDTH_MIN;
     end else begin
       cycle     <= cycle_next;
-      frame_end <= (cycle_next == cycle_last);
-      if (frame_end) begin
-        low_range <= range;
-        width     <= width_in;
-      end
+      frame_end <= (to_track_next == 7'd0);
+      low_range <= range_next;
+      width     <= width_next;
     end
 
   // --------------------------------------------------------------------------
@@ -88,63 +106,68 @@ module pulsegen (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      trk_d <= 1'b0;
-      trk_f <= 1'b0;
-      trk_c <= 1'b0;
-      cm1   <= 1'b0;
-      cm2   <= 1'b0;
+      trk <= 1'b0;
+      cm1 <= 1'b0;
+      cm2 <= 1'b0;
     end else begin
-      trk_d <= (cycle_next == cycle_last);
-      trk_f <= (cycle_next == TRACK_F);
-      trk_c <= (cycle_next == TRACK_C);
-      cm1   <= (cycle_next == CM1_FIRST) || (cycle_next == CM1_FIRST + 7'd1);
-      cm2   <= (cycle_next == CM2_FIRST) || (cycle_next == CM2_FIRST + 7'd1);
+      trk <= (to_track_next == 7'd0);
+      cm1 <= (cycle_next == CM1_FIRST) || (cycle_next == CM1_FIRST + 7'd1);
+      cm2 <= (cycle_next == CM2_FIRST) || (cycle_next == CM2_FIRST + 7'd1);
     end
 
   // --------------------------------------------------------------------------
   // Steering windows
   // --------------------------------------------------------------------------
 
-  // Each window counts down its own width, loaded when it opens, so a window
-  // that runs into the next frame keeps the width of the frame that opened
-  // it. Window D opens on the frame start edge itself and takes the code pins
-  // directly, as width is loaded on the same edge.
-  logic [3:0] left_d;
-  logic [3:0] left_f;
-  logic [3:0] left_c;
+  // On the frame start edge the widths come from the code pins, so a window
+  // that opens in cycle 0 already has the new code.
+  logic [4:0] half_d_next;
+  logic [4:0] half_c_next;
+  logic       on_d_whole;
+  logic       on_c_whole;
+  logic       on_d_arm;
+  logic       on_c_arm;
+
+  assign half_d_next = limited(DAMPING_HALF[width_next]);
+  assign half_c_next = limited(COUPLING_HALF[width_next]);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      on_d   <= 1'b0;
-      on_f   <= 1'b0;
-      on_c   <= 1'b0;
-      left_d <= 4'd0;
-      left_f <= 4'd0;
-      left_c <= 4'd0;
+      on_d_whole <= 1'b0;
+      on_f       <= 1'b0;
+      on_c_whole <= 1'b0;
+      on_d_arm   <= 1'b0;
+      on_c_arm   <= 1'b0;
     end else begin
-      if (frame_end) begin
-        on_d   <= 1'b1;
-        left_d <= width_in - 4'd1;
-      end else begin
-        on_d   <= (left_d != 4'd0);
-        left_d <= (left_d != 4'd0) ? left_d - 4'd1 : 4'd0;
-      end
-
-      if (cycle_next == START_F) begin
-        on_f   <= 1'b1;
-        left_f <= width - 4'd1;
-      end else begin
-        on_f   <= (left_f != 4'd0);
-        left_f <= (left_f != 4'd0) ? left_f - 4'd1 : 4'd0;
-      end
-
-      if (cycle_next == START_C) begin
-        on_c   <= 1'b1;
-        left_c <= width - 4'd1;
-      end else begin
-        on_c   <= (left_c != 4'd0);
-        left_c <= (left_c != 4'd0) ? left_c - 4'd1 : 4'd0;
-      end
+      on_d_whole <= steered(to_track_next, half_d_next[4:1]);
+      on_f       <= steered(to_track_next, width_next);
+      on_c_whole <= steered(to_track_next, half_c_next[4:1]);
+      on_d_arm   <= leading(to_track_next, half_d_next);
+      on_c_arm   <= leading(to_track_next, half_c_next);
     end
+
+  // --------------------------------------------------------------------------
+  // Leading half cycles
+  // --------------------------------------------------------------------------
+
+  // An odd width opens at the falling edge one half cycle ahead of the whole
+  // cycles. The arm flops are decoded a full cycle ahead, so this stage only
+  // retimes them. Each lead flop stays high for a whole cycle and overlaps the
+  // rising-edge flop by half a cycle, so the OR below cannot glitch. on_d and
+  // on_c are the only outputs that are not driven by a flop alone.
+  logic on_d_lead;
+  logic on_c_lead;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      on_d_lead <= 1'b0;
+      on_c_lead <= 1'b0;
+    end else begin
+      on_d_lead <= on_d_arm;
+      on_c_lead <= on_c_arm;
+    end
+
+  assign on_d = on_d_whole | on_d_lead;
+  assign on_c = on_c_whole | on_c_lead;
 
 endmodule

@@ -7,7 +7,7 @@
 // clk rst_n range code3..code0 and the outputs in the order below.
 module pulsegen_cosim (
   input  logic [6:0] controls,
-  output logic [7:0] pulses
+  output logic [5:0] pulses
 );
 
   pulsegen core (
@@ -15,11 +15,9 @@ module pulsegen_cosim (
     .rst_n (controls[5]),
     .range (controls[4]),
     .code  (controls[3:0]),
-    .trk_d (pulses[7]),
-    .on_d  (pulses[6]),
-    .trk_f (pulses[5]),
-    .on_f  (pulses[4]),
-    .trk_c (pulses[3]),
+    .trk   (pulses[5]),
+    .on_d  (pulses[4]),
+    .on_f  (pulses[3]),
     .on_c  (pulses[2]),
     .cm1   (pulses[1]),
     .cm2   (pulses[0])

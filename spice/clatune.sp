@@ -4,8 +4,7 @@
 * V1 = (Gm1 vin - Gm4 V2 - Gm3 V1) / (s C1) and V2 = Gm2 V1 / (s C2), so the
 * DC gain is Gm1/Gm4 = +1. A subtracting cell has its outputs crossed.
 
-.subckt clatune vinp vinn voutp voutn trk_d on_d trk_f on_f trk_c on_c cm1 cm2
-+ ibias vdd vss
+.subckt clatune vinp vinn voutp voutn trk on_d on_f on_c cm1 cm2 ibias vdd vss
 
 * --------------------------------------------------------------------------
 * Bias and references
@@ -15,27 +14,27 @@ XBIAS ibias ib1 ib2 ib3 ib4 iba1 iba2 vcm vb vdd vss bias
 * --------------------------------------------------------------------------
 * Integrators
 * --------------------------------------------------------------------------
-XINT1 vg1p vg1n v1p v1n vcm cm1 cm2 iba1 vdd vss integ cint=90p  ; C1, fc8 near 800 kHz
-XINT2 vg2p vg2n voutp voutn vcm cm1 cm2 iba2 vdd vss integ cint=138p ; C2, C1/C2 = 0.65 for Q8 near 0.69
+XINT1 vg1p vg1n v1p v1n vcm cm1 cm2 iba1 vdd vss integ cint={cint1}
+XINT2 vg2p vg2n voutp voutn vcm cm1 cm2 iba2 vdd vss integ cint={cint2}
 
 * --------------------------------------------------------------------------
 * Sampled transconductors
 * --------------------------------------------------------------------------
-* input Gm1 (group F)
+* input Gm1, window F
 XG1   vinp vinn vg1p vg1n vcm vb trk1 trkb1 on1 onb1 ib1 vdd vss dtgm
-XD1   trk_f on_f trk1 trkb1 on1 onb1 vdd vss clkdrv
+XD1   trk   on_f trk1 trkb1 on1 onb1 vdd vss clkdrv
 
-* coupling Gm2 (group C)
+* coupling Gm2, window C
 XG2   v1p  v1n  vg2p vg2n vcm vb trk2 trkb2 on2 onb2 ib2 vdd vss dtgm
-XD2   trk_c on_c trk2 trkb2 on2 onb2 vdd vss clkdrv
+XD2   trk   on_c trk2 trkb2 on2 onb2 vdd vss clkdrv
 
-* damping Gm3 (group D), subtracting
+* damping Gm3, window D, subtracting
 XG3   v1p  v1n  vg1n vg1p vcm vb trk3 trkb3 on3 onb3 ib3 vdd vss dtgm
-XD3   trk_d on_d trk3 trkb3 on3 onb3 vdd vss clkdrv
+XD3   trk   on_d trk3 trkb3 on3 onb3 vdd vss clkdrv
 
-* feedback Gm4 (group F), subtracting
+* feedback Gm4, window F, subtracting
 XG4   voutp voutn vg1n vg1p vcm vb trk4 trkb4 on4 onb4 ib4 vdd vss dtgm
-XD4   trk_f on_f trk4 trkb4 on4 onb4 vdd vss clkdrv
+XD4   trk   on_f trk4 trkb4 on4 onb4 vdd vss clkdrv
 
 * --------------------------------------------------------------------------
 * Estimated wire loads

@@ -3,9 +3,17 @@
 * ==========================================================================
 
 * --------------------------------------------------------------------------
+* Integrating capacitors of the filter
+* --------------------------------------------------------------------------
+* Every deck that holds the filter or one of its integrators takes C1 and C2
+* from here.
+.param cint1 = 84p   ; C1, with C2 sets fc near n x 100 kHz
+.param cint2 = 192p  ; C2, with C1 sets Q
+
+* --------------------------------------------------------------------------
 * Integrating network
 * --------------------------------------------------------------------------
-.subckt integ_net vgp vgn outp outn vcm vss cint=90p
+.subckt integ_net vgp vgn outp outn vcm vss cint={cint1}
 
 * integrating capacitors, to the opposite output
 XCIP   vgp    outn   cap_cmim w={sqrt(cint/1.5e-3)} l={sqrt(cint/1.5e-3)}
@@ -34,7 +42,7 @@ CWGN   vgn    vss    20f
 * --------------------------------------------------------------------------
 * A current i pushed into vgp and pulled out of vgn makes v(outp) - v(outn)
 * rise at 2*i/cint.
-.subckt integ vgp vgn outp outn vcm cm1 cm2 ib vdd vss cint=90p
+.subckt integ vgp vgn outp outn vcm cm1 cm2 ib vdd vss cint={cint1}
 XA     vgp vgn outp outn vcm cm1 cm2 ib vdd vss opamp
 XN     vgp vgn outp outn vcm vss integ_net cint={cint}
 .ends integ

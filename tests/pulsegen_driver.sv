@@ -8,29 +8,29 @@ module pulsegen_driver;
   logic       rst_n = 1'b0;
   logic       range = 1'b0;
   logic [3:0] code  = 4'd0;
-  logic [7:0] pulses;
+  logic [5:0] pulses;
 
   pulsegen dut (
     .clk   (clk),
     .rst_n (rst_n),
     .range (range),
     .code  (code),
-    .trk_d (pulses[7]),
-    .on_d  (pulses[6]),
-    .trk_f (pulses[5]),
-    .on_f  (pulses[4]),
-    .trk_c (pulses[3]),
+    .trk   (pulses[5]),
+    .on_d  (pulses[4]),
+    .on_f  (pulses[3]),
     .on_c  (pulses[2]),
     .cm1   (pulses[1]),
     .cm2   (pulses[0])
   );
 
   // One stimulus line per clock period: rst_n range code. The inputs change
-  // mid-period, the outputs are logged once before and once after the
-  // rising edge, as "before after" in the order of the pulses vector.
+  // while clk is low, ahead of the rising edge that samples them. The outputs
+  // are logged around both edges of the period as four words in the order of
+  // the pulses vector: before the rising edge, after it, before the falling
+  // edge and after it.
   initial begin
-    string stimulus_path;
-    string response_path;
+    string      stimulus_path;
+    string      response_path;
     int         stimulus;
     int         response;
     int         lines;
@@ -52,11 +52,12 @@ module pulsegen_driver;
       rst_n = reset_value;
       range = range_value;
       code  = code_value;
-      #1;
-      $fwrite(response, "%b ", pulses);
+      #1 $fwrite(response, "%b ", pulses);
       #1 clk = 1'b1;
-      #1 $fwrite(response, "%b\n", pulses);
+      #1 $fwrite(response, "%b ", pulses);
+      #1 $fwrite(response, "%b ", pulses);
       #1 clk = 1'b0;
+      #1 $fwrite(response, "%b\n", pulses);
       #1;
       lines++;
     end

@@ -1,5 +1,5 @@
 # ==========================================================================
-# test_percycle.py  Per-cycle calculation of the ideal filter
+# test_percycle.py  Per-cycle calculation and window table
 # ==========================================================================
 
 import math
@@ -12,77 +12,84 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from clatune_meas import percycle
-from clatune_meas.percycle import CYCLE, DESIGN, REVISED, Group, on_cycles, simulate_step, step_fit
+from clatune_meas import percycle, table
+from clatune_meas.percycle import CYCLE, Filter, on_flags, poles, simulate_step, step_fit
+from clatune_meas.table import TableError, build, parse_table, read_table, render
 
-BAND = (0.6364, 0.7778)
+IDEAL = Filter(lag=0.0, residual=0.0)
 
 
 # --------------------------------------------------------------------------
 # Windows
 # --------------------------------------------------------------------------
 
-def test_design_windows_at_code_15():
-    assert [c for c, on in enumerate(on_cycles(DESIGN.high.damping, 15, 16)) if on] == list(range(15))
-    assert [c for c, on in enumerate(on_cycles(DESIGN.high.feed, 15, 16)) if on] == [0, 1, 2, 3] + list(range(5, 16))
-    assert [c for c, on in enumerate(on_cycles(DESIGN.high.coupling, 15, 16)) if on] == list(range(11)) + [12, 13, 14, 15]
+def test_windows_end_before_the_common_sample():
+    flags = on_flags(Filter(), 15, 16)
+    feed, damping, coupling = (np.array(column) for column in zip(*flags))
+    assert list(np.flatnonzero(feed)) == list(range(0, 30))
+    assert list(np.flatnonzero(coupling)) == list(range(30 - 24, 30))
+    assert not any(feed[30:]) and not any(damping[30:]) and not any(coupling[30:])
 
 
-def test_window_holds_code_cycles():
-    for code in range(2, 16):
-        for cycles in (16, 128):
-            assert sum(on_cycles(Group(-1, 0), code, cycles)) == code
+def test_low_range_windows_sit_at_the_frame_end():
+    flags = on_flags(Filter(), 4, 128)
+    feed = [half for half, (on, _, _) in enumerate(flags) if on]
+    assert feed == list(range(254 - 8, 254))
 
 
-def test_window_over_own_track_is_refused():
-    bad = replace(DESIGN, high=percycle.Schedule(coupling=Group(11, 11)))
-    with pytest.raises(ValueError, match="own track cycle"):
-        simulate_step(bad, 4, 16, 0.2e-6)
+def test_window_longer_than_a_frame_is_refused():
+    wide = Filter(coupling=(31,) * 16)
+    with pytest.raises(ValueError, match="does not fit"):
+        simulate_step(wide, 4, 16, 0.2e-6)
 
 
 # --------------------------------------------------------------------------
 # Simulation against a fine time step
 # --------------------------------------------------------------------------
 
-def brute_force(filt, code, cycles, count, substeps=200):
-    """Forward integration at CYCLE/substeps, sampling cycle ends."""
-    schedule = filt.schedule(cycles)
-    dt = CYCLE / substeps
+def brute_force(filt, code, cycles, frames, substeps=100):
+    """Forward integration at a half cycle / substeps, vout at each frame's track start."""
+    flags = on_flags(filt, code, cycles)
+    dt = CYCLE / 2 / substeps
     v1 = v2 = out1 = out2 = 0.0
-    held = {"input": 0.0, "feedback": 0.0, "damping": 0.0, "coupling": 0.0}
+    held = dict(input=0.0, feedback=0.0, damping=0.0, coupling=0.0)
     eps = filt.residual
-    t_step = 2 * cycles * CYCLE
-    ends = []
-    for index in range(count):
-        position = index % cycles
-        vin = 1.0 if index * CYCLE >= t_step - 1e-15 else 0.0
-        on = {name: on_cycles(group, code, cycles)[position]
-              for name, group in (("d", schedule.damping), ("f", schedule.feed), ("c", schedule.coupling))}
-        current1 = filt.gm0 * ((held["input"] - held["feedback"]) * on["f"] - held["damping"] * on["d"])
-        current2 = filt.gm0 * held["coupling"] * on["c"]
-        for _ in range(substeps):
-            v1 += current1 / filt.c1 * dt
-            v2 += current2 / filt.c2 * dt
-            out1 += (v1 - out1) * dt / filt.lag
-            out2 += (v2 - out2) * dt / filt.lag
-        ends.append(out2)
-        if position == schedule.damping.track % cycles:
-            held["damping"] = (1 - eps) * out1 + eps * held["damping"]
-        if position == schedule.feed.track % cycles:
-            held["input"] = (1 - eps) * vin + eps * held["input"]
-            held["feedback"] = (1 - eps) * out2 + eps * held["feedback"]
-        if position == schedule.coupling.track % cycles:
-            held["coupling"] = (1 - eps) * out1 + eps * held["coupling"]
-    return np.array(ends)
+    readings = []
+    for frame in range(frames):
+        vin = 1.0 if frame >= 2 else 0.0
+        for half, (feed, damping, coupling) in enumerate(flags):
+            if half == 2 * cycles - 2:
+                readings.append(out2)
+            current1 = filt.gm0 * (feed * (held["input"] - held["feedback"]) - damping * held["damping"])
+            current2 = filt.gm0 * coupling * held["coupling"]
+            for _ in range(substeps):
+                v1 += current1 / filt.c1 * dt
+                v2 += current2 / filt.c2 * dt
+                out1 += (v1 - out1) * dt / filt.lag
+                out2 += (v2 - out2) * dt / filt.lag
+        held = {"input": (1 - eps) * vin + eps * held["input"],
+                "feedback": (1 - eps) * out2 + eps * held["feedback"],
+                "damping": (1 - eps) * out1 + eps * held["damping"],
+                "coupling": (1 - eps) * out1 + eps * held["coupling"]}
+    return np.array(readings)
 
 
-@pytest.mark.parametrize("filt", [DESIGN, REVISED], ids=["design", "revised"])
-def test_exact_cycles_match_fine_steps(filt):
-    time, vout, _, _ = simulate_step(filt, 8, 16, 0.8e-6, points=4)
-    reference = brute_force(filt, 8, 16, 240)
-    exact = vout[4::4][:240]
+def test_exact_frames_match_fine_steps():
+    filt = Filter(lag=4e-9, residual=0.02)
+    record = simulate_step(filt, 8, 16, 0.8e-6, points=4)
+    per_frame = 2 * 16 * 4
+    exact = record["vout"][(2 * 16 - 2) * 4::per_frame][:18]
+    reference = brute_force(filt, 8, 16, 18)
     assert np.max(np.abs(exact - reference)) < 2e-4
     assert np.max(np.abs(reference)) > 0.5
+
+
+def test_record_has_one_track_pulse_a_frame():
+    record = simulate_step(Filter(), 8, 16, 0.5e-6)
+    high = record["trk"] > 0.6
+    starts = record["time"][1:][high[1:] & ~high[:-1]]
+    assert np.allclose(np.diff(starts), 50e-9, atol=1e-15)
+    assert np.all(np.mod(starts + CYCLE + 1e-12, 50e-9) < 2e-12 + 0.4e-9)
 
 
 # --------------------------------------------------------------------------
@@ -90,35 +97,133 @@ def test_exact_cycles_match_fine_steps(filt):
 # --------------------------------------------------------------------------
 
 def test_dc_gain_is_one():
-    ideal = replace(DESIGN, lag=0.0, residual=0.0)
-    time, vout, _, _ = simulate_step(ideal, 8, 16, 12e-6)
-    assert vout[-1] == pytest.approx(1.0, abs=1e-5)
+    record = simulate_step(Filter(), 8, 16, 12e-6)
+    assert record["vout"][-1] == pytest.approx(1.0, abs=1e-5)
+
+
+def test_ideal_poles_meet_the_forward_euler_polynomial():
+    # z^2 - (2 - d1) z + (1 - d1 + d1 d2) with widths in half cycles
+    code, coupling = 8, 17
+    filt = replace(IDEAL, coupling=(coupling,) * 16)
+    a = filt.gm0 * CYCLE / 2
+    d1, d2 = a * 2 * code / filt.c1, a * coupling / filt.c2
+    expected = np.roots([1, -(2 - d1), 1 - d1 + d1 * d2])
+    pair, _, _ = poles(filt, code)
+    assert sorted(pair, key=lambda z: z.imag) == pytest.approx(sorted(expected, key=lambda z: z.imag), abs=1e-12)
 
 
 def test_slow_filter_meets_continuous_biquad():
     # Caps 20 times larger put wT near 0.02, where sampling hardly shows.
-    slow = replace(DESIGN, c1=20 * 82e-12, c2=20 * 137e-12, lag=0.0, residual=0.0)
+    slow = replace(IDEAL, c1=20 * 84e-12, c2=20 * 192e-12, coupling=(30,) * 16)
     fit = step_fit(slow, 15, 16, span=40e-6)
-    gm = 1e-3 * 15 / 16
+    gm = slow.gm0 * 15 / 16
     assert fit.fc == pytest.approx(gm / (2 * math.pi * math.sqrt(slow.c1 * slow.c2)), rel=0.01)
-    assert fit.q == pytest.approx(math.sqrt(82 / 137), rel=0.02)
+    assert fit.q == pytest.approx(math.sqrt(84 / 192), rel=0.02)
     assert fit.gain == pytest.approx(1.0, rel=0.01)
 
 
-def test_peaking_at_code_15_of_the_design():
-    ideal = step_fit(replace(DESIGN, lag=0.0, residual=0.0), 15, 16)
-    lagged = step_fit(DESIGN, 15, 16)
-    low = step_fit(replace(DESIGN, lag=0.0, residual=0.0), 15, 128)
-    assert ideal.q == pytest.approx(0.99, abs=0.02)
-    assert lagged.q > 1.10
-    assert low.q == pytest.approx(0.67, abs=0.01)
+def test_range_is_exact_from_the_poles():
+    for filt in (Filter(), Filter(lag=5.2e-9, residual=0.02)):
+        _, high, _ = poles(filt, 15, 16)
+        _, low, _ = poles(filt, 15, 128)
+        assert low / high == pytest.approx(1 / 8, rel=1e-4)
 
 
-def test_revised_figures():
-    result = percycle.figures(REVISED)
-    assert abs(result["tuning"]) < 0.02
-    assert abs(result["range"]) < 0.02
-    assert BAND[0] < result["q8"] < BAND[1]
-    for cycles in (16, 128):
-        for code, fit in percycle.sweep(REVISED, cycles).items():
-            assert BAND[0] < fit.q < BAND[1], (cycles, code)
+@pytest.mark.xfail(strict=True, reason="fit reads 1.8 % above the poles at the operating point")
+def test_low_range_staircase_fit_meets_its_poles():
+    damping, coupling = read_table(percycle.TABLE_PATH)
+    filt = Filter(damping=tuple(damping), coupling=tuple(coupling))
+    fit = step_fit(filt, 15, 128)
+    _, fc, _ = poles(filt, 15, 128)
+    assert fit.fc == pytest.approx(fc, rel=0.015)
+
+
+def test_low_range_staircase_fit_near_its_poles():
+    # The forward-Euler staircase is no delayed biquad, so 15 readings over
+    # 6 us leave a bias of about +1.8 % at 3.5 ns of lag and +4 % ideal.
+    damping, coupling = read_table(percycle.TABLE_PATH)
+    for filt, limit in ((Filter(damping=tuple(damping), coupling=tuple(coupling)), 0.025),
+                        (replace(IDEAL, damping=tuple(damping), coupling=tuple(coupling)), 0.05)):
+        fit = step_fit(filt, 15, 128)
+        _, fc, q = poles(filt, 15, 128)
+        assert 0 < fit.fc / fc - 1 < limit
+        assert fit.q == pytest.approx(q, rel=0.03)
+        assert fit.gain == pytest.approx(1.0, rel=0.01)
+
+
+# --------------------------------------------------------------------------
+# Window table
+# --------------------------------------------------------------------------
+
+def test_ideal_table_meets_the_target_poles():
+    # Within half a step of the coupling width: one half cycle in n_C moves
+    # d2 by 1/n_C, and fc and Q by about 1/(2 n_C) each.
+    filt = replace(IDEAL, c1=82e-12)
+    damping, coupling = build(filt)
+    tabled = replace(filt, damping=tuple(damping), coupling=tuple(coupling))
+    for code in range(2, 16):
+        _, fc, q = poles(tabled, code)
+        assert abs(fc / (code * 100e3) - 1) < 1 / (4 * coupling[code]) + 0.005, code
+        assert abs(q * math.sqrt(2) - 1) < 1 / (4 * coupling[code]) + 0.03, code
+        assert damping[code] == 2 * code
+    assert coupling[0] == coupling[1] == coupling[2]
+
+
+def test_ideal_table_with_damping_meets_the_target_poles():
+    filt = replace(IDEAL, c1=82e-12)
+    damping, coupling = build(filt, use_damping=True)
+    tabled = replace(filt, damping=tuple(damping), coupling=tuple(coupling))
+    for code in range(4, 16):
+        _, fc, q = poles(tabled, code)
+        assert abs(fc / (code * 100e3) - 1) < 0.04, code
+        assert q == pytest.approx(1 / math.sqrt(2), rel=0.04), code
+
+
+def test_suggested_c1_meets_the_forward_euler_sum():
+    # Without lag the sum is 2 - d1 with d1 = Gm0 Tc n / C1, so the best C1
+    # over the codes follows from the target sums in closed form.
+    codes = range(2, 16)
+    a = IDEAL.gm0 * CYCLE
+    target = {n: 2 - sum(table.target_poles(n)).real for n in codes}
+    expected = sum((a * n) ** 2 for n in codes) / sum(a * n * target[n] for n in codes)
+    assert table.suggest_c1(IDEAL, IDEAL.coupling) == pytest.approx(expected, rel=1e-3)
+
+
+def test_table_round_trip(tmp_path):
+    damping = [4, 4, 4, 7, 8, 10, 12, 14, 16, 18, 20, 22, 24, 26, 28, 30]
+    coupling = [5, 5, 5, 7, 9, 11, 13, 15, 17, 18, 20, 21, 23, 24, 26, 27]
+    path = tmp_path / "pulsegen_table.sv"
+    path.write_text(render(damping, coupling, "python3 -m clatune_meas.table --gm0 1"))
+    assert read_table(path) == (damping, coupling)
+
+
+def test_command_writes_what_it_prints(tmp_path, capsys):
+    path = tmp_path / "table.sv"
+    arguments = ["--gm0", "1.14", "--c1", "84", "--c2", "192", "--lag", "3.5", "--residual", "0.002",
+                 "--write", str(path)]
+    table.main(arguments)
+    text = path.read_text()
+    assert f"`python3 -m clatune_meas.table {' '.join(arguments)}` from python/" in text
+    damping, coupling = read_table(path)
+    printed = [line.split() for line in capsys.readouterr().out.splitlines() if line[:3].strip().isdigit()]
+    assert [int(row[2]) for row in printed] == coupling[2:]
+    assert [int(row[1]) for row in printed] == damping[2:]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "expected one DAMPING_HALF"),
+    ("localparam logic [4:0] DAMPING_HALF  [16] = '{5'd4};\n"
+     "localparam logic [4:0] COUPLING_HALF [16] = '{5'd4};", "holds 1 entries"),
+    ("localparam logic [4:0] DAMPING_HALF  [16] = '{" + ", ".join(["5'd4"] * 15 + ["4"]) + "};\n"
+     "localparam logic [4:0] COUPLING_HALF [16] = '{" + ", ".join(["5'd4"] * 16) + "};", "is not 5'd"),
+    ("localparam logic [4:0] DAMPING_HALF  [16] = '{" + ", ".join(["5'd1"] * 16) + "};\n"
+     "localparam logic [4:0] COUPLING_HALF [16] = '{" + ", ".join(["5'd4"] * 16) + "};", "outside 2 to 30"),
+])
+def test_garbled_table_fails(text, reason):
+    with pytest.raises(TableError, match=reason):
+        parse_table(text, "case")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="cannot be read"):
+        read_table(tmp_path / "none.sv")

@@ -19,20 +19,37 @@ from clatune_meas.biquad import step_response
 CASES = ROOT / "tests" / "cases"
 
 
-def write_record(path, time, vout, vin):
-    lines = [" time            vout            vin            "]
-    lines += [f" {t:.8e}  {y:.8e}  {x:.8e} " for t, y, x in zip(time, vout, vin)]
+CYCLE = 3.125e-9
+EDGE  = 50e-12
+
+
+def write_record(path, time, vout, vin, trk=None):
+    columns = [time, vout, vin] + ([] if trk is None else [trk])
+    names = ["time", "vout", "vin"] + ([] if trk is None else ["trk"])
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + "  ".join(f"{value:.8e}" for value in row) + " " for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_step(path, fc, q, gain, delay, window, t_step=0.2e-6, amplitude=0.1, seed=5):
+def write_step(path, fc, q, gain, delay, window, frame=50e-9, amplitude=0.1, seed=5, trk=True):
+    """Biquad step launched in a track cycle, the model starting at its falling edge."""
     rng = np.random.default_rng(seed)
-    end = t_step + window + 0.1e-6
-    corners = [t_step - 25e-12, t_step + 25e-12]
+    t_sample = 4 * frame
+    t_step = t_sample - CYCLE / 2
+    end = t_sample + window + frame
+    ends = frame * np.arange(1, int(end / frame) + 1)
+    corners = np.concatenate([ends + offset for offset in (-CYCLE - EDGE / 2, -CYCLE, -CYCLE + EDGE / 2,
+                                                           -EDGE / 2, 0.0, EDGE / 2)]
+                             + [[t_step - EDGE / 2, t_step + EDGE / 2]])
+    corners = corners[corners < end]
     time = np.unique(np.concatenate([np.linspace(0, end, 3000), rng.uniform(0, end, 3000), corners]))
-    vin = amplitude * np.clip((time - t_step) / 50e-12 + 0.5, 0, 1)
-    vout = 0.3 + gain * amplitude * step_response(time - t_step - delay, fc, q)
-    write_record(path, time, vout, vin)
+    vin = amplitude * np.clip((time - t_step) / EDGE + 0.5, 0, 1)
+    vout = 0.3 + gain * amplitude * step_response(time - t_sample - delay, fc, q) * (time >= t_step)
+    position = np.mod(time, frame)
+    rise = np.clip((position - (frame - CYCLE)) / EDGE + 0.5, 0, 1)
+    fall = np.clip((frame - position) / EDGE + 0.5, 0, 1)
+    pulse = 1.2 * np.maximum(np.minimum(rise, fall), np.clip(0.5 - position / EDGE, 0, 1))
+    write_record(path, time, vout, vin, pulse if trk else None)
 
 
 def run(script, folder):
@@ -82,7 +99,7 @@ def test_tuning_missing_record(tmp_path):
 
 def test_tuning_garbled_records(tmp_path):
     tuning_records(tmp_path, 1.0, 1.0)
-    shutil.copy(CASES / "wave_short_row.txt", tmp_path / "step_n4.txt")
+    shutil.copy(CASES / "step_short_row.txt", tmp_path / "step_n4.txt")
     (tmp_path / "step_n15.txt").write_text("")
     result, figures = run("post_tuning.py", tmp_path)
     assert result.returncode != 0
@@ -91,10 +108,29 @@ def test_tuning_garbled_records(tmp_path):
     assert "step_n15.txt: file is empty" in result.stderr
 
 
+def test_tuning_record_without_trk(tmp_path):
+    tuning_records(tmp_path, 1.0, 1.0)
+    write_step(tmp_path / "step_n8.txt", 800e3, 0.72, -0.95, 18e-9, 2e-6, trk=False)
+    result, figures = run("post_tuning.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "step_n8.txt: header ['time', 'vout', 'vin'] lacks ['trk']" in result.stderr
+
+
+def test_tuning_record_short_of_its_window(tmp_path):
+    tuning_records(tmp_path, 1.0, 1.0)
+    write_step(tmp_path / "step_n4.txt", 400e3, 0.75, -0.95, 2e-9, 2e-6)
+    result, figures = run("post_tuning.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "step_n4.txt: record ends at" in result.stderr
+
+
 def test_tuning_record_without_step(tmp_path):
     tuning_records(tmp_path, 1.0, 1.0)
-    time = np.linspace(0, 3e-6, 500)
-    write_record(tmp_path / "step_n4.txt", time, np.full_like(time, 0.3), np.zeros_like(time))
+    time = np.linspace(0, 3.5e-6, 500)
+    write_record(tmp_path / "step_n4.txt", time, np.full_like(time, 0.3), np.zeros_like(time),
+                 np.zeros_like(time))
     result, figures = run("post_tuning.py", tmp_path)
     assert result.returncode != 0
     assert figures == {}
@@ -110,7 +146,7 @@ def test_tuning_record_without_step(tmp_path):
     (1.00, 1.02, 100 * (1 - 1 / 1.02)),
 ])
 def test_range_figures(tmp_path, scale_low, scale_high, error):
-    write_step(tmp_path / "step_low15.txt",  187.5e3 * scale_low, 0.69, -0.98, -110e-9, 6e-6)
+    write_step(tmp_path / "step_low15.txt",  187.5e3 * scale_low, 0.69, -0.98, -110e-9, 6e-6, 400e-9)
     write_step(tmp_path / "step_high15.txt", 1.5e6 * scale_high,  1.10, -0.98, 45e-9,   2e-6)
     result, figures = run("post_range.py", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -118,6 +154,15 @@ def test_range_figures(tmp_path, scale_low, scale_high, error):
     assert figures["fc_low_khz"] == pytest.approx(187.5 * scale_low, rel=2e-3)
     assert figures["fc_high_khz"] == pytest.approx(1500 * scale_high, rel=2e-3)
     assert figures["td_low_ns"] == pytest.approx(-110, abs=0.5)
+
+
+def test_range_records_swapped(tmp_path):
+    write_step(tmp_path / "step_high15.txt", 187.5e3, 0.69, -0.98, -110e-9, 6e-6, 400e-9)
+    write_step(tmp_path / "step_low15.txt",  1.5e6,   1.10, -0.98, 45e-9,   2e-6)
+    result, figures = run("post_range.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "step_low15.txt: trk rising edges are 50.00 ns apart, the frame is 400.00 ns" in result.stderr
 
 
 def test_range_missing_record(tmp_path):
@@ -173,3 +218,37 @@ def test_hd3_missing_record(tmp_path):
     assert result.returncode != 0
     assert figures == {}
     assert "hd3.txt: no such file" in result.stderr
+
+
+# --------------------------------------------------------------------------
+# Noise
+# --------------------------------------------------------------------------
+
+NOISE_PARTS = {"temp_c": 27.0, "c_int1": 84e-12, "cell_200k": 3.0e-12, "cell_white": 2.0e-12,
+               "ieq1": 1.0e-12, "ieq2": 1.0e-12, "out1_rms": 100e-6, "out2_rms": 150e-6,
+               "c_hold": 8e-12, "gm0": 1.14e-3}
+
+
+def test_noise_figures_follow_the_table(tmp_path):
+    from clatune_meas.table import read_table
+
+    for name, value in NOISE_PARTS.items():
+        (tmp_path / f"noise_{name}.txt").write_text(f"{name} = {value:.6e}\n")
+    result, figures = run("post_noise.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    _, coupling = read_table(ROOT / "rtl" / "pulsegen_table.sv")
+    assert figures["coupling_half"] == coupling[15]
+    assert figures["gm0_ms"] == pytest.approx(1.14, rel=1e-4)
+    # A1 held once on V1: 100 uV over sqrt(10 MHz), times |j w C1|/Gm1
+    assert figures["opamp_held_nv"] ** 2 == pytest.approx(
+        (31.623 * 0.09882) ** 2 + (47.434 * 1.0) ** 2, rel=1e-3)
+
+
+def test_noise_missing_part(tmp_path):
+    for name, value in NOISE_PARTS.items():
+        if name != "c_int1":
+            (tmp_path / f"noise_{name}.txt").write_text(f"{name} = {value:.6e}\n")
+    result, figures = run("post_noise.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "noise_c_int1.txt: cannot read" in result.stderr

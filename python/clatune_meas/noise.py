@@ -10,7 +10,8 @@ POSITIONS = ("input", "feedback", "damping", "coupling")
 
 def noise_sum(code, cycles, cell_on_nv, opamp1_out_nv, opamp2_out_nv, unity1_hz, unity2_hz,
               frequency=200e3, gm0=1e-3, c1=82e-12, c_hold=8e-12, cycle_time=3.125e-9,
-              temp_c=27.0, direct_nv=None, opamp_rms_uv=None):
+              temp_c=27.0, direct_nv=None, opamp_rms_uv=None, damping_cycles=None,
+              coupling_cycles=None):
     """Root sum of squares of the input-referred parts at one frequency, in nV/rtHz.
 
     cell_on_nv is one cell's input-referred density from .noise in the on
@@ -21,9 +22,14 @@ def noise_sum(code, cycles, cell_on_nv, opamp1_out_nv, opamp2_out_nv, unity1_hz,
     to the input, such as the op-amps' own noise and R_VG. opamp_rms_uv,
     a pair (A1, A2) of integrated output noise in uV rms, replaces the
     flat-density estimate of the held op-amp noise where it is given.
+    damping_cycles and coupling_cycles are the widths of those windows in
+    cycles (half a table entry), code where not given.
     Returns the total and a dict of every part.
     """
-    gm1 = gm3 = gm4 = gm0 * code / cycles
+    widths = {"input": code, "feedback": code,
+              "damping": damping_cycles or code, "coupling": coupling_cycles or code}
+    gm1 = gm4 = gm0 * code / cycles
+    gm3 = gm0 * widths["damping"] / cycles
     sample_rate = 1 / (cycles * cycle_time)
     omega = 2 * math.pi * frequency
     position_gain = {
@@ -39,7 +45,7 @@ def noise_sum(code, cycles, cell_on_nv, opamp1_out_nv, opamp2_out_nv, unity1_hz,
     # Radio, section 6.2.2, equation 6.8), so its input-referred power is N/n times.
     terms = {}
     for position in POSITIONS:
-        terms[f"cell_{position}"] = cell_on_nv * math.sqrt(cycles / code) * position_gain[position]
+        terms[f"cell_{position}"] = cell_on_nv * math.sqrt(cycles / widths[position]) * position_gain[position]
 
     # sampled kT/C of each cell
     kelvin = temp_c + 273.15
@@ -48,18 +54,18 @@ def noise_sum(code, cycles, cell_on_nv, opamp1_out_nv, opamp2_out_nv, unity1_hz,
         terms[f"ktc_{position}"] = ktc_nv * position_gain[position]
 
     # op-amp output noise held by the cells
-    sampled = {
-        "damping":  (opamp1_out_nv, unity1_hz),
-        "coupling": (opamp1_out_nv, unity1_hz),
-        "feedback": (opamp2_out_nv, unity2_hz),
-    }
-    for position, (density, unity) in sampled.items():
+    # Damping and coupling cells sample A1 at the same instant, so its noise is
+    # one error on V1. It refers to the input by |j w C1|/Gm1, not by the sum of
+    # the two positions.
+    held = {}
+    for name, density, unity, index in (("v1", opamp1_out_nv, unity1_hz, 0),
+                                        ("feedback", opamp2_out_nv, unity2_hz, 1)):
         if opamp_rms_uv is None:
-            held_nv = density * math.sqrt(math.pi / 2 * unity / (sample_rate / 2))
+            held[name] = density * math.sqrt(math.pi / 2 * unity / (sample_rate / 2))
         else:
-            rms_uv = opamp_rms_uv[0] if position in ("damping", "coupling") else opamp_rms_uv[1]
-            held_nv = 1e3 * rms_uv / math.sqrt(sample_rate / 2)
-        terms[f"opamp_{position}"] = held_nv * position_gain[position]
+            held[name] = 1e3 * opamp_rms_uv[index] / math.sqrt(sample_rate / 2)
+    terms["opamp_v1"] = held["v1"] * omega * c1 / gm1
+    terms["opamp_feedback"] = held["feedback"] * position_gain["feedback"]
 
     # parts referred already
     for name, value in (direct_nv or {}).items():

@@ -1,59 +1,51 @@
 # ==========================================================================
-# percycle.py  Per-cycle calculation of the ideal sampled filter
+# percycle.py  Per-cycle calculation of the common-sample filter
 # ==========================================================================
 
 import argparse
 import math
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
-from .figures import range_error, tuning_error, worst_abs
+from .figures import range_error, tuning_error
 from .fit import FitError, fit_step
 
 CYCLE       = 3.125e-9
+HALF        = CYCLE / 2
 HIGH_CYCLES = 16
 LOW_CYCLES  = 128
 CODES       = tuple(range(2, 16))
 RANGES      = {"high": HIGH_CYCLES, "low": LOW_CYCLES}
-BANK_CODES  = tuple(range(10, 16))
-BANK_Q      = 0.70
+TRK_HIGH    = 1.2
+ROOT        = Path(__file__).resolve().parents[2]
+TABLE_PATH  = ROOT / "rtl" / "pulsegen_table.sv"
 
+# state vector
+V1, V2, OUT1, OUT2, HELD_INPUT, HELD_FEEDBACK, HELD_DAMPING, HELD_COUPLING, INPUT = range(9)
+STATES = 9
+LOOP   = [V1, V2, OUT1, OUT2, HELD_FEEDBACK, HELD_DAMPING, HELD_COUPLING]
 
-@dataclass(frozen=True)
-class Group:
-    track: int
-    start: int
-
-
-@dataclass(frozen=True)
-class Schedule:
-    damping:  Group = Group(-1, 0)
-    feed:     Group = Group(4, 5)
-    coupling: Group = Group(11, 12)
+# Coupling widths in half cycles of the trial in the architecture, section 2
+# (n up to 8, then 8, 9, 10, 10, 11, 12 and 12 cycles).
+TRIAL_COUPLING = (4, 4) + tuple(2 * n for n in range(2, 9)) + (16, 18, 20, 20, 22, 24, 24)
 
 
 @dataclass(frozen=True)
 class Filter:
-    gm0:      float    = 1e-3
-    c1:       float    = 82e-12
-    c2:       float    = 137e-12
-    lag:      float    = 3.5e-9
-    residual: float    = 0.03
-    high:     Schedule = Schedule()
-    low:      Schedule = Schedule()
-    bank:     tuple    = ()
+    gm0:      float = 1.14e-3
+    c1:       float = 84e-12
+    c2:       float = 192e-12
+    lag:      float = 3.5e-9
+    residual: float = 0.002
+    coupling: tuple = TRIAL_COUPLING
+    damping:  tuple = None
 
-    def schedule(self, cycles):
-        return self.high if cycles == HIGH_CYCLES else self.low
-
-    def capacitors(self, code, cycles):
-        """C1 and C2 at a code. Bank entries are (range, code, C1, C2)."""
-        name = "high" if cycles == HIGH_CYCLES else "low"
-        for entry_range, entry_code, c1, c2 in self.bank:
-            if entry_range == name and entry_code == code:
-                return c1, c2
-        return self.c1, self.c2
+    def widths(self, code):
+        """Feed, damping and coupling windows in half cycles."""
+        damping = 2 * code if self.damping is None else self.damping[code]
+        return 2 * code, damping, self.coupling[code]
 
 
 # --------------------------------------------------------------------------
@@ -73,113 +65,134 @@ def window(code, cycles):
 
 
 # --------------------------------------------------------------------------
-# Simulation
+# Transition matrices
 # --------------------------------------------------------------------------
 
-def on_cycles(group, code, cycles):
-    """ON flag of every cycle of the frame for one group."""
-    return [(position - group.start) % cycles < code for position in range(cycles)]
+def on_flags(filt, code, cycles):
+    """(feed, damping, coupling) flags of every half cycle of the frame.
 
+    Every window ends with cycle N - 2 and the track cycle N - 1 has none.
+    """
+    last = 2 * cycles - 2
+    flags = []
+    for width in filt.widths(code):
+        if not 1 <= width <= last:
+            raise ValueError(f"window of {width} half cycles does not fit a frame of {cycles} cycles")
+        flags.append([last - width <= half < last for half in range(2 * cycles)])
+    return list(zip(*flags))
+
+
+def ramp(filt, flags, offsets):
+    """Matrices that carry the state over each offset into a half cycle."""
+    feed, damping, coupling = flags
+    slope1 = np.zeros(STATES)
+    slope1[HELD_INPUT] += feed * filt.gm0 / filt.c1
+    slope1[HELD_FEEDBACK] -= feed * filt.gm0 / filt.c1
+    slope1[HELD_DAMPING] -= damping * filt.gm0 / filt.c1
+    slope2 = np.zeros(STATES)
+    slope2[HELD_COUPLING] = coupling * filt.gm0 / filt.c2
+
+    matrices = []
+    for offset in np.atleast_1d(offsets):
+        # A first-order lag follows a ramp as ramp - slope tau plus a decaying start error.
+        decay = math.exp(-offset / filt.lag) if filt.lag > 0 else 0.0
+        lag_term = offset - filt.lag + decay * filt.lag if filt.lag > 0 else offset
+        matrix = np.eye(STATES)
+        matrix[V1] += offset * slope1
+        matrix[V2] += offset * slope2
+        for out, node, slope in ((OUT1, V1, slope1), (OUT2, V2, slope2)):
+            matrix[out] = slope * lag_term
+            matrix[out, node] += 1 - decay
+            matrix[out, out] += decay
+        matrices.append(matrix)
+    return matrices
+
+
+def sample_matrix(residual):
+    matrix = np.eye(STATES)
+    for held, source in ((HELD_INPUT, INPUT), (HELD_FEEDBACK, OUT2),
+                         (HELD_DAMPING, OUT1), (HELD_COUPLING, OUT1)):
+        matrix[held] = 0.0
+        matrix[held, source] = 1 - residual
+        matrix[held, held] = residual
+    return matrix
+
+
+def frame_matrices(filt, code, cycles, points=1):
+    """Frame matrix from one sample to the next, and the rows of vout within the frame.
+
+    The frame starts right after the common sample. Row j of the second
+    result gives vout at (j + 1) / points half cycles into the frame.
+    """
+    offsets = HALF * np.arange(1, points + 1) / points
+    cache = {}
+    frame = np.eye(STATES)
+    rows = []
+    for flags in on_flags(filt, code, cycles):
+        if flags not in cache:
+            cache[flags] = ramp(filt, flags, offsets)
+        steps = cache[flags]
+        rows.extend(step[OUT2] @ frame for step in steps)
+        frame = steps[-1] @ frame
+    return sample_matrix(filt.residual) @ frame, np.array(rows)
+
+
+def poles(filt, code, cycles=HIGH_CYCLES):
+    """Dominant pole pair per frame, with the fc and Q that it stands for."""
+    frame, _ = frame_matrices(filt, code, cycles)
+    eigenvalues = np.linalg.eigvals(frame[np.ix_(LOOP, LOOP)])
+    pair = eigenvalues[np.argsort(-np.abs(eigenvalues))[:2]]
+    s = np.log(pair.astype(complex)) / (cycles * CYCLE)
+    w0 = math.sqrt(abs((s[0] * s[1]).real))
+    q = w0 / -(s[0] + s[1]).real
+    return pair, w0 / (2 * math.pi), q
+
+
+# --------------------------------------------------------------------------
+# Step records
+# --------------------------------------------------------------------------
 
 def simulate_step(filt, code, cycles, duration, pre_frames=2, points=4, amplitude=1.0):
-    """Step launched at a frame start. Returns time, vout, vin and the step time."""
-    c1, c2 = filt.capacitors(code, cycles)
-    schedule = filt.schedule(cycles)
+    """Step launched in the middle of a track cycle, as the benches write it.
 
-    on_damping, on_feed, on_coupling = (on_cycles(group, code, cycles)
-                                        for group in (schedule.damping, schedule.feed, schedule.coupling))
-    track_damping, track_feed, track_coupling = (group.track % cycles
-                                                 for group in (schedule.damping, schedule.feed, schedule.coupling))
-    for on, track in ((on_damping, track_damping), (on_feed, track_feed), (on_coupling, track_coupling)):
-        if on[track]:
-            raise ValueError(f"a group is ON in its own track cycle {track} at n = {code}")
+    Returns a record {time, vout, vin, trk}. trk is high in cycle N - 1 of
+    every frame and is exactly at its mid level on each edge.
+    """
+    frame, rows = frame_matrices(filt, code, cycles, points)
+    frame_time = cycles * CYCLE
+    count = pre_frames + 2 + int(math.ceil(duration / frame_time))
+    t_step = (pre_frames + 1) * frame_time - HALF
 
-    t_step = pre_frames * cycles * CYCLE
-    total = pre_frames * cycles + int(math.ceil(duration / CYCLE)) + 1
-    eps = filt.residual
-    tau = filt.lag
-    offsets = CYCLE * np.arange(1, points + 1) / points
-    if tau > 0:
-        decay = np.exp(-offsets / tau)
-    else:
-        decay = np.zeros(points)
+    state = np.zeros(STATES)
+    vout = [np.zeros(1)]
+    for index in range(count):
+        if index == pre_frames:
+            state[INPUT] = amplitude
+        vout.append(rows @ state)
+        state = frame @ state
+    vout = np.concatenate(vout)
 
-    time = np.empty(total * points + 1)
-    vout = np.empty(total * points + 1)
-    time[0] = vout[0] = 0.0
-    v1 = v2 = out1 = out2 = 0.0
-    held_input = held_feedback = held_damping = held_coupling = 0.0
-
-    for index in range(total):
-        position = index % cycles
-        start = index * CYCLE
-        vin = amplitude if start >= t_step - 1e-3 * CYCLE else 0.0
-
-        # currents of this cycle
-        current1 = 0.0
-        if on_feed[position]:
-            current1 += filt.gm0 * (held_input - held_feedback)
-        if on_damping[position]:
-            current1 -= filt.gm0 * held_damping
-        current2 = filt.gm0 * held_coupling if on_coupling[position] else 0.0
-        slope1, slope2 = current1 / c1, current2 / c2
-
-        # ideal ramps and lagged outputs
-        # A first-order lag follows a ramp exactly as ramp - slope tau plus a decaying start error.
-        ideal2 = v2 + slope2 * offsets
-        lagged2 = ideal2 - slope2 * tau + (out2 - v2 + slope2 * tau) * decay
-        rows = slice(index * points + 1, (index + 1) * points + 1)
-        time[rows] = start + offsets
-        vout[rows] = lagged2
-
-        end1 = v1 + slope1 * CYCLE
-        out1 = end1 - slope1 * tau + (out1 - v1 + slope1 * tau) * decay[-1]
-        out2 = lagged2[-1]
-        v1, v2 = end1, ideal2[-1]
-
-        # samples at the end of each track cycle
-        if position == track_damping:
-            held_damping = (1 - eps) * out1 + eps * held_damping
-        if position == track_feed:
-            held_input = (1 - eps) * vin + eps * held_input
-            held_feedback = (1 - eps) * out2 + eps * held_feedback
-        if position == track_coupling:
-            held_coupling = (1 - eps) * out1 + eps * held_coupling
-
-    vin_record = np.where(time >= t_step, amplitude, 0.0)
-    return time, vout, vin_record, t_step
+    per_frame = 2 * cycles * points
+    time = np.arange(len(vout)) * (HALF / points)
+    position = np.arange(len(vout)) % per_frame
+    rise = (2 * cycles - 2) * points
+    trk = np.where(position > rise, TRK_HIGH, 0.0)
+    trk[position == rise] = TRK_HIGH / 2
+    trk[(position == 0) & (time > 0)] = TRK_HIGH / 2
+    vin = np.where(time > t_step, amplitude, 0.0)
+    vin[np.isclose(time, t_step, rtol=0, atol=HALF / points / 10)] = amplitude / 2
+    return {"time": time, "vout": vout, "vin": vin, "trk": trk}
 
 
 def step_fit(filt, code, cycles, span=None, free_dead_time=True):
     span = span or window(code, cycles)
-    time, vout, _, t_step = simulate_step(filt, code, cycles, span)
-    return fit_step(time, vout, t_step, 1.0, span, cycles * CYCLE, free_dead_time=free_dead_time)
+    record = simulate_step(filt, code, cycles, span)
+    return fit_step(record, span, cycles * CYCLE, free_dead_time=free_dead_time)
 
 
-# --------------------------------------------------------------------------
-# Figures
-# --------------------------------------------------------------------------
-
-def figures(filt, free_dead_time=True):
-    """Tuning (n = 4 and 8 against 15, high range), range and Q figures."""
-    fits = {code: step_fit(filt, code, HIGH_CYCLES, free_dead_time=free_dead_time) for code in (4, 8, 15)}
-    low = step_fit(filt, 15, LOW_CYCLES, free_dead_time=free_dead_time)
-    errors = tuning_error({code: fit.fc for code, fit in fits.items()})
-    _, worst = worst_abs(errors)
-    return {
-        "err4":   errors[4],
-        "err8":   errors[8],
-        "tuning": worst,
-        "range":  range_error(low.fc, fits[15].fc),
-        "q8":     fits[8].q,
-        "fits":   fits,
-        "low15":  low,
-    }
-
-
-def nominal_ratio(fit, code, cycles):
-    """Fitted fc over n x 100 kHz (high range) or n x 12.5 kHz (low range)."""
-    return fit.fc / (code * 100e3 * HIGH_CYCLES / cycles)
+def nominal_ratio(fc, code, cycles):
+    """fc over n x 100 kHz (high range) or n x 12.5 kHz (low range)."""
+    return fc / (code * 100e3 * HIGH_CYCLES / cycles)
 
 
 def sweep(filt, cycles, codes=CODES):
@@ -194,195 +207,128 @@ def sweep(filt, cycles, codes=CODES):
 
 
 # --------------------------------------------------------------------------
-# Capacitor bank
+# Grid
 # --------------------------------------------------------------------------
 
-def solve_bank(filt, codes, q_target, ratio_target, iterations=8, tolerance=2e-4):
-    """C1 and C2 per high-range code for a target Q and fc/(n x 100 kHz).
-
-    Newton steps on log(C1/C2) and log(C1 C2), with a finite-difference
-    Jacobian, from the unbanked values. Codes are solved in turn.
-    """
-    bank = list(filt.bank)
-    for code in codes:
-        guess = np.array([math.log(filt.c1 / filt.c2), math.log(filt.c1 * filt.c2)])
-
-        def miss(point):
-            c1 = math.exp((point[1] + point[0]) / 2)
-            c2 = math.exp((point[1] - point[0]) / 2)
-            trial = replace(filt, bank=tuple(bank) + (("high", code, c1, c2),))
-            fit = step_fit(trial, code, HIGH_CYCLES)
-            error = np.array([math.log(fit.q / q_target),
-                              math.log(nominal_ratio(fit, code, HIGH_CYCLES) / ratio_target)])
-            return error, (c1, c2)
-
-        for _ in range(iterations):
-            error, capacitors = miss(guess)
-            if np.max(np.abs(error)) < tolerance:
-                break
-            jacobian = np.empty((2, 2))
-            for axis in range(2):
-                step = np.zeros(2)
-                step[axis] = 0.02
-                jacobian[:, axis] = (miss(guess + step)[0] - error) / 0.02
-            guess = guess - np.linalg.solve(jacobian, error)
-        bank.append(("high", code) + capacitors)
-    return tuple(bank)
+GM_SCALES = {"-12 %": 0.88, "nominal": 1.0, "+14 %": 1.14}
+LAGS      = (3.0e-9, 4.1e-9, 5.2e-9)
+RESIDUALS = (0.0, 0.01, 0.02)
 
 
-def scan(filt, count=10):
-    """Spread of fc ratios at n = 4, 8 and low-range 15 for every F and C track.
-
-    The damping group keeps track N - 1, and every window starts right
-    after its own track cycle. Returns the `count` smallest spreads.
-    """
-    rows = []
-    for feed in range(HIGH_CYCLES):
-        for coupling in range(HIGH_CYCLES):
-            schedule = Schedule(Group(-1, 0), Group(feed, feed + 1), Group(coupling, coupling + 1))
-            trial = replace(filt, high=schedule, low=schedule, bank=())
-            try:
-                ratios = [nominal_ratio(step_fit(trial, code, cycles), code, cycles)
-                          for code, cycles in ((4, HIGH_CYCLES), (8, HIGH_CYCLES), (15, LOW_CYCLES))]
-            except (FitError, ValueError):
-                continue
-            rows.append((max(ratios) / min(ratios), feed, coupling, ratios))
-    return sorted(rows)[:count]
+def grid_point(filt, scale, lag, residual):
+    """Fits of every code in both ranges at one point of the grid."""
+    # Gm0/C moves as one, so Gm0 carries the whole shift.
+    trial = replace(filt, gm0=filt.gm0 * scale, lag=lag, residual=residual)
+    high, low = sweep(trial, HIGH_CYCLES), sweep(trial, LOW_CYCLES)
+    failed = [f"{name} n = {code}: {fit}" for name, fits in (("high", high), ("low", low))
+              for code, fit in fits.items() if isinstance(fit, Exception)]
+    if failed:
+        raise FitError("; ".join(failed))
+    tracking = tuning_error({code: high[code].fc for code in range(4, 16)})
+    return {"high": high, "low": low, "tracking": tracking,
+            "range": range_error(low[15].fc, high[15].fc)}
 
 
-# --------------------------------------------------------------------------
-# Configurations
-# --------------------------------------------------------------------------
+def spread(values, scale=1.0, digits=1, signed=False):
+    low, high = min(values) * scale, max(values) * scale
+    form = f"{{:{'+' if signed else ''}.{digits}f}}"
+    if form.format(low) == form.format(high):
+        return form.format(low)
+    return f"{form.format(low)} to {form.format(high)}"
 
-DESIGN = Filter()
 
-# Revised schedule: F and C sit 7 and 13 cycles after the damping track.
-# Of all 256 track pairs (the scan command) this gives the smallest spread of
-# fc ratios at n = 4, 8 and low-range 15 with fc within 3 % of n x 100 kHz.
-# The input is sampled in cycle 0 so that the n = 15 dead time stays inside
-# one frame at 5 ns of lag. The bank lowers C1/C2 at high codes to hold Q
-# near 0.70, and raises C1 C2 to hold fc.
-REVISED_SCHEDULE = Schedule(damping=Group(-7, -6), feed=Group(0, 1), coupling=Group(6, 7))
-REVISED_BANK = (
-    # range   n   C1        C2
-    ("high", 10, 78.0e-12, 146.5e-12),
-    ("high", 11, 76.0e-12, 152.0e-12),
-    ("high", 12, 74.0e-12, 159.0e-12),
-    ("high", 13, 71.5e-12, 169.5e-12),
-    ("high", 14, 69.0e-12, 183.0e-12),
-    ("high", 15, 67.0e-12, 196.0e-12),
-)
-REVISED = Filter(high=REVISED_SCHEDULE, low=REVISED_SCHEDULE, bank=REVISED_BANK)
+def print_grid(filt):
+    print(f"Gm0 {filt.gm0 * 1e3:.3f} mS, C1 {filt.c1 * 1e12:.1f} pF, C2 {filt.c2 * 1e12:.1f} pF, "
+          f"lag {spread(LAGS, 1e9)} ns, residual {spread(RESIDUALS, 100)} %")
+    print("coupling half cycles " + " ".join(f"{filt.coupling[code]}" for code in CODES))
+    print("damping half cycles  " + " ".join(f"{filt.widths(code)[1]}" for code in CODES))
+    summary = []
+    for label, scale in GM_SCALES.items():
+        points = [grid_point(filt, scale, lag, residual) for lag in LAGS for residual in RESIDUALS]
+        print()
+        print(f"Gm0/C {label}")
+        print(f"{'n':>3} | {'high fc kHz':>17} {'ratio':>15} {'Q':>13} {'td ns':>13}"
+              f" | {'low fc kHz':>15} {'ratio':>15} {'Q':>13} {'td ns':>17} | {'tracking %':>13}")
+        for code in CODES:
+            columns = []
+            for name in ("high", "low"):
+                cycles = RANGES[name]
+                fits = [point[name][code] for point in points]
+                columns.append(
+                    f"{spread([fit.fc for fit in fits], 1e-3):>{17 if name == 'high' else 15}} "
+                    f"{spread([nominal_ratio(fit.fc, code, cycles) for fit in fits], 1, 3):>15} "
+                    f"{spread([fit.q for fit in fits], 1, 3):>13} "
+                    f"{spread([fit.dead_time for fit in fits], 1e9):>{13 if name == 'high' else 17}}")
+            tracking = ""
+            if 4 <= code <= 14:
+                tracking = spread([point["tracking"][code] for point in points], 100, 1, True)
+            print(f"{code:3d} | {columns[0]} | {columns[1]} | {tracking:>13}")
+        every = [point["tracking"][code] for point in points for code in range(4, 15)]
+        q_every = [point[name][code].q for point in points for name in ("high", "low") for code in range(4, 16)]
+        summary.append((label,
+                        spread([point["high"][8].fc for point in points], 1e-3, 0),
+                        spread([point["tracking"][4] for point in points], 100, 1, True),
+                        spread([point["tracking"][8] for point in points], 100, 1, True),
+                        spread(every, 100, 1, True),
+                        spread([point["high"][8].q for point in points], 1, 2),
+                        spread(q_every, 1, 2),
+                        spread([point["range"] for point in points], 100, 1, True)))
+    print()
+    header = ("Gm0/C", "fc8 kHz", "track 4 %", "track 8 %", "track 4-14 %", "Q8", "Q 4-15", "range %")
+    widths = (8, 10, 13, 13, 14, 11, 11, 13)
+    print(" ".join(f"{name:>{width}}" for name, width in zip(header, widths)))
+    for row in summary:
+        print(" ".join(f"{value:>{width}}" for value, width in zip(row, widths)))
 
-CONFIGURATIONS = {"design": DESIGN, "revised": REVISED}
-CORNERS = [(lag, residual) for lag in (2e-9, 3.5e-9, 5e-9) for residual in (0.0, 0.03, 0.05)]
+
+def print_table(filt):
+    print(f"Gm0 {filt.gm0 * 1e3:.3f} mS, C1 {filt.c1 * 1e12:.1f} pF, C2 {filt.c2 * 1e12:.1f} pF, "
+          f"lag {filt.lag * 1e9:.2f} ns, residual {100 * filt.residual:.2f} %")
+    print(f"{'n':>3} {'D':>3} {'C':>3} | {'high fc kHz':>11} {'ratio':>6} {'Q':>6} {'td ns':>6}"
+          f" | {'low fc kHz':>10} {'ratio':>6} {'Q':>6} {'td ns':>7} | {'pole fc':>8} {'pole Q':>6}")
+    high, low = sweep(filt, HIGH_CYCLES), sweep(filt, LOW_CYCLES)
+    for code in CODES:
+        columns = []
+        for fit, cycles in ((high[code], HIGH_CYCLES), (low[code], LOW_CYCLES)):
+            if isinstance(fit, Exception):
+                columns.append(f"{'no fit':>31}")
+            else:
+                columns.append(f"{fit.fc / 1e3:10.1f} {nominal_ratio(fit.fc, code, cycles):6.3f} "
+                               f"{fit.q:6.3f} {fit.dead_time * 1e9:6.1f}")
+        _, fc, q = poles(filt, code)
+        _, damping, coupling = filt.widths(code)
+        print(f"{code:3d} {damping:3d} {coupling:3d} | {columns[0]} | {columns[1]} | {fc / 1e3:8.1f} {q:6.3f}")
 
 
 # --------------------------------------------------------------------------
 # Command
 # --------------------------------------------------------------------------
 
-def describe(filt):
-    lines = []
-    for name in ("high", "low"):
-        cycles = RANGES[name]
-        schedule = filt.schedule(cycles)
-        groups = ", ".join(f"{label} track {group.track % cycles} on from {group.start % cycles}"
-                           for label, group in (("D", schedule.damping), ("F", schedule.feed),
-                                                ("C", schedule.coupling)))
-        lines.append(f"{name} range: {groups}")
-    for entry_range, code, c1, c2 in filt.bank:
-        lines.append(f"bank {entry_range} n = {code:2d}: C1 {c1 * 1e12:6.2f} pF  C2 {c2 * 1e12:6.2f} pF")
-    return lines
-
-
-def format_fit(fit, code, cycles):
-    if isinstance(fit, Exception):
-        return f"{'no fit':>33}"
-    return (f"{fit.fc / 1e3:9.1f} {nominal_ratio(fit, code, cycles):7.4f} "
-            f"{fit.q:6.3f} {fit.dead_time * 1e9:7.1f}")
-
-
-def print_table(filt):
-    print(f"Gm0 {filt.gm0 * 1e3:.3f} mS, C1 {filt.c1 * 1e12:.1f} pF, C2 {filt.c2 * 1e12:.1f} pF, "
-          f"lag {filt.lag * 1e9:.1f} ns, track residual {100 * filt.residual:.0f} %")
-    print(f"{'n':>3} | {'high fc kHz':>11} {'ratio':>5} {'Q':>6} {'td ns':>7}"
-          f" | {'low fc kHz':>11} {'ratio':>5} {'Q':>6} {'td ns':>7}")
-    high, low = sweep(filt, HIGH_CYCLES), sweep(filt, LOW_CYCLES)
-    for code in CODES:
-        print(f"{code:3d} | {format_fit(high[code], code, HIGH_CYCLES)}"
-              f" | {format_fit(low[code], code, LOW_CYCLES)}")
-
-
-def print_figures(filt, free_dead_time=True):
-    result = figures(filt, free_dead_time=free_dead_time)
-    td = {code: fit.dead_time * 1e9 for code, fit in result["fits"].items()}
-    print(f"lag {filt.lag * 1e9:.1f} ns, residual {100 * filt.residual:.0f} %: "
-          f"err4 {100 * result['err4']:+.2f} %  err8 {100 * result['err8']:+.2f} %  "
-          f"range {100 * result['range']:+.2f} %  q8 {result['q8']:.3f}  "
-          f"q15 {result['fits'][15].q:.3f}  q15 low {result['low15'].q:.3f}  "
-          f"td {td[4]:.1f} / {td[8]:.1f} / {td[15]:.1f} / {result['low15'].dead_time * 1e9:.1f} ns")
-
-
-def print_corners(filt):
-    for lag, residual in CORNERS:
-        trial = replace(filt, lag=lag, residual=residual)
-        try:
-            print_figures(trial)
-        except FitError as error:
-            print(f"lag {lag * 1e9:.1f} ns, residual {100 * residual:.0f} %: no fit ({error})")
-        qs = [fit.q for cycles in (HIGH_CYCLES, LOW_CYCLES)
-              for fit in sweep(trial, cycles).values() if not isinstance(fit, Exception)]
-        print(f"    Q over codes 2 to 15, both ranges: {min(qs):.3f} to {max(qs):.3f} ({len(qs)} of 28 fitted)")
-
-
 def main(argv=None):
+    from .table import TableError, read_table
+
     parser = argparse.ArgumentParser(prog="python3 -m clatune_meas.percycle",
-                                     description="Per-cycle calculation of the ideal sampled filter")
-    parser.add_argument("command", choices=("figures", "table", "corners", "bank", "scan"))
-    parser.add_argument("--config", choices=sorted(CONFIGURATIONS), default="design")
-    parser.add_argument("--lag", type=float, help="op-amp lag in ns")
-    parser.add_argument("--residual", type=float, help="track residual as a fraction")
-    parser.add_argument("--fixed-dead-time", action="store_true", help="fit with td = 0")
-    parser.add_argument("--c1", type=float, help="C1 in pF")
-    parser.add_argument("--c2", type=float, help="C2 in pF")
-    parser.add_argument("--gm0", type=float, help="Gm0 in mS")
+                                     description="Per-cycle calculation of the common-sample filter")
+    parser.add_argument("command", choices=("table", "grid"))
+    parser.add_argument("--gm0", type=float, default=1.14, help="Gm0 in mS")
+    parser.add_argument("--c1", type=float, default=84.0, help="C1 in pF")
+    parser.add_argument("--c2", type=float, default=192.0, help="C2 in pF")
+    parser.add_argument("--lag", type=float, default=3.5, help="op-amp lag in ns")
+    parser.add_argument("--residual", type=float, default=0.002, help="track residual as a fraction")
+    parser.add_argument("--table", default=str(TABLE_PATH), help="window table (SystemVerilog)")
     arguments = parser.parse_args(argv)
 
-    filt = CONFIGURATIONS[arguments.config]
-    if arguments.lag is not None:
-        filt = replace(filt, lag=arguments.lag * 1e-9)
-    if arguments.residual is not None:
-        filt = replace(filt, residual=arguments.residual)
-    if arguments.c1 is not None:
-        filt = replace(filt, c1=arguments.c1 * 1e-12)
-    if arguments.c2 is not None:
-        filt = replace(filt, c2=arguments.c2 * 1e-12)
-    if arguments.gm0 is not None:
-        filt = replace(filt, gm0=arguments.gm0 * 1e-3)
-    for line in describe(filt):
-        print(line)
-
-    if arguments.command == "figures":
-        print_figures(filt, free_dead_time=not arguments.fixed_dead_time)
-    elif arguments.command == "table":
+    try:
+        damping, coupling = read_table(arguments.table)
+    except TableError as error:
+        parser.exit(1, f"percycle: error: {error}\n")
+    filt = Filter(gm0=arguments.gm0 * 1e-3, c1=arguments.c1 * 1e-12, c2=arguments.c2 * 1e-12,
+                  lag=arguments.lag * 1e-9, residual=arguments.residual,
+                  coupling=tuple(coupling), damping=tuple(damping))
+    if arguments.command == "table":
         print_table(filt)
-    elif arguments.command == "corners":
-        print_corners(filt)
-    elif arguments.command == "scan":
-        print(f"{'spread':>7} {'F track':>7} {'C track':>7}   ratios at n = 4, 8, low 15")
-        for spread, feed, coupling, ratios in scan(filt):
-            print(f"{spread:7.4f} {feed:7d} {coupling:7d}   " + "  ".join(f"{ratio:.4f}" for ratio in ratios))
     else:
-        unbanked = replace(filt, bank=())
-        result = figures(unbanked)
-        ratios = [nominal_ratio(result["fits"][4], 4, HIGH_CYCLES),
-                  nominal_ratio(result["fits"][8], 8, HIGH_CYCLES),
-                  nominal_ratio(result["low15"], 15, LOW_CYCLES)]
-        target = math.sqrt(max(ratios) * min(ratios))
-        print(f"fc/(n x 100 kHz) target {target:.4f}")
-        for line in describe(replace(unbanked, bank=solve_bank(unbanked, BANK_CODES, BANK_Q, target))):
-            print(line)
+        print_grid(filt)
 
 
 if __name__ == "__main__":

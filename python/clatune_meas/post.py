@@ -7,10 +7,12 @@ import sys
 from pathlib import Path
 
 from .figures import FigureError
-from .fit import FitError, fit_step, find_step
+from .fit import FitError, fit_step
+from .table import TableError
 from .waveform import WaveformError, read_waveform
 
-MEASUREMENT_ERRORS = (WaveformError, FitError, FigureError)
+MEASUREMENT_ERRORS = (WaveformError, FitError, FigureError, TableError)
+STEP_COLUMNS       = ("time", "vout", "vin", "trk")
 
 
 def run_folder():
@@ -41,10 +43,9 @@ def read_printed(path, name):
 
 def measure_step(path, window, frame):
     """Read one step record and fit it. Every error names the file."""
-    record = read_waveform(path)
+    record = read_waveform(path, columns=STEP_COLUMNS)
     try:
-        t_step, amplitude = find_step(record["time"], record["vin"])
-        return fit_step(record["time"], record["vout"], t_step, amplitude, window, frame)
+        return fit_step(record, window, frame)
     except (FitError, FigureError) as error:
         raise type(error)(f"{path}: {error}") from None
 

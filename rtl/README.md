@@ -2,113 +2,115 @@
 
 ## 1. Design
 
-`pulsegen` makes the track and steer pulses of the three cell groups (D, F and C) and the two
-CMFB phases of clatune from the 320 MHz clock (cycle 3.125 ns). A cycle counter runs through a
-frame of N = 16 cycles (50 ns) in the high range or N = 128 cycles (400 ns) in the low range.
-Code and range are sampled only on the edge that starts cycle 0 of a frame.
+`pulsegen` makes the track pulse, the steering windows of the three cell groups (D, F and C) and
+the two CMFB phases of clatune from the 320 MHz clock (cycle 3.125 ns). A cycle counter runs
+through a frame of N = 16 cycles (50 ns) in the high range or N = 128 cycles (400 ns) in the low
+range. Cycle k of a frame is the clock period that follows its rising edge k. Code and range are
+sampled only on the edge that starts cycle 0, and a frame always runs whole on the values sampled
+there.
 
-Each ON window has its own down-counter, loaded with n when the window opens. A window that runs
-past the end of its frame therefore keeps the width of the frame that opened it, and a change of
-code or range never gives a runt or a stretched pulse. Every output is driven directly by a flop.
+Every cell samples in the same cycle, the last of the frame. Each steering window ends at the
+rising edge that starts that track cycle, so no window crosses a frame boundary and a change of
+code or range can neither cut a window short nor stretch one. On the frame start edge the widths
+come straight from the code pins, so a window that opens in cycle 0 (on_f at n = 15 in the high
+range) already has the new code.
+
+The widths of the D and C windows are counted in half cycles and taken from `pulsegen_table.sv`. A
+window with an odd count opens at the falling clock edge in the middle of a cycle. That first half
+cycle comes from a falling-edge flop that stays high for a whole cycle, and the window is the OR of
+it and a rising-edge flop. The two overlap by half a cycle, so the OR cannot glitch. on_d and on_c
+are driven through that OR gate, and every other output comes straight from a flop.
 
 ## 2. Ports
 
 The ports of `pulsegen` are listed below.
 
-| port      | direction | function                                           |
-|-----------|-----------|----------------------------------------------------|
-| clk       | in        | 320 MHz clock, outputs change on its rising edge   |
-| rst_n     | in        | reset, active low, asserted asynchronously         |
-| range     | in        | 0 for the high range (N = 16), 1 for the low range (N = 128) |
-| code[3:0] | in        | width n of the ON windows, codes 0 and 1 act as 2  |
-| trk_d     | out       | track, group D (damping)                           |
-| on_d      | out       | steer, group D                                     |
-| trk_f     | out       | track, group F (input and feedback)                |
-| on_f      | out       | steer, group F                                     |
-| trk_c     | out       | track, group C (coupling)                          |
-| on_c      | out       | steer, group C                                     |
-| cm1, cm2  | out       | CMFB phases of both op-amps                        |
+| port      | direction | function                                                      |
+|-----------|-----------|---------------------------------------------------------------|
+| clk       | in        | 320 MHz clock                                                 |
+| rst_n     | in        | reset, active low, asserted asynchronously                    |
+| range     | in        | 0 for the high range (N = 16), 1 for the low range (N = 128)  |
+| code[3:0] | in        | tuning code n, codes 0 and 1 act as 2                         |
+| trk       | out       | track, every cell                                             |
+| on_d      | out       | steer, group D (damping)                                      |
+| on_f      | out       | steer, group F (input and feedback)                           |
+| on_c      | out       | steer, group C (coupling)                                     |
+| cm1, cm2  | out       | CMFB phases of both op-amps                                   |
 
 ## 3. Frame schedule
 
-Cycle c of a frame is the clock period that follows the rising edge starting it. The outputs are
-high in the cycles below, the same cycle numbers serving both ranges.
+With w = max(n, 2), the outputs are high in the cycles below, in both ranges.
 
-| output | high in cycles (mod N) |
-|--------|------------------------|
-| trk_d  | N − 1                  |
-| on_d   | 0 to n − 1             |
-| trk_f  | 4                      |
-| on_f   | 5 to n + 4             |
-| trk_c  | 11                     |
-| on_c   | 12 to n + 11           |
-| cm1    | 1 and 2                |
-| cm2    | 7 and 8                |
+| output | high                                                             |
+|--------|------------------------------------------------------------------|
+| trk    | cycle N − 1                                                      |
+| on_f   | cycles N − 1 − w to N − 2                                        |
+| on_d   | the last DAMPING_HALF[w] half cycles before cycle N − 1          |
+| on_c   | the last COUPLING_HALF[w] half cycles before cycle N − 1         |
+| cm1    | cycles 1 and 2                                                   |
+| cm2    | cycles 7 and 8                                                   |
 
-In the high range, on_f and on_c run into the next frame at large n (on_f at n = 15 covers cycles
-5 to 15 and 0 to 3). Each group's ON window ends before its next track cycle at every code.
+An even count of h half cycles opens its window on the rising edge of cycle N − 1 − h/2. An odd
+count opens it on the falling edge in cycle N − 2 − (h − 1)/2.
 
-## 4. Reset
+## 4. Width table
 
-While rst_n is low every output is low, so all cells dump and none tracks. The release of rst_n
-is retimed by two flops. Counting as edge 1 the first rising edge of clk that samples rst_n high,
-edges 1 and 2 leave every output low, and edge 3 starts cycle 0 of the first frame (on_d rises,
-and code and range are sampled). In the Verilator co-simulation every flop starts at zero, which
-is the reset state, so a run that never asserts rst_n also starts its first frame on the third
-edge.
+`pulsegen_table.sv` holds the package `pulsegen_table` with the arrays DAMPING_HALF and
+COUPLING_HALF, 16 entries each, indexed by w. It is written by `python3 -m clatune_meas.table`
+from `python/` and must be read ahead of `pulsegen.sv`. Entries 0 and 1 repeat entry 2.
 
-## 5. Co-simulation
+Every entry must lie between 2 and 30 half cycles. At 30 the window fills cycles 0 to 14 of a
+high-range frame, and a single half cycle cannot be made without running into the track cycle.
+The module holds any entry outside that range to the nearer limit.
+
+## 5. Reset
+
+While rst_n is low every output is low, so all cells dump and none tracks. Assertion clears every
+flop at once. The release is retimed by two flops. Counting as edge 1 the first rising edge of clk
+that samples rst_n high, edges 1 and 2 leave every output low, and edge 3 starts cycle 0 of the
+first frame, where code and range are sampled. The first trk is therefore high from edge N + 2. In
+the Verilator co-simulation every flop starts at zero, which holds the generator in reset, so a run
+that never asserts rst_n also starts its first frame on edge 3.
+
+## 6. Co-simulation
 
 `make cosim` builds `build/cosim/pulsegen_cosim.so` for the XSPICE `d_cosim` model. It runs the
-Verilator steps of ngspice's `vlnggen` script on `pulsegen_cosim.sv`, a wrapper with one input
-vector and one output vector. The shim maps element 0 of each vector in the SPICE instance to the
-most significant bit, so the instance lists its nodes in this order:
+Verilator steps of ngspice's `vlnggen` script on `pulsegen_table.sv`, `pulsegen_cosim.sv` and
+`pulsegen.sv`. The wrapper has one input vector and one output vector, and the shim maps element 0
+of each vector in the SPICE instance to the most significant bit. The instance therefore lists its
+nodes in the order below.
 
-| vector  | SPICE order                                             |
-|---------|---------------------------------------------------------|
-| input   | clk rst_n range code3 code2 code1 code0                 |
-| output  | trk_d on_d trk_f on_f trk_c on_c cm1 cm2                |
+| vector  | SPICE order                              |
+|---------|------------------------------------------|
+| input   | clk rst_n range code3 code2 code1 code0  |
+| output  | trk on_d on_f on_c cm1 cm2               |
 
-The benches use the subcircuit `gen` in `benches/gen.sp`, which senses its inputs at vddd/2, runs
-the library through `d_cosim`, gives the outputs 100 ps edges and drives each through a kit
-`sg13g2_buf_1` at transistor level. The deck defines the model at top level:
+A regenerated table changes the library, so `make cosim` must be run again after it. The library
+alone, run through ideal bridges in ngspice, gave the same half cycles as the testbench at codes 12
+and 14, including the falling-edge start of on_c at code 12.
 
-```
-.model pulsegen_cosim d_cosim simulation="$ROOT/build/cosim/pulsegen_cosim.so"
-```
+Each `tran` in a deck restarts the Verilator model from its zero state. Note that `reset`
+discards every earlier `alter`, so each step of a deck must set all four code sources again.
 
-The fixture was run alone, with 5 fF on each output, a clock of PULSE(0 vddd 0 50p 50p 1.5125n
-3.125n), rst_n rising from 10.00 to 10.05 ns and `tran 20p`. Edge 3 after the release is the
-clock edge at 18.75 ns. The timing at each corner is given below.
+## 7. Verification
 
-| corner              | first frame start (on_d at vddd/2) | clk to output at vddd/2 |
-|---------------------|------------------------------------|-------------------------|
-| tt, 1.2 V, 27 °C    | 19.908 ns                          | 1.13 ns                 |
-| ss, 1.08 V, −40 °C  | 19.942 ns                          | 1.17 ns                 |
-| ff, 1.32 V, 105 °C  | 19.889 ns                          | 1.11 ns                 |
+`tests/test_pulsegen.py` builds the RTL with `verilator --binary` and the file-driven testbench
+`tests/pulsegen_driver.sv`. It logs the outputs before and after both edges of every cycle and
+compares them with a Python model of the schedule, which reads its widths from the table file. The
+cases are listed below.
 
-The CPU time of the fixture alone over 1 µs at tt depends on the time step of the run, as the
-next table shows.
+| case         | content                                                                  |
+|--------------|--------------------------------------------------------------------------|
+| code         | every code in both ranges                                                |
+| code change  | changes at a frame start, one edge after it, in the track cycle and inside the windows |
+| range change | the same positions for a change of range                                 |
+| reset        | assertion just after a window opens in either range, a one-cycle reset, a release cut short |
+| power up     | no reset pulse, as in the co-simulation                                  |
+| random       | a seeded sequence of codes, ranges and resets                            |
 
-| run                                   | time points per µs | CPU per simulated µs |
-|---------------------------------------|--------------------|----------------------|
-| `tran 20p 1u`                         | 55,800             | 47 s                 |
-| `tran 100p 1u`                        | 18,600             | 19 s                 |
-| `tran 100p 1u`, gear, reltol 1e-4     | 28,000             | 28 s                 |
+The timing cases run on the committed table and on a test table with an odd count at every entry,
+written to `build/tests/pulsegen/`. A third test table with entries outside 2 to 30 checks the
+limits.
 
-Note that 1.0 ns of the clock-to-output delay is the default `delay` of `d_cosim`. Almost all of
-the CPU time is spent in the eight buffers, since the bridges and the Verilator model alone took
-0.4 s per µs.
-
-Each `tran` in a deck restarts the Verilator model from its zero state. A sequence of `tran`,
-`reset`, `alter` of the code sources and a second `tran` gave the same waveforms as a fresh run
-with that code, to the last digit, for codes 4, 8 and 15, and so did the same sequence without
-`reset`. Note that `reset` discards every earlier
-`alter`, so each step must set all four code sources again.
-
-## 6. Verification
-
-`tests/test_pulsegen.py` builds the RTL with `verilator --binary` and a file-driven testbench,
-and compares the outputs before and after every rising edge with a Python model of the schedule.
-It covers n = 2, 8 and 15 in both ranges, code and range changes in mid-frame, codes 0 and 1,
-reset in the middle of a window that spans two frames, and a seeded random sequence.
+The module must also pass `verilator --lint-only -Wall` and Yosys with `read_slang`, reading
+`pulsegen_table.sv` first.
