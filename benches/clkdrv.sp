@@ -13,7 +13,7 @@ VDD    vdd   0  {vdd}
 VDDD   vddd  0  {vddd}
 VTL    tl    0  PULSE(0 {vddd} 2n 100p 100p 3.025n 50n)
 VOL    ol    0  PULSE(0 {vddd} 5.125n 100p 100p 24.9n 50n)
-XBT    trk_l tl vddd 0 sg13g2_buf_1
+XBT    trk_l tl vddd 0 sg13g2_buf_4
 XBO    on_l  ol vddd 0 sg13g2_buf_1
 
 * the driver loaded by a real cell

@@ -15,7 +15,7 @@ IBIAS  vdd   ibias 20u
 * --------------------------------------------------------------------------
 * Clock, reset and code
 * --------------------------------------------------------------------------
-VCLK   clk   0  PULSE(0 {vddd} 0 50p 50p 1.5125n 3.125n)
+ACLK   vddd  clk  gen_clock
 VRSTN  rst_n 0  PWL(0 0 10n 0 10.05n {vddd})
 .param code=8
 VCODE3 code3 0  {vddd*(floor(code/8)-2*floor(code/16))}

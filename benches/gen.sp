@@ -4,7 +4,8 @@
 *
 * The deck defines the d_cosim model at top level, with its delay:
 *   .model pulsegen_cosim d_cosim simulation="$ROOT/build/cosim/pulsegen_cosim.so" delay=150p
-* and the global parameter vddd. Inputs switch at vddd/2 and every output
+* and the global parameter vddd. The clock clk is a digital node, driven from
+* the deck by gen_clock below. Other inputs switch at vddd/2 and every output
 * leaves through a kit buffer on vddd.
 
 .subckt gen clk rst_n range code3 code2 code1 code0
@@ -14,9 +15,9 @@
 * Input thresholds
 * --------------------------------------------------------------------------
 
-Ain [%vd(clk vss) %vd(rst_n vss) %vd(range vss)
+Ain [%vd(rst_n vss) %vd(range vss)
 +    %vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss)]
-+   [bit_clk bit_rst_n bit_range bit_code3 bit_code2 bit_code1 bit_code0]
++   [bit_rst_n bit_range bit_code3 bit_code2 bit_code1 bit_code0]
 +   gen_sense
 
 .model gen_sense adc_bridge (in_low={vddd/2} in_high={vddd/2}
@@ -27,7 +28,7 @@ Ain [%vd(clk vss) %vd(rst_n vss) %vd(range vss)
 * --------------------------------------------------------------------------
 
 * Element 0 of each vector is the wrapper's most significant bit.
-Acore [bit_clk bit_rst_n bit_range bit_code3 bit_code2 bit_code1 bit_code0]
+Acore [clk bit_rst_n bit_range bit_code3 bit_code2 bit_code1 bit_code0]
 +     [bit_trk bit_on_d bit_on_f bit_on_c bit_cm1 bit_cm2]
 +     pulsegen_cosim
 
@@ -55,3 +56,16 @@ Xb5 cm1   pre_cm1   vddd vss sg13g2_buf_1  ; two CMFB switch sets
 Xb6 cm2   pre_cm2   vddd vss sg13g2_buf_1  ; two CMFB switch sets
 
 .ends gen
+
+* --------------------------------------------------------------------------
+* Bench clock
+* --------------------------------------------------------------------------
+
+* 320 MHz on a digital node, so its edges set no analog breakpoints. The
+* rising edges fall 25 ps into each cycle, where a 50 ps analog edge would
+* cross vddd/2. The control input only needs a steady node.
+*
+* Every transient caps its step at 0.5 ns (tran 1n STOP 0 0.5n), because
+* longer steps move the generator's edges.
+.model gen_clock d_osc (cntl_array=[0 2] freq_array=[320e6 320e6]
++                       duty_cycle=0.5 init_phase=177.12)

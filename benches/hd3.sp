@@ -28,7 +28,7 @@ set wr_vecnames
 alterparam code=15
 reset
 save v(voutp) v(voutn) v(srcp) v(srcn)
-tran 1n 3.0u
+tran 1n 3.0u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
 wrdata hd3.txt vout vin

@@ -22,7 +22,7 @@ VDD    vdd   0  PWL(0 0 100n {vdd})
 VDDD   vddd  0  {vddd}
 IBIAS  vdd   ibias PWL(0 0 100n 20u)
 
-VCLK   clk   0  PULSE(0 {vddd} 0 50p 50p 1.5125n 3.125n)
+ACLK   vddd  clk  gen_clock
 VRSTN  rst_n 0  PWL(0 0 10n 0 10.05n {vddd})
 VRNG   range 0  0
 VCODE3 code3 0  {vddd}
@@ -43,7 +43,7 @@ CLN    voutn 0  2p
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(voutp) v(voutn) v(xdut.vcm) v(xdut.vb) v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n)
-tran 1n 3u
+tran 1n 3u 0 0.5n
 let idd = -i(vdd)
 let ocm = (v(voutp) + v(voutn))/2
 let odiff = v(voutp) - v(voutn)

@@ -19,8 +19,8 @@ clatune range bench
 * the end of the first low-range frame and of the eighth high-range frame
 * --------------------------------------------------------------------------
 .param lowrange=1
-VSP   srcp  0  PWL(0 0.3  416.00n 0.3  416.05n 0.4)
-VSN   srcn  0  PWL(0 0.3  416.00n 0.3  416.05n 0.2)
+VSP   srcp  0  PWL(0 0.3  416.30n 0.3  416.35n 0.4)
+VSN   srcn  0  PWL(0 0.3  416.30n 0.3  416.35n 0.2)
 VRNG  range 0  {vddd*lowrange}
 
 .control
@@ -33,7 +33,7 @@ alterparam code=15
 alterparam lowrange=1
 reset
 save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
-tran 1n 6.42u
+tran 1n 6.42u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
 let trk = v(trk)
@@ -44,7 +44,7 @@ alterparam code=15
 alterparam lowrange=0
 reset
 save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
-tran 1n 2.42u
+tran 1n 2.42u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
 let trk = v(trk)

@@ -17,8 +17,8 @@ clatune tuning bench
 * --------------------------------------------------------------------------
 * Step of 200 mV differential in the track cycle that ends at 218.75 ns
 * --------------------------------------------------------------------------
-VSP   srcp  0  PWL(0 0.3  216.00n 0.3  216.05n 0.4)
-VSN   srcn  0  PWL(0 0.3  216.00n 0.3  216.05n 0.2)
+VSP   srcp  0  PWL(0 0.3  216.30n 0.3  216.35n 0.4)
+VSN   srcn  0  PWL(0 0.3  216.30n 0.3  216.35n 0.2)
 VRNG  range 0  0
 
 .control
@@ -30,7 +30,7 @@ set wr_vecnames
 alterparam code=4
 reset
 save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
-tran 1n 3.22u
+tran 1n 3.22u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
 let trk = v(trk)
@@ -40,7 +40,7 @@ wrdata step_n4.txt vout vin trk
 alterparam code=8
 reset
 save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
-tran 1n 2.22u
+tran 1n 2.22u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
 let trk = v(trk)
@@ -50,7 +50,7 @@ wrdata step_n8.txt vout vin trk
 alterparam code=15
 reset
 save v(voutp) v(voutn) v(srcp) v(srcn) v(trk)
-tran 1n 2.22u
+tran 1n 2.22u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let vin = v(srcp) - v(srcn)
 let trk = v(trk)

@@ -10,20 +10,20 @@
 * trk takes two inversions and trkb three. The trk pre-driver is sized slow
 * by one stage delay, and the weak latch at the driver inputs pulls the two
 * paths into one crossing.
-XT1N  ta   trk_l vss  vss  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; trk pre-driver, slowed by one stage
-XT1P  ta   trk_l vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XT2N  tb   trk_l vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; trkb input stage
-XT2P  tb   trk_l vdd  vdd  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XT5N  tc   tb    vss  vss  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; trkb pre-driver
-XT5P  tc   tb    vdd  vdd  sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XTLAN ta   tc    vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; crossing latch, weak
-XTLAP ta   tc    vdd  vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTLBN tc   ta    vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTLBP tc   ta    vdd  vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT3N  trk  ta    vss  vss  sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u ; 0.25 pF in 120 ps
-XT3P  trk  ta    vdd  vdd  sg13_lv_pmos w=48u l=0.13u as=16.3p ad=16.3p ps=96.7u pd=96.7u ; weak kit PMOS, rising edge
-XT4N  trkb tc    vss  vss  sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u ; 0.2 pF in 120 ps
-XT4P  trkb tc    vdd  vdd  sg13_lv_pmos w=48u l=0.13u as=16.3p ad=16.3p ps=96.7u pd=96.7u
+XT1N  ta   trk_l vss  vss  sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; trk pre-driver, slowed by one stage
+XT1P  ta   trk_l vdd  vdd  sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XT2N  tb   trk_l vss  vss  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; trkb input stage
+XT2P  tb   trk_l vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XT5N  tc   tb    vss  vss  sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; trkb pre-driver
+XT5P  tc   tb    vdd  vdd  sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XTLAN ta   tc    vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; crossing latch, weak
+XTLAP ta   tc    vdd  vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTLBN tc   ta    vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTLBP tc   ta    vdd  vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XT3N  trk  ta    vss  vss  sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.7u pd=40.7u ; 0.3 pF of switch gates in 100 ps
+XT3P  trk  ta    vdd  vdd  sg13_lv_pmos w=100u l=0.13u as=34p ad=34p ps=201u pd=201u ; weak kit PMOS, rising edge
+XT4N  trkb tc    vss  vss  sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.7u pd=40.7u ; 0.25 pF of switch gates in 85 ps
+XT4P  trkb tc    vdd  vdd  sg13_lv_pmos w=100u l=0.13u as=34p ad=34p ps=201u pd=201u
 
 * --------------------------------------------------------------------------
 * Steer phases, make before break

@@ -41,11 +41,24 @@ class Filter:
     residual: float = 0.002
     coupling: tuple = TRIAL_COUPLING
     damping:  tuple = None
+    loss:     float = 0.0
+    damping_gain: float = 1.0
 
     def widths(self, code):
         """Feed, damping and coupling windows in half cycles."""
         damping = 2 * code if self.damping is None else self.damping[code]
         return 2 * code, damping, self.coupling[code]
+
+    def gains(self, code):
+        """Feed, damping and coupling current scales at a code.
+
+        Each window loses the charge of `loss` seconds, and the damping cell
+        delivers damping_gain times Gm0. Both stand for what the transistor
+        steps show beyond this calculation, fitted at the typical corner.
+        """
+        scales = [max(width * HALF - self.loss, 0.0) / (width * HALF) for width in self.widths(code)]
+        scales[1] *= self.damping_gain
+        return tuple(scales)
 
 
 # --------------------------------------------------------------------------
@@ -82,9 +95,9 @@ def on_flags(filt, code, cycles):
     return list(zip(*flags))
 
 
-def ramp(filt, flags, offsets):
+def ramp(filt, flags, offsets, gains=(1.0, 1.0, 1.0)):
     """Matrices that carry the state over each offset into a half cycle."""
-    feed, damping, coupling = flags
+    feed, damping, coupling = (flag * gain for flag, gain in zip(flags, gains))
     slope1 = np.zeros(STATES)
     slope1[HELD_INPUT] += feed * filt.gm0 / filt.c1
     slope1[HELD_FEEDBACK] -= feed * filt.gm0 / filt.c1
@@ -128,9 +141,10 @@ def frame_matrices(filt, code, cycles, points=1):
     cache = {}
     frame = np.eye(STATES)
     rows = []
+    gains = filt.gains(code)
     for flags in on_flags(filt, code, cycles):
         if flags not in cache:
-            cache[flags] = ramp(filt, flags, offsets)
+            cache[flags] = ramp(filt, flags, offsets, gains)
         steps = cache[flags]
         rows.extend(step[OUT2] @ frame for step in steps)
         frame = steps[-1] @ frame

@@ -10,9 +10,9 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from scipy.optimize import minimize_scalar
+from scipy.optimize import least_squares, minimize_scalar
 
-from .percycle import CODES, CYCLE, HIGH_CYCLES, Filter, poles
+from .percycle import CODES, CYCLE, HIGH_CYCLES, Filter, poles, step_fit
 
 HALF_MIN   = 2
 HALF_MAX   = 30
@@ -113,6 +113,48 @@ def suggest_c1(filt, coupling, scale=1.0):
 
 
 # --------------------------------------------------------------------------
+# Centring on transistor steps
+# --------------------------------------------------------------------------
+
+def parse_steps(text):
+    """{code: (fc in Hz, Q)} from 'CODE:FC_KHZ:Q,...'."""
+    steps = {}
+    for item in text.split(","):
+        parts = item.split(":")
+        if len(parts) != 3:
+            raise TableError(f"step {item!r} is not CODE:FC_KHZ:Q")
+        try:
+            code, fc, q = int(parts[0]), float(parts[1]) * 1e3, float(parts[2])
+        except ValueError:
+            raise TableError(f"step {item!r} is not CODE:FC_KHZ:Q") from None
+        if code not in CODES or not (fc > 0 and q > 0):
+            raise TableError(f"step {item!r} lies outside codes 2 to 15 or is not positive")
+        steps[code] = (fc, q)
+    if len(steps) < 2:
+        raise TableError("centring needs the steps of at least two codes")
+    return steps
+
+
+def centre(filt, steps):
+    """Window loss and damping gain that make the calculation's step fits meet
+    the transistor steps taken with the same table. Returns the fitted filter
+    and the remaining misses in fc and Q, as fractions."""
+
+    def trial(point):
+        return replace(filt, loss=point[0] * 1e-9, damping_gain=point[1])
+
+    def misses(point):
+        result = []
+        for code, (fc, q) in sorted(steps.items()):
+            fit = step_fit(trial(point), code, HIGH_CYCLES)
+            result += [math.log(fit.fc / fc), math.log(fit.q / q)]
+        return result
+
+    solution = least_squares(misses, [0.2, 1.0], bounds=([0.0, 0.7], [3.0, 1.5]), xtol=1e-6)
+    return trial(solution.x), solution.fun
+
+
+# --------------------------------------------------------------------------
 # SystemVerilog file
 # --------------------------------------------------------------------------
 
@@ -177,17 +219,35 @@ def main(argv=None):
     parser.add_argument("--lag", type=float, required=True, help="op-amp lag in ns")
     parser.add_argument("--residual", type=float, required=True, help="track residual as a fraction")
     parser.add_argument("--scale", type=float, default=1.0, help="fc target k n 100 kHz")
+    parser.add_argument("--loss", type=float, default=0.0, help="charge lost per window, in ns of current")
+    parser.add_argument("--damping-gain", type=float, default=1.0, help="damping cell strength over Gm0")
     parser.add_argument("--damping", action="store_true", help="also choose a damping table")
+    parser.add_argument("--centre", metavar="STEPS",
+                        help="fit --loss and --damping-gain to transistor steps CODE:FC_KHZ:Q,... "
+                             "taken with the table in --table, and write nothing")
+    parser.add_argument("--table", metavar="PATH", help="table of the transistor steps, with --centre")
     parser.add_argument("--write", metavar="PATH", help="write the SystemVerilog table")
     arguments = parser.parse_args(argv)
 
     filt = Filter(gm0=arguments.gm0 * 1e-3, c1=arguments.c1 * 1e-12, c2=arguments.c2 * 1e-12,
-                  lag=arguments.lag * 1e-9, residual=arguments.residual)
+                  lag=arguments.lag * 1e-9, residual=arguments.residual,
+                  loss=arguments.loss * 1e-9, damping_gain=arguments.damping_gain)
+
+    if arguments.centre:
+        if not arguments.table:
+            parser.error("--centre needs --table")
+        damping, coupling = read_table(arguments.table)
+        fitted, misses = centre(replace(filt, damping=tuple(damping), coupling=tuple(coupling)),
+                                parse_steps(arguments.centre))
+        print(f"loss {fitted.loss * 1e9:.3f} ns, damping gain {fitted.damping_gain:.4f}")
+        print("misses in fc and Q, %: " + " ".join(f"{100 * value:+.2f}" for value in misses))
+        return
     damping, coupling = build(filt, arguments.scale, arguments.damping)
     tabled = replace(filt, damping=tuple(damping), coupling=tuple(coupling))
 
     print(f"Gm0 {arguments.gm0:.3f} mS, C1 {arguments.c1:.1f} pF, C2 {arguments.c2:.1f} pF, "
-          f"lag {arguments.lag:.2f} ns, residual {100 * arguments.residual:.2f} %, k {arguments.scale:.3f}")
+          f"lag {arguments.lag:.2f} ns, residual {100 * arguments.residual:.2f} %, k {arguments.scale:.3f}, "
+          f"loss {arguments.loss:.3f} ns, damping gain {arguments.damping_gain:.4f}")
     print(f"{'n':>3} {'D':>3} {'C':>3} {'fc kHz':>8} {'target':>8} {'error %':>8} {'Q':>6}")
     for code in CODES:
         _, fc, q = poles(tabled, code)
