@@ -58,8 +58,8 @@ XRBN   gn     ib     vss    rppd w=0.5u l=96u                                   
 * Miller compensation
 XRZP   fp     zp     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near the crossover
 XRZN   fn     zn     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near the crossover
-XCCP   zp     outp   cap_cmim w=73.03u l=73.03u                                                                        ; 8 pF, loop lag 2.8 ns
-XCCN   zn     outn   cap_cmim w=73.03u l=73.03u                                                                        ; 8 pF, loop lag 2.8 ns
+XCCP   zp     outp   cap_cmim w=73.03u l=73.03u                                                                        ; 8 pF, integrator loop lag 3.2 ns
+XCCN   zn     outn   cap_cmim w=73.03u l=73.03u                                                                        ; 8 pF, integrator loop lag 3.2 ns
 
 * estimated wire loads
 CWFP   fp     vss    15f

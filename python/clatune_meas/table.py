@@ -88,11 +88,45 @@ def choose(filt, code, scale=1.0, use_damping=False):
     return best[1], best[2]
 
 
-def build(filt, scale=1.0, use_damping=False):
-    """Damping and coupling tables of 16 entries, entries 0 and 1 repeating entry 2."""
+def parse_trims(text):
+    """{code: fraction} from 'CODE:PCT,...'."""
+    trims = {}
+    for item in text.split(","):
+        parts = item.split(":")
+        try:
+            code, percent = int(parts[0]), float(parts[1])
+        except (ValueError, IndexError):
+            raise TableError(f"trim {item!r} is not CODE:PCT") from None
+        if len(parts) != 2 or code not in CODES:
+            raise TableError(f"trim {item!r} is not CODE:PCT with a code of 2 to 15")
+        trims[code] = percent / 100
+    return trims
+
+
+def trim_at(trims, code):
+    """Trim at a code, linear between the given codes and held beyond them."""
+    if not trims:
+        return 0.0
+    codes = sorted(trims)
+    if code <= codes[0]:
+        return trims[codes[0]]
+    if code >= codes[-1]:
+        return trims[codes[-1]]
+    for low, high in zip(codes, codes[1:]):
+        if low <= code <= high:
+            return trims[low] + (trims[high] - trims[low]) * (code - low) / (high - low)
+
+
+def build(filt, scale=1.0, use_damping=False, trims=None):
+    """Damping and coupling tables of 16 entries, entries 0 and 1 repeating entry 2.
+
+    trims moves the calculation's fc target per code, so that the transistor
+    steps land on k n 100 kHz where the calculation is known to miss them.
+    """
     damping, coupling = [0] * ENTRIES, [0] * ENTRIES
     for code in CODES:
-        damping[code], coupling[code] = choose(filt, code, scale, use_damping)
+        target = scale * (1 + trim_at(trims or {}, code))
+        damping[code], coupling[code] = choose(filt, code, target, use_damping)
     for code in (0, 1):
         damping[code], coupling[code] = damping[2], coupling[2]
     return damping, coupling
@@ -221,6 +255,8 @@ def main(argv=None):
     parser.add_argument("--scale", type=float, default=1.0, help="fc target k n 100 kHz")
     parser.add_argument("--loss", type=float, default=0.0, help="charge lost per window, in ns of current")
     parser.add_argument("--damping-gain", type=float, default=1.0, help="damping cell strength over Gm0")
+    parser.add_argument("--trim", metavar="TRIMS",
+                        help="fc target offsets CODE:PCT,... for the calculation, linear between codes")
     parser.add_argument("--damping", action="store_true", help="also choose a damping table")
     parser.add_argument("--centre", metavar="STEPS",
                         help="fit --loss and --damping-gain to transistor steps CODE:FC_KHZ:Q,... "
@@ -242,7 +278,8 @@ def main(argv=None):
         print(f"loss {fitted.loss * 1e9:.3f} ns, damping gain {fitted.damping_gain:.4f}")
         print("misses in fc and Q, %: " + " ".join(f"{100 * value:+.2f}" for value in misses))
         return
-    damping, coupling = build(filt, arguments.scale, arguments.damping)
+    trims = parse_trims(arguments.trim) if arguments.trim else {}
+    damping, coupling = build(filt, arguments.scale, arguments.damping, trims)
     tabled = replace(filt, damping=tuple(damping), coupling=tuple(coupling))
 
     print(f"Gm0 {arguments.gm0:.3f} mS, C1 {arguments.c1:.1f} pF, C2 {arguments.c2:.1f} pF, "
@@ -251,7 +288,7 @@ def main(argv=None):
     print(f"{'n':>3} {'D':>3} {'C':>3} {'fc kHz':>8} {'target':>8} {'error %':>8} {'Q':>6}")
     for code in CODES:
         _, fc, q = poles(tabled, code)
-        target = arguments.scale * code * 100e3
+        target = arguments.scale * (1 + trim_at(trims, code)) * code * 100e3
         print(f"{code:3d} {damping[code]:3d} {coupling[code]:3d} {fc / 1e3:8.1f} {target / 1e3:8.1f} "
               f"{100 * (fc / target - 1):+8.2f} {q:6.3f}")
     print(f"suggested C1 {suggest_c1(filt, coupling, arguments.scale) * 1e12:.1f} pF "
