@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim sweep test pytest signoff clean
+.PHONY: all deps sim sweep layout extract test pytest signoff clean
 
 all: cosim
 
@@ -30,11 +30,35 @@ $(DEPS_STAMP): requirements.txt
 # ----------------------------------------------------------------------------
 SIM_BENCHES := opamp noise power tuning range hd3
 
-sim: cosim deps
+sim: cosim deps extract
 	@for bench in $(SIM_BENCHES); do \
 	  $(SIGNOFF) sim signoff/clatune.toml $$bench --corner typ --samples 0 || exit 1; \
 	done
 	$(PYTHON) tools/plot_step.py build/signoff/clatune.sim.tuning/spec/tuning/typ doc/step_typ.png
+
+# ----------------------------------------------------------------------------
+# Drawn cells
+# ----------------------------------------------------------------------------
+KLAYOUT      ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/dtgm.gds
+
+build/layout/dtgm.gds: layout/dtgm.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/dtgm.py -rd out=$@
+
+# The filter benches simulate the extraction with its fingers merged back
+# into multi-finger devices, because ngspice evaluates every finger.
+extract: build/extracted/dtgm.merged.spice
+
+build/extracted/dtgm.merged.spice: build/layout/dtgm.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/dtgm.toml dtgm
+	$(PYTHON) tools/merge_fingers.py build/extracted/dtgm.spice $@
+
+doc/dtgm_layout.png: layout/dtgm.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/dtgm.py -rd out=build/layout/dtgm.gds -rd png=$@
 
 # ----------------------------------------------------------------------------
 # Every-code sweep, outside CI
@@ -52,7 +76,7 @@ pytest: deps
 
 # Every configuration runs at once, so a short one shares the cores of the long
 # one. Only SIGNOFF PASS and SIGNOFF OPEN let the target pass.
-signoff: cosim deps
+signoff: cosim deps extract
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \

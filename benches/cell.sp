@@ -78,7 +78,7 @@ VK2N   k2n   vout 0
 
 .control
 set num_threads=1
-save v(o1p) v(o1n) i(vrop) i(vron) i(vpop) i(vpon) i(vk1p) i(vk1n) i(vk2p) i(vk2n)
+save v(o1p) v(o1n) v(vcm) v(vb) v(vdd) v(xref.sp) v(xref.dp) i(vrop) i(vron) i(vpop) i(vpon) i(vk1p) i(vk1n) i(vk2p) i(vk2n)
 tran 10p 550n 0 50p
 
 * Gm0 and CM current of the reference
@@ -107,6 +107,21 @@ let kick_left_pct = 100*(1 - (ikick_hold/iref_hold)*0.1/va1_before)
 
 let residual_pct = abs(prev_pct) + abs(kick_left_pct)
 let va1_mv = 1e3*va1_before
+
+* references and headroom of the reference cell in hold
+meas tran vcm_hold avg v(vcm) from=440n to=445n
+meas tran vb_hold avg v(vb) from=440n to=445n
+let tail_sd = v(vdd) - v(xref.sp)
+let pair_sd = v(xref.sp) - v(xref.dp)
+meas tran tail_sd_min min tail_sd from=440n to=445n
+meas tran pair_sd_min min pair_sd from=440n to=445n
+meas tran load_ds_min min v(xref.dp) from=440n to=445n
+let vcm_mv = 1e3*vcm_hold
+let vb_mv = 1e3*vb_hold
+let tail_vsd_mv = 1e3*tail_sd_min
+let pair_vsd_mv = 1e3*pair_sd_min
+let load_vds_mv = 1e3*load_ds_min
 print gm0_ms cm_ua prev_pct kick_pct kick_left_pct residual_pct va1_mv
+print vcm_mv vb_mv tail_vsd_mv pair_vsd_mv load_vds_mv
 .endc
 .end

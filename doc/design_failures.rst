@@ -5,8 +5,9 @@ clatune design failures
 1. Notes
 ========
 
-Each failure met while the first cut was built is kept below with its cause and its fix, block
-by block.
+Each failure met while the filter was built is kept below with its cause and its fix, block by
+block. Sections 1.1 to 1.6 come from the first cut, section 1.7 from the move to the common-sample
+timing and the corners.
 
 1.1 Transconductor cell (dtgm)
 ------------------------------
@@ -96,6 +97,51 @@ still miss, and the cause below is not fixed.
 
 **Q of 1.47 to 1.76 at n = 15.** The windows of the F and C groups run past the next sampling
 instants at the top high-range codes, which adds almost a frame of loop delay. The per-cycle
-calculation gives 1.30 with the first cut's values, and the transistors read more. A
-code-dependent C1/C2 bank with a revised schedule corrects it in the calculation. It is not built,
-because it changes the integrators, the generator's outputs and the top-level ports.
+calculation gives 1.30 with the first cut's values, and the transistors read more. Fixed by the
+common-sample timing of section 1.7, which reads 0.71 to 0.75 at n = 15.
+
+1.7 Common-sample timing and corners
+------------------------------------
+
+**Tracking of -8.7 % at n = 4 with the calculated table.** The table computed for ideal cells at
+the measured Gm0, lag and track residual put fc at 380, 791 and 1559 kHz for n = 4, 8 and 15 at
+typical, against 399, 809 and 1505 kHz in the calculation, with Q 7 to 9 % low. The calculation
+leaves out what the circuit adds at the window edges and in its damping. The calculation is now
+fitted to the transistor steps by an effective window loss (0.70 ns) and a damping gain (1.07),
+and the table is computed from the fitted calculation. The second table read 0.6 % at typical.
+
+**Tracking of 5.4 % at fast_hot.** After the first centring, n = 15 ran 3 % fast against n = 4
+and 8 at typical and 6 % fast at fast_hot, which the fitted calculation still misses by 1.7 %.
+The fc target of the calculation is trimmed by -1.45 % at n = 15 and by +0.3 and +0.4 % at n = 4
+and 8, linear in between, which moved the corners to 3.7 % (slow_cold) and 2.1 % (fast_hot).
+
+**Steps read as launched outside the track cycle.** Moving the bench clock to a digital source
+shifted trk by about 20 ps, and the step at 216.00 ns then fell just before the track cycle, which
+the fit refuses. The steps now start at 216.3 ns (416.3 ns in the range bench), inside it.
+
+**Track residual read as 28 % in the cell bench.** The bench held the CMFB of A1 in one phase, so
+A1's output common mode sat 35 mV off vcm and the kick of the hold capacitors was lopsided. The
+CMFB now runs on the generator's phases and the figures are taken after 400 ns. The residual then
+reads 6.8 % at typical, 1.8 % previous sample and 5.0 % kick left, still above the 5 % budget.
+Two attempts changed nothing: Miller capacitors cut from 10 to 8 pF (5.03 %), and the V_CM and
+V_B decoupling raised from 10 to 30 pF (5.10 %, not kept). The kick is the charge of the pair's
+gate capacitance through the hold capacitor, and A1 recovers from it with its loop lag.
+
+**Timestep too small in the cell bench.** With a 20 ps step cap the run stopped at a track edge
+on the branch of a 0 V output source. A 50 ps cap runs through.
+
+**Integrator lag of 5.19 ns at fast_hot and 105 C.** The budget is 5 ns. The Miller capacitors
+went from 10 to 8 pF, which gives 4.62 ns there and 2.3 to 3.3 ns elsewhere, with the phase
+margin at 67 degrees or more.
+
+**Track edges of 127 ps at typical and 220 ps at slow_cold.** The budget is 120 ps. The trk and
+trkb drivers were doubled (100 um PMOS, 20 um NMOS) with their pre-drivers, which gives 100 ps at
+typical and 74 ps at fast_hot but still 197 ps at slow_cold, where the crossing also grows to
+68 ps. A 160 um PMOS reached 173 ps at slow_cold with a 62 ps crossing at typical and was not
+kept.
+
+**Make-before-break overlap of 113 ps at typical and 171 ps at slow_cold.** The budget is 20 to
+100 ps. Doubling the NAND pair made the falling overlap longer (119 ps at typical), because the
+on output falls through two NMOS in series, so the pair was left as it was. The overlap costs
+about 0.1 ns of charge per window edge, which the centred table and the tuning rows at every
+corner take in.

@@ -61,18 +61,4 @@ XRP   bn   vb   sr   sr    sg13_lv_pmos w=24u l=0.7u ng=4 as=6.36p ad=4.56p ps=3
 XRL   bx   bn   vss  vss   sg13_lv_nmos w=12u l=4u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u ; replica load, four load fingers
 XRX   bn   bx   vss  rppd  w=0.5u l=9.5u  ; 5 kohm, replica V_DS near vcm
 
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-CWGP  gp   vss  15f  ; gate plate route
-CWGN  gn   vss  15f
-CWFP  fp   vss  80f  ; MIM bottom plate and route
-CWFN  fn   vss  80f
-CWSP  sp   vss  25f  ; well and R_S route
-CWSN  sn   vss  25f
-CWDP  dp   vss  30f  ; drain node
-CWDN  dn   vss  30f
-CWOP  ioutp vss 20f  ; output route
-CWON  ioutn vss 20f
-
 .ends dtgm

@@ -253,7 +253,8 @@ def spread(values, scale=1.0, digits=1, signed=False):
 
 def print_grid(filt):
     print(f"Gm0 {filt.gm0 * 1e3:.3f} mS, C1 {filt.c1 * 1e12:.1f} pF, C2 {filt.c2 * 1e12:.1f} pF, "
-          f"lag {spread(LAGS, 1e9)} ns, residual {spread(RESIDUALS, 100)} %")
+          f"lag {spread(LAGS, 1e9)} ns, residual {spread(RESIDUALS, 100)} %, "
+          f"loss {filt.loss * 1e9:.3f} ns, damping gain {filt.damping_gain:.4f}")
     print("coupling half cycles " + " ".join(f"{filt.coupling[code]}" for code in CODES))
     print("damping half cycles  " + " ".join(f"{filt.widths(code)[1]}" for code in CODES))
     summary = []
@@ -297,7 +298,8 @@ def print_grid(filt):
 
 def print_table(filt):
     print(f"Gm0 {filt.gm0 * 1e3:.3f} mS, C1 {filt.c1 * 1e12:.1f} pF, C2 {filt.c2 * 1e12:.1f} pF, "
-          f"lag {filt.lag * 1e9:.2f} ns, residual {100 * filt.residual:.2f} %")
+          f"lag {filt.lag * 1e9:.2f} ns, residual {100 * filt.residual:.2f} %, "
+          f"loss {filt.loss * 1e9:.3f} ns, damping gain {filt.damping_gain:.4f}")
     print(f"{'n':>3} {'D':>3} {'C':>3} | {'high fc kHz':>11} {'ratio':>6} {'Q':>6} {'td ns':>6}"
           f" | {'low fc kHz':>10} {'ratio':>6} {'Q':>6} {'td ns':>7} | {'pole fc':>8} {'pole Q':>6}")
     high, low = sweep(filt, HIGH_CYCLES), sweep(filt, LOW_CYCLES)
@@ -329,6 +331,8 @@ def main(argv=None):
     parser.add_argument("--c2", type=float, default=192.0, help="C2 in pF")
     parser.add_argument("--lag", type=float, default=3.5, help="op-amp lag in ns")
     parser.add_argument("--residual", type=float, default=0.002, help="track residual as a fraction")
+    parser.add_argument("--loss", type=float, default=0.0, help="charge lost per window, in ns of current")
+    parser.add_argument("--damping-gain", type=float, default=1.0, help="damping cell strength over Gm0")
     parser.add_argument("--table", default=str(TABLE_PATH), help="window table (SystemVerilog)")
     arguments = parser.parse_args(argv)
 
@@ -338,7 +342,8 @@ def main(argv=None):
         parser.exit(1, f"percycle: error: {error}\n")
     filt = Filter(gm0=arguments.gm0 * 1e-3, c1=arguments.c1 * 1e-12, c2=arguments.c2 * 1e-12,
                   lag=arguments.lag * 1e-9, residual=arguments.residual,
-                  coupling=tuple(coupling), damping=tuple(damping))
+                  coupling=tuple(coupling), damping=tuple(damping),
+                  loss=arguments.loss * 1e-9, damping_gain=arguments.damping_gain)
     if arguments.command == "table":
         print_table(filt)
     else:
