@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim sweep layout extract test pytest signoff clean
+.PHONY: all deps sim sweep crossed layout extract test pytest signoff clean
 
 all: cosim
 
@@ -65,6 +65,24 @@ doc/dtgm_layout.png: layout/dtgm.py
 # ----------------------------------------------------------------------------
 sweep: cosim
 	$(PYTHON) tools/sweep.py
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+CROSSED_CORNERS := ss_cold_fastrc ff_hot_lowv_slowrc ff_cold_slowrc
+CROSSED_BENCHES := clkdrv opamp cell step15
+
+# One corner a process, each running its benches in turn.
+crossed: cosim deps extract
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED_CORNERS); do \
+	  ( for bench in $(CROSSED_BENCHES); do \
+	      $(SIGNOFF) sim signoff/crossed/crossed.toml $$bench --corner $$corner \
+	        --out build/crossed/$$bench.$$corner > build/crossed/$$bench.$$corner.log 2>&1 \
+	        || echo "crossed: $$bench at $$corner failed" >> build/crossed/$$bench.$$corner.log; \
+	    done ) & \
+	done; wait
+	@cat build/crossed/*.log
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -22,6 +22,9 @@ XBIAS  ibias ib1 ib2 ib3 ib4 iba1 iba2 vcm vb vdd 0 bias
 XDRV   trk_l on_l trk trkb on onb vdd 0 clkdrv
 XCELL  vcm vcm vcm vcm vcm vb trk trkb on onb ib1 vdd 0 dtgm
 
+* The gate plates have no DC path until the first track cycle.
+.ic v(xcell.gp)=0.12 v(xcell.gn)=0.12 v(xcell.fp)=0.30 v(xcell.fn)=0.30
+
 .control
 set num_threads=1
 tran 2p 40n 0 5p

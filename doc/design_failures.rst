@@ -123,9 +123,16 @@ the fit refuses. The steps now start at 216.3 ns (416.3 ns in the range bench), 
 A1's output common mode sat 35 mV off vcm and the kick of the hold capacitors was lopsided. The
 CMFB now runs on the generator's phases and the figures are taken after 400 ns. The residual then
 reads 6.8 % at typical, 1.8 % previous sample and 5.0 % kick left, still above the 5 % budget.
-Two attempts changed nothing: Miller capacitors cut from 10 to 8 pF (5.03 %), and the V_CM and
-V_B decoupling raised from 10 to 30 pF (5.10 %, not kept). The kick is the charge of the pair's
-gate capacitance through the hold capacitor, and A1 recovers from it with its loop lag.
+Three attempts did not bring it under 5 %: Miller capacitors cut from 10 to 8 pF (kick left
+5.03 %), the V_CM and V_B decoupling raised from 10 to 30 pF (5.10 %, not kept), and the far-plate
+switches driven from trk through a local inverter pair 0.1 ns later than the gate-plate switches
+(5.57 %, not kept). The kick is the charge of the pair's gate capacitance through the hold
+capacitor, which A1 recovers from with its loop lag. The third attempt failed because the hold
+switch to vcm still conducts when the gate plate is pulled to vb. A three-phase sequence (vcm
+switch off, gate plate to vb, far plate to the input) is the next step. The extracted cell reads
+6.5 % at typical, 15.1 % at slow_cold (6.0 % previous sample, 9.2 % kick left) and 4.6 % at
+fast_hot. The filter rows hold at every corner, because the table is centred on the transistor
+steps that carry this residual.
 
 **Timestep too small in the cell bench.** With a 20 ps step cap the run stopped at a track edge
 on the branch of a 0 V output source. A 50 ps cap runs through.
@@ -145,3 +152,12 @@ kept.
 on output falls through two NMOS in series, so the pair was left as it was. The overlap costs
 about 0.1 ns of charge per window edge, which the centred table and the tuning rows at every
 corner take in.
+
+**Filter benches many times slower on the extracted cell.** Magic writes each of the 289 fingers
+of the drawn cell as a device of its own, against 26 multi-finger devices in the schematic, and
+ngspice evaluates every device at every time point. The first step of the tuning bench had
+reached 72 ns after 90 s. ``tools/merge_fingers.py`` merges parallel fingers back into
+multi-finger devices with summed widths, areas and perimeters and keeps every parasitic
+capacitor, and the filter benches simulate that netlist (``make extract``). The tuning bench then
+ran as fast as on the schematic and read 0.77 % against 0.63 % at typical.
+

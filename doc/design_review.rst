@@ -142,9 +142,9 @@ table below.
      - wrong as stated
      - Kept as a requirement: the residual stays below 5 % at every corner, measured with A1
        loaded by its two cells.
-     - row track_residual of ``signoff/review.toml`` (``benches/cell.sp``) at every corner. It
-       reads 6.8 % at typical (1.8 % previous sample, 5.0 % kick left) and stands in
-       ``signoff/pending``.
+     - row track_residual of ``signoff/review.toml`` (``benches/cell.sp``) at every corner. On
+       the extracted cell it reads 6.5 % at typical, 15.1 % at slow_cold and 4.6 % at fast_hot,
+       and it stands in ``signoff/pending`` after three recorded attempts.
    * - 16
      - The tracking budget adds to 6 % (schedule, rounding, edge asymmetry, charge injection and
        the make-before-break loss).

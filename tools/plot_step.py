@@ -30,7 +30,7 @@ def main(folder, output):
     axes.set_xlim(-0.1, 3.0)
     axes.set_xlabel("time after the step (us)")
     axes.set_ylabel("vout / step")
-    axes.set_title("Step response, high range, typical corner, schematic")
+    axes.set_title("Step response, high range, typical corner, extracted dtgm")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()

@@ -7,6 +7,7 @@ import argparse
 import csv
 import hashlib
 import os
+import re
 import shlex
 import subprocess
 import sys
@@ -107,12 +108,12 @@ def run_one(name, code):
     return name, code, result.returncode
 
 
-def run_all(jobs):
+def run_all(chosen, jobs):
     check_library()
     RUNS.mkdir(parents=True, exist_ok=True)
 
     # longest runs first
-    order = sorted(points(), key=lambda point: -COST[point[0]] * window(point[1], RANGES[point[0]]))
+    order = sorted(chosen, key=lambda point: -COST[point[0]] * window(point[1], RANGES[point[0]]))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = [pool.submit(run_one, *point) for point in order]
         for run in as_completed(runs):
@@ -158,6 +159,12 @@ def fit_one(name, code):
         if value != expected:
             raise SweepError(f"{run_log}: {vector} is {value:g}, {expected} was asked for")
 
+    # The configuration can take a drawn cell's extraction in place of its
+    # schematic while a sweep runs, so every run's cells are compared.
+    cells = (record.parent / "cells.spice").read_text()
+    header["netlist"] = hashlib.sha256(cells.encode()).hexdigest()
+    header["extracted"] = ", ".join(re.findall(r"(?m)^\* (\w+), extracted", cells)) or "none"
+
     cycles = RANGES[name]
     return measure_step(record, window(code, cycles), cycles * CYCLE), header
 
@@ -174,13 +181,13 @@ def fit_all():
     if not headers:
         raise SweepError(f"no run in {RUNS} has a usable log")
 
-    # one table and library for every run
-    for key in ("table", "library"):
-        seen = sorted({header[key] for header in headers})
+    # one table, library and netlist for every run
+    for key in ("table", "library", "netlist"):
+        seen = {header[key] for header in headers}
         if len(seen) > 1:
-            mixed = f"the runs used {len(seen)} different {key}s: {'; '.join(seen)}"
+            mixed = f"the runs used {len(seen)} different {key}s (rerun the sweep)"
             errors |= {point: errors.get(point, mixed) for point in points()}
-    return fits, errors, headers[0]["table"]
+    return fits, errors, headers[0]
 
 
 # --------------------------------------------------------------------------
@@ -210,11 +217,12 @@ def rows(fits, errors):
     return result
 
 
-def write_table(table_rows, command, table):
+def write_table(table_rows, command, header):
     CSV_PATH.parent.mkdir(parents=True, exist_ok=True)
     with open(CSV_PATH, "w", newline="") as stream:
         stream.write(f"# Made by {command} from runs of signoff sim {CONFIG} {BENCH} --corner {CORNER} "
-                     f"--at code=N --at lowrange=0|1, corner {CORNER}, window table {table}\n")
+                     f"--at code=N --at lowrange=0|1, corner {CORNER}, extracted cells {header['extracted']}, "
+                     f"window table {header['table']}\n")
         writer = csv.DictWriter(stream, fieldnames=COLUMNS, restval="")
         writer.writeheader()
         writer.writerows(table_rows)
@@ -261,23 +269,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Step of every code in both ranges on transistors")
     parser.add_argument("--fit-only", action="store_true",
                         help="fit and plot the runs already in build/sweep, simulate nothing")
+    parser.add_argument("--only", nargs="+", metavar="RANGE:CODE",
+                        help="simulate these points alone (high:4 low:15), then fit every run")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"runs at once, 1 to {MAX_JOBS}")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= MAX_JOBS:
         parser.error(f"--jobs takes 1 to {MAX_JOBS}")
+    chosen = points()
+    if arguments.only:
+        named = {f"{name}:{code}": (name, code) for name, code in points()}
+        if unknown := [word for word in arguments.only if word not in named]:
+            parser.error(f"--only: no point {', '.join(unknown)} (RANGE is high or low, CODE 2 to 15)")
+        chosen = [named[word] for word in dict.fromkeys(arguments.only)]
     command = shlex.join(["python3", "tools/sweep.py", *argv])
     os.chdir(ROOT)
 
     try:
         if not arguments.fit_only:
-            run_all(arguments.jobs)
-        fits, errors, table = fit_all()
+            run_all(chosen, arguments.jobs)
+        fits, errors, header = fit_all()
     except SweepError as error:
         print(f"sweep: error: {error}", file=sys.stderr)
         return 1
 
     table_rows = rows(fits, errors)
-    write_table(table_rows, command, table)
+    write_table(table_rows, command, header)
     plot(table_rows)
 
     print(f"{'range':<6} {'n':>3} {'fc kHz':>9} {'fc/nom':>7} {'track %':>8} {'Q':>6} {'gain dB':>8} {'td ns':>7}")

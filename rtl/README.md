@@ -85,7 +85,10 @@ nodes in the order below.
 | input   | clk rst_n range code3 code2 code1 code0  |
 | output  | trk on_d on_f on_c cm1 cm2               |
 
-A regenerated table changes the library, so `make cosim` must be run again after it. The library
+In the benches (`benches/gen.sp`) the clock reaches the wrapper as a digital node from an XSPICE
+`d_osc`, so only the generator's output edges break the analog solution, and every transient caps
+its step at 0.5 ns so that those edges keep their time. A regenerated table changes the library,
+so `make cosim` must be run again after it. The library
 alone, run through ideal bridges in ngspice, gave the same half cycles as the testbench at codes 12
 and 14, including the falling-edge start of on_c at code 12.
 
