@@ -149,9 +149,9 @@ kept.
 
 **Make-before-break overlap of 113 ps at typical and 171 ps at slow_cold.** The budget is 20 to
 100 ps. Doubling the NAND pair made the falling overlap longer (119 ps at typical), because the
-on output falls through two NMOS in series, so the pair was left as it was. The overlap costs
-about 0.1 ns of charge per window edge, which the centred table and the tuning rows at every
-corner take in.
+on output falls through two NMOS in series, so the pair was left as it was. With the extracted cell as its load the overlap grows to 122 to 130 ps at typical and 197 to
+203 ps at slow_cold. The overlap costs about 0.1 ns of charge per window edge, which the centred
+table and the tuning rows at every corner take in.
 
 **Filter benches many times slower on the extracted cell.** Magic writes each of the 289 fingers
 of the drawn cell as a device of its own, against 26 multi-finger devices in the schematic, and
@@ -161,3 +161,7 @@ multi-finger devices with summed widths, areas and perimeters and keeps every pa
 capacitor, and the filter benches simulate that netlist (``make extract``). The tuning bench then
 ran as fast as on the schematic and read 0.77 % against 0.63 % at typical.
 
+**Q of 0.79 at code 2.** The every-code sweep on transistors (``make sweep``) read Q = 0.794 in the
+high range and 0.784 in the low range at n = 2, where the table's coupling window of 6 half cycles
+was the one closest to the fc target. The trim of the calculation's fc target at n = 2 is now
+-8 %, which takes the coupling window to 5 half cycles and leaves every other entry as it was.

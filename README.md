@@ -157,24 +157,24 @@ Every block is one hand-written SPICE file in `spice/`. The leaves are listed as
 sign-off configurations, and the levels above are included by the benches. The next table gives
 each block and its figures against the plan's budgets.
 
-The figures come from `signoff run signoff/review.toml` (cell bench, with the extracted `dtgm`),
-from the opamp bench of `signoff run signoff/clatune.toml`, and from
-`signoff sim signoff/clatune.toml clkdrv --corner CORNER` for the driver, all at commit 67b2cab
-plus the driver bench's operating point. Each entry reads typ / slow_cold / fast_hot.
+The figures come from the extracted run of section 1 (cell bench of `signoff/review.toml`, opamp
+and power benches of `signoff/clatune.toml`) and, for the driver, from
+`signoff sim signoff/clatune.toml clkdrv --corner CORNER` at commit 5efd619, where the driver
+loads the extracted cell. Each entry reads typ / slow_cold / fast_hot.
 
 | block | file | content | figures, typ / slow_cold / fast_hot | plan |
 |-------|------|---------|-------------------------------------|------|
 | `dtgm` | `spice/dtgm.sp`, drawn by `layout/dtgm.py` | level-shifting sample on 8 pF cap_cmim a side with the gate plate at vb and half-size dummies, PMOS pair in source-tied wells with split 250 uA tails and R_S = 1 kohm between the sources, NMOS loads biased from a replica half-cell, NMOS steering to iout or vcm | Gm0 1.148 / 1.133 / 1.110 mS; previous sample left 1.8 / 6.0 / 1.1 %; kick on A1 8.4 / 10.5 / 9.2 %, of which 4.7 / 9.2 / 3.5 % is left at the end of the track cycle | 1.0 mS; residual below 5 % |
 | `opamp` | `spice/opamp.sp` | two-stage Miller op-amp, PMOS input with cascodes, push-pull output with a capacitive level shift to the PMOS, 8 pF Miller capacitor with a 0.68 kohm rppd, SC-CMFB on cm1 and cm2 | PM 71.9 / 74.6 / 70.2 deg and CM PM 69.7 / 71.8 / 67.6 deg, worst of -40, 27 and 105 C; lag 3.22 / 3.31 / 3.18 ns at 27 C and 2.30 to 4.62 ns over -40 to 105 C; A0 68.6 / 68.6 / 68.2 dB at 27 C and at least 63.2 dB; 1.05 / 1.02 / 1.07 mA | PM and CM PM at least 55 deg, lag 2 to 5 ns, A0 at least 60 dB |
 | `integ` | `spice/integ.sp` | op-amp with cint to the opposite output, C_VG = 8 pF and R_VG = 2 kohm a side; C1 = 84 pF and C2 = 192 pF (`.param cint1`, `cint2`) | fc at n = 8 of 797 kHz at typical with the table | 84 and 192 pF as a start |
-| `clkdrv` | `spice/clkdrv.sp` | trk by two inversions and trkb by three with a crossing latch, 100 um output PMOS; on and onb from a cross-coupled NAND pair that overlaps at both edges | edges 100 / 197 / 74 ps; trk-trkb crossing 20 / 68 / 11 ps; on/onb overlap 97-113 / 155-171 / 72-87 ps | edges below 120 ps, crossing within 30 ps, overlap 20 to 100 ps |
+| `clkdrv` | `spice/clkdrv.sp` | trk by two inversions and trkb by three with a crossing latch, 100 um output PMOS; on and onb from a cross-coupled NAND pair that overlaps at both edges | edges 101 / 197 / 75 ps; trk-trkb crossing 26 / 85 / 14 ps; on/onb overlap 122-130 / 197-203 / 91-99 ps; on delay asymmetry 37 / 57 / 31 ps, driving the extracted cell | edges below 120 ps, crossing within 30 ps, overlap 20 to 100 ps |
 | `bias` | `spice/bias.sp` | NMOS mirror tree from the 20 uA bench current, V_CM and V_B as 10 uA into rppd behind NMOS followers with matched diodes | V_CM 295 / 288 / 292 mV, V_B 122 / 119 / 121 mV; cell tail V_SD 624 / 458 / 821 mV, pair V_SD 268 / 305 / 193 mV, load V_DS 308 / 317 / 306 mV | V_CM 0.30 V and V_B 0.12 V within 15 mV; tail at least 0.32 V, load 0.27 V |
 | `clatune` | `spice/clatune.sp` | four dtgm, two integ, four clkdrv and the bias block, with estimated wire loads on its own nets | see section 1 | |
 | `pulsegen` | `rtl/pulsegen.sv`, `rtl/pulsegen_table.sv` | trk in cycle N - 1, windows ending in cycle N - 2, coupling and damping widths in half cycles from the generated table, CMFB phases in cycles 1-2 and 7-8 | run in ngspice through `benches/gen.sp` with a 150 ps flop delay and kit buffers on every output | |
 
-The misses of the plan's budgets are the driver's edges, crossing and overlap at slow_cold and the
-track residual at slow_cold and typical. The driver's misses are paid for in the tuning rows,
-which hold at every corner. The residual row stands in `signoff/pending` with its three recorded
+The misses of the plan's budgets are the driver's edges and crossing at slow_cold, its overlap at
+typical and slow_cold, its on delay asymmetry, and the track residual at slow_cold and typical.
+The driver's misses are paid for in the tuning rows, which hold at every corner. The residual row stands in `signoff/pending` with its three recorded
 attempts (`doc/design_failures.rst`, section 1.7).
 
 ## 4. Measurement
