@@ -170,4 +170,6 @@ table below.
      - C1/C2 and the table are centred on transistor steps at typical: the per-cycle calculation
        is fitted to the steps by a window loss and a damping gain, and the table is computed
        from the fitted calculation (``python3 -m clatune_meas.table --centre``).
-     - tuning, q and range rows at every corner; ``make sweep`` on transistors.
+     - tuning, q and range rows at every corner; ``make sweep`` on transistors
+       (``doc/sweep_typ.csv``: codes 4 to 14 within -0.76 to +1.77 %, Q of every code of both
+       ranges within 0.674 to 0.750 at typical).

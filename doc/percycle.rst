@@ -29,7 +29,7 @@ the cell bench) with the fitted loss and gain. It is the output of this command,
 
    Gm0 1.143 mS, C1 84.0 pF, C2 192.0 pF, lag 3.40 ns, residual 1.80 %, loss 0.698 ns, damping gain 1.0726
      n   D   C | high fc kHz  ratio      Q  td ns | low fc kHz  ratio      Q   td ns |  pole fc pole Q
-     2   4   6 |      204.5  1.023  0.803   50.5 |       25.6  1.023  0.803  425.9 |    204.6  0.803
+     2   4   5 |      185.2  0.926  0.718   53.0 |       23.2  0.926  0.718  446.2 |    185.3  0.718
      3   6   8 |      302.0  1.007  0.755   44.7 |       37.8  1.007  0.755  379.7 |    302.2  0.755
      4   8  10 |      401.1  1.003  0.734   41.1 |       50.1  1.003  0.734  350.6 |    401.4  0.734
      5  10  12 |      502.2  1.004  0.725   38.7 |       62.8  1.004  0.725  331.6 |    502.6  0.725
@@ -62,12 +62,12 @@ It is the output of this command, run from ``python/``::
 .. code-block:: text
 
    Gm0 1.143 mS, C1 84.0 pF, C2 192.0 pF, lag 3.0 to 5.2 ns, residual 0.0 to 2.0 %, loss 0.698 ns, damping gain 1.0726
-   coupling half cycles 6 8 10 12 14 16 17 19 20 22 23 24 25 26
+   coupling half cycles 5 8 10 12 14 16 17 19 20 22 23 24 25 26
    damping half cycles  4 6 8 10 12 14 16 18 20 21 23 25 27 28
 
    Gm0/C -12 %
      n |       high fc kHz           ratio             Q         td ns |      low fc kHz           ratio             Q             td ns |    tracking %
-     2 |    179.1 to 180.2  0.895 to 0.901 0.796 to 0.805  45.1 to 63.8 |    22.4 to 22.5  0.895 to 0.901 0.796 to 0.805    383.0 to 532.5 |              
+     2 |    162.2 to 163.2  0.811 to 0.816 0.714 to 0.720  47.6 to 66.5 |    20.3 to 20.4  0.811 to 0.816 0.714 to 0.720    402.5 to 554.0 |              
      3 |    264.0 to 266.1  0.880 to 0.887 0.748 to 0.757  40.0 to 56.6 |    33.0 to 33.3  0.880 to 0.887 0.748 to 0.757    341.6 to 474.3 |              
      4 |    349.9 to 353.0  0.875 to 0.883 0.726 to 0.736  36.8 to 51.3 |    43.7 to 44.1  0.875 to 0.883 0.726 to 0.736    316.6 to 432.5 |  +3.1 to +3.9
      5 |    437.5 to 441.4  0.875 to 0.883 0.715 to 0.726  34.9 to 47.5 |    54.7 to 55.2  0.875 to 0.883 0.715 to 0.726    300.8 to 402.1 |  +3.1 to +3.9
@@ -84,7 +84,7 @@ It is the output of this command, run from ``python/``::
 
    Gm0/C nominal
      n |       high fc kHz           ratio             Q         td ns |      low fc kHz           ratio             Q             td ns |    tracking %
-     2 |    204.1 to 205.6  1.021 to 1.028 0.800 to 0.810  45.2 to 64.0 |    25.5 to 25.7  1.021 to 1.028 0.800 to 0.810    383.9 to 534.0 |              
+     2 |    184.9 to 186.2  0.924 to 0.931 0.717 to 0.723  47.7 to 66.7 |    23.1 to 23.3  0.924 to 0.931 0.717 to 0.723    403.3 to 555.5 |              
      3 |    301.3 to 304.1  1.004 to 1.014 0.752 to 0.763  40.1 to 56.8 |    37.7 to 38.0  1.004 to 1.014 0.752 to 0.763    342.6 to 476.1 |              
      4 |    400.0 to 404.1  1.000 to 1.010 0.731 to 0.743  37.0 to 51.6 |    50.0 to 50.5  1.000 to 1.010 0.731 to 0.743    317.8 to 434.5 |  +1.3 to +2.7
      5 |    500.8 to 505.9  1.002 to 1.012 0.721 to 0.734  35.0 to 47.8 |    62.6 to 63.2  1.002 to 1.012 0.721 to 0.734    302.2 to 404.2 |  +1.5 to +2.9
@@ -101,7 +101,7 @@ It is the output of this command, run from ``python/``::
 
    Gm0/C +14 %
      n |       high fc kHz           ratio             Q         td ns |      low fc kHz           ratio             Q             td ns |    tracking %
-     2 |    233.5 to 235.4  1.168 to 1.177 0.805 to 0.816  45.4 to 64.2 |    29.2 to 29.4  1.168 to 1.177 0.805 to 0.816    384.7 to 535.5 |              
+     2 |    211.5 to 213.3  1.058 to 1.067 0.719 to 0.727  47.8 to 66.9 |    26.4 to 26.7  1.058 to 1.067 0.719 to 0.727    404.2 to 557.1 |              
      3 |    345.3 to 348.9  1.151 to 1.163 0.757 to 0.770  40.2 to 57.0 |    43.2 to 43.6  1.151 to 1.163 0.757 to 0.770    343.8 to 478.0 |              
      4 |    459.2 to 464.4  1.148 to 1.161 0.737 to 0.751  37.2 to 51.8 |    57.4 to 58.0  1.148 to 1.161 0.737 to 0.751    319.2 to 436.6 |  -0.6 to +1.5
      5 |    575.9 to 582.3  1.152 to 1.165 0.729 to 0.744  35.2 to 48.1 |    72.0 to 72.8  1.152 to 1.165 0.729 to 0.744    303.9 to 406.5 |  -0.2 to +1.9

@@ -35,7 +35,7 @@ Two runs are quoted:
 
 | run | netlist | made by |
 |-----|---------|---------|
-| extracted | the drawn `dtgm` extracted by Magic with its fingers merged (`make extract`), every other block as schematic with estimated wire loads | `make signoff` at commit 67b2cab (`signoff run` on `signoff/clatune.toml`, `signoff/review.toml` and `signoff/dtgm.toml`) |
+| extracted | the drawn `dtgm` extracted by Magic with its fingers merged (`make extract`), every other block as schematic with estimated wire loads | `.ci/run` on a clean clone of commit 461c120 (`signoff run` on `signoff/clatune.toml`, `signoff/review.toml` and `signoff/dtgm.toml`); `make signoff` at commit 67b2cab gave the same figures |
 | schematic | every block as schematic with estimated wire loads | `signoff run signoff/clatune.toml` and `signoff run signoff/review.toml` at commit ccc93b4 |
 
 signoff marks each row's netlist as schematic in its tables also in the extracted run, because
@@ -94,6 +94,15 @@ The step responses of the tuning bench at the typical corner in the extracted ru
 below (`tools/plot_step.py`, which `make sim` also runs on its own records).
 
 ![Step responses at the typical corner](doc/step_typ.png)
+
+### Every code
+
+`make sweep` stepped every code of both ranges on transistors at the typical corner, with the
+extracted cell, at commit 461c120 (record `doc/sweep_typ.csv`, plot below). Every code from 4 to
+14 tracks n/15 within -0.76 to +1.77 %, and Q stays within 0.674 to 0.750 at every code from 2 to
+15 of both ranges (aim within 4 % and 0.65 to 0.76). Code 2 reads -3.8 % (high) and -2.9 % (low).
+
+![Tracking error and Q of every code](doc/sweep_typ.png)
 
 ### Crossed corners
 
@@ -200,4 +209,11 @@ instead ramps the supply from zero and shows the start-up.
 
 ## 5. CI time
 
-CITIME
+`.ci/run` on a clean clone of commit 461c120 took 1385 s on 8 cores, while three ngspice runs of
+`make sweep` shared the machine. Its pytest part took 52 s, and the three sign-off
+configurations ran side by side: the specification's rows of `signoff/clatune.toml` took 1278 s,
+the project's rows 392 s and the drawn cell about 215 s. The transient benches dominate, above all the
+eight tuning runs (three corners and five mismatch samples, 7.7 us of simulation each, about
+5.5 CPU-minutes each when run alone). The bench clock is a digital source and every transient
+caps its step at 0.5 ns, so a simulated microsecond costs about 0.7 CPU-minutes against 3.5 in
+the first cut. A machine with 2 cores was not tried.
