@@ -83,6 +83,7 @@ crossed: cosim deps extract
 	    done ) & \
 	done; wait
 	@cat build/crossed/*.log
+	@! grep -q "^crossed: .* failed" build/crossed/*.log
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
