@@ -35,7 +35,7 @@ Two runs are quoted:
 
 | run | netlist | made by |
 |-----|---------|---------|
-| extracted | the drawn `dtgm` extracted by Magic with its fingers merged (`make extract`), every other block as schematic with estimated wire loads | `.ci/run` on a clean clone of commit 461c120 (`signoff run` on `signoff/clatune.toml`, `signoff/review.toml` and `signoff/dtgm.toml`); `make signoff` at commit 67b2cab gave the same figures |
+| extracted | the drawn `dtgm` extracted by Magic with its fingers merged (`make extract`), every other block as schematic with estimated wire loads | `.ci/run` on a clean clone of commit 07b0853 (`signoff run` on `signoff/clatune.toml`, `signoff/review.toml` and `signoff/dtgm.toml`); the clean-clone run of 461c120 and `make signoff` at 67b2cab gave the same figures |
 | schematic | every block as schematic with estimated wire loads | `signoff run signoff/clatune.toml` and `signoff run signoff/review.toml` at commit ccc93b4 |
 
 signoff marks each row's netlist as schematic in its tables also in the extracted run, because
@@ -209,11 +209,12 @@ instead ramps the supply from zero and shows the start-up.
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit 461c120 took 1385 s on 8 cores, while three ngspice runs of
-`make sweep` shared the machine. Its pytest part took 52 s, and the three sign-off
-configurations ran side by side: the specification's rows of `signoff/clatune.toml` took 1278 s,
-the project's rows 392 s and the drawn cell about 215 s. The transient benches dominate, above all the
-eight tuning runs (three corners and five mismatch samples, 7.7 us of simulation each, about
-5.5 CPU-minutes each when run alone). The bench clock is a digital source and every transient
-caps its step at 0.5 ns, so a simulated microsecond costs about 0.7 CPU-minutes against 3.5 in
-the first cut. A machine with 2 cores was not tried.
+`.ci/run` on a clean clone of commit 07b0853, alone on the machine, took 943 s on 8 cores. Its
+pytest part took 57 s, and the three sign-off configurations ran side by side: the
+specification's rows of `signoff/clatune.toml` took 831 s, the project's rows 260 s and the drawn
+cell about 160 s. The transient benches dominate, above all the eight tuning runs (three corners
+and five mismatch samples, 7.7 us of simulation each, about 5.5 CPU-minutes each). The bench
+clock is a digital source and every transient caps its step at 0.5 ns, so a simulated
+microsecond costs about 0.7 CPU-minutes against 3.5 in the first cut. An earlier clean-clone run
+of commit 461c120 took 1385 s while three ngspice runs of `make sweep` shared the machine, with
+the same figures. A machine with 2 cores was not tried.
