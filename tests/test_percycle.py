@@ -227,3 +227,63 @@ def test_garbled_table_fails(text, reason):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(TableError, match="cannot be read"):
         read_table(tmp_path / "none.sv")
+
+
+# --------------------------------------------------------------------------
+# Centring on transistor steps
+# --------------------------------------------------------------------------
+
+def test_window_loss_and_damping_gain_scale_the_currents():
+    # n = 4: feed and damping windows of 8 half cycles (12.5 ns), coupling of 10.
+    coupling_table = tuple(10 if code == 4 else 2 * max(code, 2) for code in range(16))
+    filt = replace(IDEAL, coupling=coupling_table, loss=1.25e-9, damping_gain=1.1)
+    feed, damping, coupling = filt.gains(4)
+    assert feed == pytest.approx(0.9)
+    assert damping == pytest.approx(0.99)
+    assert coupling == pytest.approx(1 - 1.25 / 15.625)
+
+
+def test_trims_interpolate_between_codes_and_hold_beyond():
+    trims = table.parse_trims("4:1,8:-1,15:-3")
+    assert trims == {4: 0.01, 8: -0.01, 15: -0.03}
+    assert table.trim_at(trims, 2) == pytest.approx(0.01)
+    assert table.trim_at(trims, 6) == pytest.approx(0.0)
+    assert table.trim_at(trims, 11) == pytest.approx(-0.01 - 0.02 * 3 / 7)
+    assert table.trim_at(trims, 15) == pytest.approx(-0.03)
+    assert table.trim_at({}, 9) == 0.0
+
+
+def test_trim_lowers_the_target_of_its_code_only():
+    filt = replace(IDEAL, c1=82e-12)
+    _, plain = build(filt)
+    _, trimmed = build(filt, trims={2: -0.08, 3: 0.0})
+    assert trimmed[2] < plain[2]
+    assert trimmed[3:] == plain[3:]
+
+
+@pytest.mark.parametrize("text", ["4", "4:x", "1:2", "4:1:2", "16:1"])
+def test_garbled_trim_fails(text):
+    with pytest.raises(TableError):
+        table.parse_trims(text)
+
+
+@pytest.mark.parametrize("text", ["4:400", "4:400:0.7", "4:400:0.7,8:x:0.7", "4:400:0.7,20:800:0.7",
+                                  "4:-400:0.7,8:800:0.7"])
+def test_garbled_steps_fail(text):
+    with pytest.raises(TableError):
+        table.parse_steps(text)
+
+
+def test_centring_recovers_a_known_loss_and_gain():
+    # Steps made by the calculation itself with a known loss and gain must
+    # give them back, from a start at no loss and unit gain.
+    base = Filter(gm0=1.14e-3, lag=3.4e-9, residual=0.018)
+    known = replace(base, loss=0.7e-9, damping_gain=1.08)
+    steps = {}
+    for code in (4, 15):
+        fit = step_fit(known, code, 16)
+        steps[code] = (fit.fc, fit.q)
+    fitted, misses = table.centre(base, steps)
+    assert fitted.loss == pytest.approx(0.7e-9, abs=0.03e-9)
+    assert fitted.damping_gain == pytest.approx(1.08, abs=0.005)
+    assert max(abs(value) for value in misses) < 1e-3
