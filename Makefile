@@ -7,11 +7,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim sweep crossed layout extract test pytest signoff clean
+.PHONY: all deps sim sweep crossed layout extract gen flow test pytest signoff clean
 
 all: cosim
 
 include rtl/cosim.mk
+include model/model.mk
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -84,6 +85,15 @@ crossed: cosim deps extract
 	done; wait
 	@cat build/crossed/*.log
 	@! grep -q "^crossed: .* failed" build/crossed/*.log
+
+# ----------------------------------------------------------------------------
+# Generator's benches and flow
+# ----------------------------------------------------------------------------
+gen:
+	bash tb/run_gen.sh
+
+flow:
+	bash flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

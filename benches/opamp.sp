@@ -142,6 +142,15 @@ meas ac fu2 when t2db=0 fall=1
 meas ac pm1 find t1ph at=$&fu1
 meas ac pm2 find t2ph at=$&fu2
 
+* Closed integrator loop T/(1+T): its group delay at 1 MHz is the lag
+* with which each integrator output follows its charge.
+let cl1 = t1/(1+t1)
+let cl2 = t2/(1+t2)
+let gd1 = -deriv(cph(cl1))/(2*pi)
+let gd2 = -deriv(cph(cl2))/(2*pi)
+meas ac gdelay1 find gd1 at=1e6
+meas ac gdelay2 find gd2 at=1e6
+
 * common-mode loop, same two injections with equal signs
 alter @IXP1[acmag]=0
 alter @IXN1[acmag]=0
@@ -189,6 +198,8 @@ meas ac cmpm2 find t2ph at=$&cmfu2
 let pm_deg = min(ac3.pm1, ac3.pm2)
 let cm_pm_deg = min(cmpm1, cmpm2)
 let lag_ns = 1e9/(2*pi*min(ac3.fu1, ac3.fu2))
+let lag1_ns = 1e9*ac3.gdelay1
+let lag2_ns = 1e9*ac3.gdelay2
 let fu1_mhz = ac3.fu1/1e6
 let fu2_mhz = ac3.fu2/1e6
 let cm_fu1_mhz = cmfu1/1e6
@@ -198,6 +209,8 @@ let iop_ma = op1.iop_ma
 print pm_deg
 print cm_pm_deg
 print lag_ns
+print lag1_ns
+print lag2_ns
 print a0_db
 print fu1_mhz
 print fu2_mhz

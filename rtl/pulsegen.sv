@@ -128,8 +128,8 @@ module pulsegen (
   logic       on_d_arm;
   logic       on_c_arm;
 
-  assign half_d_next = limited(DAMPING_HALF[width_next]);
-  assign half_c_next = limited(COUPLING_HALF[width_next]);
+  assign half_d_next = limited(DAMPING_HALF(width_next));
+  assign half_c_next = limited(COUPLING_HALF(width_next));
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin

@@ -5,8 +5,49 @@
 
 package pulsegen_table;
 
-  // index: effective code w = 2 .. 15 (entries 0 and 1 repeat entry 2)
-  localparam logic [4:0] DAMPING_HALF  [16] = '{5'd4, 5'd4, 5'd4, 5'd6, 5'd8, 5'd10, 5'd12, 5'd14, 5'd16, 5'd18, 5'd20, 5'd21, 5'd23, 5'd25, 5'd27, 5'd28};
-  localparam logic [4:0] COUPLING_HALF [16] = '{5'd5, 5'd5, 5'd5, 5'd8, 5'd10, 5'd12, 5'd14, 5'd16, 5'd17, 5'd19, 5'd20, 5'd22, 5'd23, 5'd24, 5'd25, 5'd26};
+  // Widths by effective code w = 2 .. 15, entries 0 and 1 repeating entry 2.
+  // Case functions stand in for array parameters, which Icarus cannot read.
+
+  function automatic logic [4:0] DAMPING_HALF(input logic [3:0] width);
+    case (width)
+      4'd0:  DAMPING_HALF = 5'd4;
+      4'd1:  DAMPING_HALF = 5'd4;
+      4'd2:  DAMPING_HALF = 5'd4;
+      4'd3:  DAMPING_HALF = 5'd6;
+      4'd4:  DAMPING_HALF = 5'd8;
+      4'd5:  DAMPING_HALF = 5'd10;
+      4'd6:  DAMPING_HALF = 5'd12;
+      4'd7:  DAMPING_HALF = 5'd14;
+      4'd8:  DAMPING_HALF = 5'd16;
+      4'd9:  DAMPING_HALF = 5'd18;
+      4'd10: DAMPING_HALF = 5'd20;
+      4'd11: DAMPING_HALF = 5'd21;
+      4'd12: DAMPING_HALF = 5'd23;
+      4'd13: DAMPING_HALF = 5'd25;
+      4'd14: DAMPING_HALF = 5'd27;
+      4'd15: DAMPING_HALF = 5'd28;
+    endcase
+  endfunction
+
+  function automatic logic [4:0] COUPLING_HALF(input logic [3:0] width);
+    case (width)
+      4'd0:  COUPLING_HALF = 5'd5;
+      4'd1:  COUPLING_HALF = 5'd5;
+      4'd2:  COUPLING_HALF = 5'd5;
+      4'd3:  COUPLING_HALF = 5'd8;
+      4'd4:  COUPLING_HALF = 5'd10;
+      4'd5:  COUPLING_HALF = 5'd12;
+      4'd6:  COUPLING_HALF = 5'd14;
+      4'd7:  COUPLING_HALF = 5'd16;
+      4'd8:  COUPLING_HALF = 5'd17;
+      4'd9:  COUPLING_HALF = 5'd19;
+      4'd10: COUPLING_HALF = 5'd20;
+      4'd11: COUPLING_HALF = 5'd22;
+      4'd12: COUPLING_HALF = 5'd23;
+      4'd13: COUPLING_HALF = 5'd24;
+      4'd14: COUPLING_HALF = 5'd25;
+      4'd15: COUPLING_HALF = 5'd26;
+    endcase
+  endfunction
 
 endpackage

@@ -210,14 +210,22 @@ def test_command_writes_what_it_prints(tmp_path, capsys):
     assert [int(row[1]) for row in printed] == damping[2:]
 
 
+def table_function(name, entries):
+    items = "".join(f"    4'd{index}: {name} = {entry};\n" for index, entry in enumerate(entries))
+    return (f"function automatic logic [4:0] {name}(input logic [3:0] width);\n"
+            f"  case (width)\n{items}  endcase\nendfunction\n")
+
+
 @pytest.mark.parametrize("text, reason", [
     ("", "expected one DAMPING_HALF"),
-    ("localparam logic [4:0] DAMPING_HALF  [16] = '{5'd4};\n"
-     "localparam logic [4:0] COUPLING_HALF [16] = '{5'd4};", "holds 1 entries"),
-    ("localparam logic [4:0] DAMPING_HALF  [16] = '{" + ", ".join(["5'd4"] * 15 + ["4"]) + "};\n"
-     "localparam logic [4:0] COUPLING_HALF [16] = '{" + ", ".join(["5'd4"] * 16) + "};", "is not 5'd"),
-    ("localparam logic [4:0] DAMPING_HALF  [16] = '{" + ", ".join(["5'd1"] * 16) + "};\n"
-     "localparam logic [4:0] COUPLING_HALF [16] = '{" + ", ".join(["5'd4"] * 16) + "};", "outside 2 to 30"),
+    (table_function("DAMPING_HALF", ["5'd4"]) + table_function("COUPLING_HALF", ["5'd4"]),
+     "holds 1 entries"),
+    (table_function("DAMPING_HALF", ["5'd4"] * 15 + ["4"]) + table_function("COUPLING_HALF", ["5'd4"] * 16),
+     "is not 5'd"),
+    (table_function("DAMPING_HALF", ["5'd1"] * 16) + table_function("COUPLING_HALF", ["5'd4"] * 16),
+     "outside 2 to 30"),
+    (table_function("DAMPING_HALF", ["5'd4"] * 16).replace("4'd7:", "4'd6:")
+     + table_function("COUPLING_HALF", ["5'd4"] * 16), "is not entry 4'd7"),
 ])
 def test_garbled_table_fails(text, reason):
     with pytest.raises(TableError, match=reason):

@@ -46,33 +46,39 @@ HELD_TABLE = {
 # Table file
 # ----------------------------------------------------------------------------
 
-DECLARATION = re.compile(
-    r"localparam\s+logic\s*\[4:0\]\s*(\w+)\s*\[16\]\s*=\s*'\{([^{}]*)\}\s*;")
-ENTRY = re.compile(r"5'd(\d+)")
+FUNCTION = re.compile(
+    r"function\s+automatic\s+logic\s*\[4:0\]\s*(\w+)\s*\(\s*input\s+logic\s*\[3:0\]\s*(\w+)\s*\)\s*;"
+    r"\s*case\s*\(\s*(\w+)\s*\)(.*?)endcase\s*endfunction", re.S)
+ITEM = re.compile(r"\s*4'd(\d+)\s*:\s*(\w+)\s*=\s*5'd(\d+)\s*")
 
 
 def read_table(path):
     """Both width tables of a table file, as lists indexed by code."""
+    text = path.read_text()
     tables = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if "localparam" not in line:
-            continue
-        where = f"{path.name}:{number}"
-        match = DECLARATION.fullmatch(line.strip())
-        if match is None:
-            raise ValueError(f"{where}: cannot parse {line.strip()!r}")
-        name, body = match.groups()
+    for match in FUNCTION.finditer(text):
+        name, argument, selector, body = match.groups()
+        where = f"{path.name}: {name}"
+        if selector != argument:
+            raise ValueError(f"{where}: case on {selector}, not on {argument}")
+        *items, rest = body.split(";")
+        if rest.strip():
+            raise ValueError(f"{where}: cannot parse {rest.strip()!r}")
         entries = []
-        for item in body.split(","):
-            entry = ENTRY.fullmatch(item.strip())
-            if entry is None or int(entry.group(1)) > 31:
+        for index, item in enumerate(items):
+            entry = ITEM.fullmatch(item)
+            if entry is None or entry.group(2) != name or int(entry.group(1)) != index \
+                    or int(entry.group(3)) > 31:
                 raise ValueError(f"{where}: bad entry {item.strip()!r}")
-            entries.append(int(entry.group(1)))
+            entries.append(int(entry.group(3)))
         if len(entries) != 16:
-            raise ValueError(f"{where}: {name} has {len(entries)} entries")
+            raise ValueError(f"{where} has {len(entries)} entries")
         if name in tables:
-            raise ValueError(f"{where}: {name} is declared twice")
+            raise ValueError(f"{where} is declared twice")
         tables[name] = entries
+    declared = len(re.findall(r"^\s*function\b", text, re.M))
+    if declared != len(tables):
+        raise ValueError(f"{path.name}: {declared - len(tables)} functions cannot be parsed")
     missing = [name for name in TABLE_NAMES if name not in tables]
     if missing:
         raise ValueError(f"{path.name}: no {', '.join(missing)}")
@@ -83,9 +89,13 @@ def write_table(path, tables):
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = ["package pulsegen_table;", ""]
     for name in TABLE_NAMES:
-        entries = ", ".join(f"5'd{entry}" for entry in tables[name])
-        lines.append(f"  localparam logic [4:0] {name:<13} [16] = '{{{entries}}};")
-    lines += ["", "endpackage", ""]
+        lines += [f"  function automatic logic [4:0] {name}(input logic [3:0] width);",
+                  "    case (width)"]
+        for index, entry in enumerate(tables[name]):
+            label = f"4'd{index}:"
+            lines.append(f"      {label:<6} {name} = 5'd{entry};")
+        lines += ["    endcase", "  endfunction", ""]
+    lines += ["endpackage", ""]
     path.write_text("\n".join(lines))
 
 
@@ -349,11 +359,11 @@ def test_table_reader_fails(fault):
     write_table(path, {name: entries for name, entries in tables.items()})
     text = path.read_text()
     if fault == "missing":
-        text = "\n".join(line for line in text.splitlines() if "COUPLING_HALF" not in line)
+        text = text[:text.index("  function automatic logic [4:0] COUPLING_HALF")] + "endpackage\n"
     elif fault == "literal":
-        text = text.replace("5'd3,", "5'h3,", 1)
+        text = text.replace("5'd3;", "5'h3;", 1)
     elif fault == "declaration":
-        text = text.replace("[16] =", "[15] =", 1)
+        text = text.replace("input logic [3:0]", "input logic [4:0]", 1)
     path.write_text(text)
     with pytest.raises(ValueError):
         read_table(path)

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# model.py  Real-number model against the transistors at n = 8
+# ==========================================================================
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "python"))
+
+from clatune_meas.blockrun import BlockRunError, prepare_deck, run_ngspice
+from clatune_meas.post import MEASUREMENT_ERRORS, measure_step
+
+LEAVES = ("dtgm", "opamp", "clkdrv", "bias")
+WINDOW = 2e-6
+FRAME  = 50e-9
+STOP   = 2.22e-6
+
+# block decks and the figures that the model takes from each
+BLOCKS = {
+    "cell":  ("benches/cell.sp",  ("gm0_ms", "prev_pct", "kick_left_pct", "residual_pct")),
+    "opamp": ("benches/opamp.sp", ("a0_db", "fu1_mhz", "fu2_mhz", "lag1_ns", "lag2_ns")),
+    "cint":  ("benches/cint.sp",  ("c1_pf", "c2_pf")),
+    "step":  ("benches/step8.sp", ()),
+}
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockRunError(f"not set: {', '.join(missing)} (run as a signoff command bench)")
+    return [Path(os.environ[name]) for name in names]
+
+
+# --------------------------------------------------------------------------
+# Transistor-level blocks
+# --------------------------------------------------------------------------
+
+def simulate_block(name, folder, header, netlist):
+    deck, names = BLOCKS[name]
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    text = prepare_deck((ROOT / deck).read_text(), header, netlist, LEAVES, ROOT)
+    (run / "run.sp").write_text(text)
+    return run_ngspice(run / "run.sp", run / "run.log", names)
+
+
+# --------------------------------------------------------------------------
+# Model
+# --------------------------------------------------------------------------
+
+def model_parameters(blocks):
+    cell, opamp, cint = blocks["cell"], blocks["opamp"], blocks["cint"]
+    return {
+        "GM0":      cell["gm0_ms"] * 1e-3,
+        "RESIDUAL": cell["prev_pct"] / 100,
+        "KICK":     cell["kick_left_pct"] / 100,
+        "A0":       10 ** (opamp["a0_db"] / 20),
+        "LAG1":     opamp["lag1_ns"] * 1e-9,
+        "LAG2":     opamp["lag2_ns"] * 1e-9,
+        "C1":       cint["c1_pf"] * 1e-12,
+        "C2":       cint["c2_pf"] * 1e-12,
+    }
+
+
+def simulate_model(folder, parameters):
+    build = folder / "model"
+    overrides = " ".join(f"-G{name}={value:.6e}" for name, value in parameters.items())
+    command = ["make", "-s", "-f", "model/model.mk", "model-step",
+               f"MODEL_DIR={build}", f"MODEL_OVERRIDES={overrides}",
+               "MODEL_CODE=8", f"MODEL_STOP={STOP:.3e}", f"MODEL_RECORD={build / 'step_n8.txt'}"]
+    with open(folder / "model.log", "w") as log:
+        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BlockRunError(f"{folder / 'model.log'}: the model failed (exit code {done.returncode})")
+    return build / "step_n8.txt"
+
+
+# --------------------------------------------------------------------------
+# Comparison
+# --------------------------------------------------------------------------
+
+def main():
+    folder, header, netlist = environment()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(simulate_block, name, folder, header, netlist) for name in BLOCKS}
+        blocks, errors = {}, []
+        for name, job in jobs.items():
+            try:
+                blocks[name] = job.result()
+            except (BlockRunError, OSError) as error:
+                errors.append(f"{name}: {error}")
+    if errors:
+        raise BlockRunError("\n".join(errors))
+
+    parameters = model_parameters(blocks)
+    model = measure_step(simulate_model(folder, parameters), WINDOW, FRAME)
+    transistors = measure_step(folder / "step" / "step_n8.txt", WINDOW, FRAME)
+
+    figures = [
+        ("fc8_err_pct",    100 * abs(model.fc / transistors.fc - 1)),
+        ("fc8_model_khz",  model.fc / 1e3),
+        ("fc8_tran_khz",   transistors.fc / 1e3),
+        ("q8_model",       model.q),
+        ("q8_tran",        transistors.q),
+        ("gm0_ms",         blocks["cell"]["gm0_ms"]),
+        ("prev_pct",       blocks["cell"]["prev_pct"]),
+        ("kick_left_pct",  blocks["cell"]["kick_left_pct"]),
+        ("a0_db",          blocks["opamp"]["a0_db"]),
+        ("fu1_mhz",        blocks["opamp"]["fu1_mhz"]),
+        ("fu2_mhz",        blocks["opamp"]["fu2_mhz"]),
+        ("lag1_ns",        blocks["opamp"]["lag1_ns"]),
+        ("lag2_ns",        blocks["opamp"]["lag2_ns"]),
+        ("c1_pf",          blocks["cint"]["c1_pf"]),
+        ("c2_pf",          blocks["cint"]["c2_pf"]),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BlockRunError, OSError, *MEASUREMENT_ERRORS) as error:
+        for line in str(error).splitlines():
+            print(f"model: error: {line}", file=sys.stderr)
+        sys.exit(1)

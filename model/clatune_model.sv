@@ -1,0 +1,128 @@
+// ============================================================================
+// clatune_model.sv  Real-number model of the filter
+// ============================================================================
+
+`timescale 1ps / 1fs
+
+// Ports are fixed: the generator's bench and the model benches use them.
+// vin and vout are differential voltages in volts.
+module clatune_model #(
+  parameter real GM0      = 1.14e-3,   // S, per cell, differential
+  parameter real C1       = 84e-12,    // F
+  parameter real C2       = 192e-12,   // F
+  parameter real A0       = 1000.0,    // op-amp DC gain
+  parameter real LAG1     = 3.4e-9,    // s, A1 with its integrator load
+  parameter real LAG2     = 3.4e-9,    // s, A2 with its integrator load
+  parameter real RESIDUAL = 0.02,      // fraction of the previous sample left on C_H
+  parameter real KICK     = 0.0,       // op-amp output lost to the hold caps' kick at the sample
+  parameter int  SUBSTEPS = 10         // per half cycle, a divisor of 781250
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       range,
+  input  logic [3:0] code,
+  input  real        vin,
+  output real        vout,
+  output logic       trk,
+  output logic       on_d,
+  output logic       on_f,
+  output logic       on_c,
+  output logic       cm1,
+  output logic       cm2
+);
+
+  // --------------------------------------------------------------------------
+  // Substeps
+  // --------------------------------------------------------------------------
+
+  localparam real HALF_CYCLE_PS = 1562.5;
+  localparam real SUBSTEP_PS    = HALF_CYCLE_PS / SUBSTEPS;
+  localparam real SUBSTEP       = SUBSTEP_PS * 1e-12;
+
+  // tick rises in the middle of each substep, where the cells read trk and
+  // the windows, and falls at its end, where the integrators step. No edge of
+  // the generator can then race an update. The substeps run from time 0, so
+  // the clock must switch on multiples of a half cycle, and half a substep
+  // must be a whole number of femtoseconds or the two would drift apart.
+  logic tick;
+
+  initial begin
+    tick = 1'b0;
+    if (SUBSTEPS < 1 || 781250 % SUBSTEPS != 0)
+      $fatal(1, "clatune_model: SUBSTEPS = %0d does not divide 781250", SUBSTEPS);
+    forever begin
+      #(SUBSTEP_PS / 2.0) tick = 1'b1;
+      #(SUBSTEP_PS / 2.0) tick = 1'b0;
+    end
+  end
+
+  always @(clk)
+    if ($realtime != HALF_CYCLE_PS * $floor($realtime / HALF_CYCLE_PS))
+      $fatal(1, "clatune_model: clk switched at %0.3f ps, off the half-cycle grid", $realtime);
+
+  // --------------------------------------------------------------------------
+  // Pulse generator
+  // --------------------------------------------------------------------------
+
+  pulsegen generator (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .range (range),
+    .code  (code),
+    .trk   (trk),
+    .on_d  (on_d),
+    .on_f  (on_f),
+    .on_c  (on_c),
+    .cm1   (cm1),
+    .cm2   (cm2)
+  );
+
+  // --------------------------------------------------------------------------
+  // Cells
+  // --------------------------------------------------------------------------
+
+  real v1;
+  real i_input;
+  real i_feedback;
+  real i_damping;
+  real i_coupling;
+
+  // KICK is the part of A1's kick that is left at the sample, as the cell
+  // bench measures it with the coupling and damping cells on A1. The input
+  // cell is driven from the source, and the feedback cell's kick on A2 is not
+  // measured, so both take none.
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .KICK(0.0)) gm1_input (
+    .tick (tick), .trk (trk), .steer (on_f), .vin (vin),  .iout (i_input)
+  );
+
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .KICK(KICK)) gm2_coupling (
+    .tick (tick), .trk (trk), .steer (on_c), .vin (v1),   .iout (i_coupling)
+  );
+
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .KICK(KICK)) gm3_damping (
+    .tick (tick), .trk (trk), .steer (on_d), .vin (v1),   .iout (i_damping)
+  );
+
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .KICK(0.0)) gm4_feedback (
+    .tick (tick), .trk (trk), .steer (on_f), .vin (vout), .iout (i_feedback)
+  );
+
+  // --------------------------------------------------------------------------
+  // Integrators
+  // --------------------------------------------------------------------------
+
+  // The differential outputs of the feedback and damping cells are crossed
+  // at A1, which gives the DC gain of +1.
+  real i_first;
+
+  assign i_first = i_input - i_feedback - i_damping;
+
+  integ_model #(.CAP(C1), .A0(A0), .LAG(LAG1), .STEP(SUBSTEP)) a1 (
+    .tick (tick), .iin (i_first),    .vout (v1)
+  );
+
+  integ_model #(.CAP(C2), .A0(A0), .LAG(LAG2), .STEP(SUBSTEP)) a2 (
+    .tick (tick), .iin (i_coupling), .vout (vout)
+  );
+
+endmodule

@@ -1,0 +1,129 @@
+# ==========================================================================
+# test_model.py  Real-number model against the per-cycle calculation
+# ==========================================================================
+
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from clatune_meas.percycle import CYCLE, HIGH_CYCLES, TABLE_PATH, Filter, step_fit
+from clatune_meas.post import measure_step
+from clatune_meas.table import read_table
+
+BUILD  = ROOT / "build" / "tests" / "model"
+CODE   = 8
+WINDOW = 2e-6
+STOP   = 2.22e-6
+FRAME  = HIGH_CYCLES * CYCLE
+
+# The calculation has no op-amp gain, so A0 is made large here.
+TYPICAL = {
+    "GM0":      1.1435e-3,
+    "C1":       84e-12,
+    "C2":       192e-12,
+    "A0":       1e9,
+    "LAG1":     3.4e-9,
+    "LAG2":     3.4e-9,
+    "RESIDUAL": 0.018,
+}
+
+
+def calculation(parameters):
+    damping, coupling = read_table(TABLE_PATH)
+    return Filter(gm0=parameters["GM0"], c1=parameters["C1"], c2=parameters["C2"],
+                  lag=parameters["LAG1"], residual=parameters["RESIDUAL"],
+                  damping=tuple(damping), coupling=tuple(coupling))
+
+
+def make(*arguments):
+    for tool in ("make", "verilator"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    result = subprocess.run(["make", "--no-print-directory", "-f", "model/model.mk", *arguments],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"make {' '.join(arguments)} failed:\n" + result.stdout + result.stderr)
+    return result.stdout
+
+
+def model_step(name, parameters):
+    """Fit of a high-range step at n = 8 on a model built with these parameters."""
+    folder = BUILD / name
+    words = " ".join(f"{key}={value!r}" for key, value in parameters.items())
+    record = folder / f"step_n{CODE}.txt"
+    record.unlink(missing_ok=True)
+    output = make("model-step", f"MODEL_DIR={folder}", f"MODEL_PARAMS={words}", "MODEL_RANGE=0",
+                  f"MODEL_CODE={CODE}", f"MODEL_STOP={STOP}", f"MODEL_RECORD={record}")
+    assert f"GM0 {parameters['GM0']:g} S" in output
+    return measure_step(record, WINDOW, FRAME)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return model_step("typical", TYPICAL)
+
+
+@pytest.fixture(scope="module")
+def doubled():
+    return model_step("doubled", TYPICAL | {"GM0": 2 * TYPICAL["GM0"]})
+
+
+# --------------------------------------------------------------------------
+# Tests
+# --------------------------------------------------------------------------
+
+def test_lint_is_clean():
+    make("model-lint")
+
+
+def test_step_meets_the_calculation(typical):
+    expected = step_fit(calculation(TYPICAL), CODE, HIGH_CYCLES, WINDOW)
+    assert typical.fc == pytest.approx(expected.fc, rel=0.01)
+    assert typical.q == pytest.approx(expected.q, rel=0.01)
+    assert typical.gain == pytest.approx(1.0, abs=0.01)
+    assert typical.t_sample == pytest.approx(218.75e-9, abs=1e-12)
+
+
+def test_doubled_gm0_follows_the_calculation(typical, doubled):
+    # Both Gm0/C ratios double, so fc nearly doubles. Forward Euler moves it
+    # by a few percent at this code.
+    filt = calculation(TYPICAL)
+    expected = (step_fit(replace(filt, gm0=2 * filt.gm0), CODE, HIGH_CYCLES, WINDOW).fc
+                / step_fit(filt, CODE, HIGH_CYCLES, WINDOW).fc)
+    ratio = doubled.fc / typical.fc
+    assert 1.8 < expected < 2.2
+    assert ratio == pytest.approx(expected, rel=0.01)
+
+
+@dataclass(frozen=True)
+class KickedFilter(Filter):
+    """The calculation with the coupling and damping cells scaled by 1 - kick."""
+
+    kick: float = 0.0
+
+    def gains(self, code):
+        feed, damping, coupling = super().gains(code)
+        return feed, damping * (1 - self.kick), coupling * (1 - self.kick)
+
+
+def test_kick_scales_the_cells_on_a1():
+    # A held value of (1 - KICK) of V1 is the same as a coupling and a
+    # damping cell of (1 - KICK) Gm0. The DC gain stays 1, because V1 is zero
+    # at DC.
+    kick = 0.05
+    kicked = model_step("kicked", TYPICAL | {"KICK": kick})
+    filt = calculation(TYPICAL)
+    fields = {name: getattr(filt, name) for name in filt.__dataclass_fields__}
+    expected = step_fit(KickedFilter(**fields, kick=kick), CODE, HIGH_CYCLES, WINDOW)
+    plain = step_fit(filt, CODE, HIGH_CYCLES, WINDOW)
+    assert kicked.fc == pytest.approx(expected.fc, rel=0.01)
+    assert kicked.q == pytest.approx(expected.q, rel=0.01)
+    assert abs(expected.fc / plain.fc - 1) > 0.01
+    assert kicked.gain == pytest.approx(1.0, abs=0.01)

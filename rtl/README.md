@@ -45,8 +45,8 @@ With w = max(n, 2), the outputs are high in the cycles below, in both ranges.
 |--------|------------------------------------------------------------------|
 | trk    | cycle N − 1                                                      |
 | on_f   | cycles N − 1 − w to N − 2                                        |
-| on_d   | the last DAMPING_HALF[w] half cycles before cycle N − 1          |
-| on_c   | the last COUPLING_HALF[w] half cycles before cycle N − 1         |
+| on_d   | the last DAMPING_HALF(w) half cycles before cycle N − 1          |
+| on_c   | the last COUPLING_HALF(w) half cycles before cycle N − 1         |
 | cm1    | cycles 1 and 2                                                   |
 | cm2    | cycles 7 and 8                                                   |
 
@@ -55,9 +55,12 @@ count opens it on the falling edge in cycle N − 2 − (h − 1)/2.
 
 ## 4. Width table
 
-`pulsegen_table.sv` holds the package `pulsegen_table` with the arrays DAMPING_HALF and
-COUPLING_HALF, 16 entries each, indexed by w. It is written by `python3 -m clatune_meas.table`
-from `python/` and must be read ahead of `pulsegen.sv`. Entries 0 and 1 repeat entry 2.
+`pulsegen_table.sv` holds the package `pulsegen_table` with the functions DAMPING_HALF(w) and
+COUPLING_HALF(w), each a case statement with one entry for every value of w. The tables are
+functions rather than array parameters, because Icarus reads neither packed nor unpacked array
+parameters. In this form the file also reads in Verilator and in Yosys, with either `read_slang`
+or `read_verilog -sv`. It is written by `python3 -m clatune_meas.table` from `python/` and must
+be read ahead of `pulsegen.sv`. Entries 0 and 1 repeat entry 2.
 
 Every entry must lie between 2 and 30 half cycles. At 30 the window fills cycles 0 to 14 of a
 high-range frame, and a single half cycle cannot be made without running into the track cycle.
@@ -96,6 +99,22 @@ Each `tran` in a deck restarts the Verilator model from its zero state. Note tha
 discards every earlier `alter`, so each step of a deck must set all four code sources again.
 
 ## 7. Verification
+
+The self-checking testbench `tb/pulsegen_tb.sv` runs the generator inside the real-number model
+(`model/clatune_model.sv`) in Verilator. It compares all six outputs in every half cycle with
+`tb/pulsegen_reference.sv`, a reference written from the frame schedule of section 3 and the reset
+of section 5, which takes only the entries of the table functions from the generator's sources. It
+covers every code of both ranges (codes 0 and 1 checked to give the high time of code 2), code and
+range changes at and around the frame start, in the track cycle and inside the windows, reset
+asserted inside a frame in either clock phase and either range, a reset shorter than a cycle, a
+release cut short, reset from time zero and a seeded random sequence. It prints `failures = N`.
+
+The reset test `tb/pulsegen_reset_tb.sv` runs in Icarus Verilog from the unknown power-up state of
+every flop. Reset is asserted with the clock stopped low, stopped high and running, and as a pulse
+shorter than a cycle, and the stopped-clock cases are reset again from the middle of a frame. Every
+output sample that differs from the reference while reset holds or in the cycles after its release
+counts, an unknown or high-impedance one included, and the test prints `x_after_reset = N`. `tb/run_gen.sh` builds and runs both and is the
+gen bench of the sign-off, whose rows gen_bench and gen_reset require zero.
 
 `tests/test_pulsegen.py` builds the RTL with `verilator --binary` and the file-driven testbench
 `tests/pulsegen_driver.sv`. It logs the outputs before and after both edges of every cycle and

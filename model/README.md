@@ -1,0 +1,126 @@
+# Real-number model
+
+## 1. Design
+
+`clatune_model` is the filter in real numbers around the generator's own RTL. `pulsegen` and its
+table drive four instances of `dtgm_model` and two of `integ_model`, so the windows are exactly
+those of the chip at every code and range. vin and vout are differential voltages.
+
+Each cell tracks while trk is high and holds on its falling edge, keeping the fraction ε
+(RESIDUAL) of its previous sample, held = (1 − ε)(1 − k)·v + ε·held. The kick k (KICK) is the part
+of A1's output that the hold capacitors' kick leaves at the sample, and it applies to the coupling
+and damping cells on A1. The input cell is driven from the source, and the feedback cell's kick on
+A2 is not measured, so both take k = 0. While its window is high a cell delivers GM0·held. The cells are connected as listed below.
+
+| cell | samples | window | integrator |
+|------|---------|--------|------------|
+| gm1_input | vin | on_f | A1, + |
+| gm2_coupling | V1 | on_c | A2, + |
+| gm3_damping | V1 | on_d | A1, − |
+| gm4_feedback | V2 (vout) | on_f | A1, − |
+
+Each integrator gathers its current on C1 or C2. The op-amp output follows A0/(1 + A0) times that
+charge over the capacitor through a first-order lag (LAG1 or LAG2), and vout is the output of A2.
+The DC gain is +1, as in the per-frame equations of "clatune architecture", section 2
+(Frame timing).
+
+Time runs in substeps of a half clock cycle divided by SUBSTEPS. An internal tick rises in the
+middle of each substep, where the cells read trk and their windows, and falls at its end, where the
+integrators step, so no generator edge can race an update. Over a substep the current is constant
+and the lag is solved exactly for the ramp, so the state at every half-cycle boundary does not
+depend on SUBSTEPS. SUBSTEPS must divide 781250, which keeps half a substep a whole number of
+femtoseconds. The clock must switch on multiples of 1.5625 ns from time 0, and the model stops
+with an error otherwise.
+
+## 2. Parameters
+
+The parameters of `clatune_model` and `model_tb` are listed below, in SI units.
+
+| parameter | default | function |
+|-----------|---------|----------|
+| GM0 | 1.14e-3 | cell transconductance, differential (S) |
+| C1 | 84e-12 | integrating capacitance of A1 (F) |
+| C2 | 192e-12 | integrating capacitance of A2 (F) |
+| A0 | 1000 | op-amp DC gain |
+| LAG1 | 3.4e-9 | lag of A1 with its load (s) |
+| LAG2 | 3.4e-9 | lag of A2 with its load (s) |
+| RESIDUAL | 0.02 | fraction of the previous sample left on C_H |
+| KICK | 0 | fraction of A1's output lost to the hold capacitors' kick at the sample |
+| SUBSTEPS | 10 | substeps a half cycle |
+
+## 3. Testbench
+
+`model_tb` drives clk with rising edges at every multiple of 3.125 ns and releases rst_n at
+10.05 ns, as the transistor benches do. Its plusargs are listed below.
+
+| plusarg | default | function |
+|---------|---------|----------|
+| +stimulus=step or sine | none | run type |
+| +range=0 or 1 | 0 | high or low range |
+| +code=N | none | tuning code |
+| +amplitude=V | 0.2 (step), 0.1 (sine) | step height or sine peak, differential |
+| +step_time=S | 216.30e-9 | step launch, inside the track cycle that ends at 218.75 ns |
+| +stop=S | none | end of a step record |
+| +record=PATH | none | step record |
+| +points=PATH | none | sine points |
+| +reading=frame or substep | frame | vout once a frame or at every substep |
+| +response=PATH | standard output | sine response |
+
+A step record has the header ` time  vout  vin  trk` and one row a substep, with trk written as
+0 or 1.2 V and at 0.6 V on the boundary where it switches, so that its crossing lies on the edge.
+The fits of `clatune_meas.fit` read it as they read an ngspice record.
+
+Each line of a points file holds a frequency in hertz, the settling time and the DFT window, both
+in frames. The window must hold a whole number of periods, so that the images around the frame
+rate fall on other bins. The response is written as `frequency,gain,phase`, with the phase in
+degrees. The frame reading takes vout on each rising edge of trk, where the step fits also read
+it. The substep reading also takes the ramps inside the frame, so its response carries their hold
+shape, which differs between the ranges.
+
+## 4. Make targets
+
+`model/model.mk` builds with Verilator (`--binary --timing`, two build jobs). Parameters are set
+at compile time by `MODEL_PARAMS` as NAME=VALUE words or by `MODEL_OVERRIDES` as -G flags, and a
+changed set rebuilds the binary in `MODEL_DIR`. Each parameter set needs its own `MODEL_DIR`. The
+targets are listed below.
+
+| target | function |
+|--------|----------|
+| model | `$(MODEL_DIR)/Vmodel_tb`, default `build/model` |
+| model-step | step of `MODEL_CODE` (8) in `MODEL_RANGE` (0) to `MODEL_STOP` (2.22e-6) into `MODEL_RECORD` |
+| model-icarus | `$(MODEL_DIR)/model_tb.vvp` for `vvp -n`, same plusargs |
+| model-lint | `verilator --lint-only -Wall` |
+| model-sweep | `tools/model_sweep.py $(MODEL_SWEEP_ARGS)` |
+| model-clean | removes `MODEL_DIR` |
+
+A typical step run is given below.
+
+```
+make -f model/model.mk model-step MODEL_DIR=build/model \
+  MODEL_PARAMS="GM0=1.1435e-3 C1=84e-12 C2=192e-12 A0=1000 LAG1=3.4e-9 LAG2=3.4e-9 RESIDUAL=0.018" \
+  MODEL_CODE=8 MODEL_STOP=2.22e-6 MODEL_RECORD=build/model/step_n8.txt
+```
+
+## 5. Sweep
+
+`tools/model_sweep.py` runs 20 stepped sines from 0.1 to 4 times the nominal fc (n × 100 kHz, or
+n × 12.5 kHz in the low range) at every code of both ranges, two runs at a time, and fits each
+passband magnitude to a biquad with `clatune_meas.passband`. Each point settles for 3/fc and is
+read over at least 64 frames. The sweep builds with one substep a half cycle, which gives the same
+frame reading 6 to 12 times as fast. It writes `doc/model_sweep.csv` and the plots
+`doc/model_sweep_response.png` and `doc/model_sweep_tracking.png`. `--param NAME=VALUE` replaces a
+typical value.
+
+At the typical values (A0 = 1000) the passband fc at n = 8 is 807.2 kHz with Q = 0.769, and both
+ranges agree to 0.000 % at every code. The model has none of the window loss and damping gain on
+which the table was centred for the transistors, so it reads fc 2.8 to 7.3 % above nominal at
+n = 2 to 7, and Q lies between 0.76 and 0.82 over the codes.
+
+## 6. Verification
+
+`tests/test_model.py` builds the model with A0 = 1e9 and compares the fitted step at n = 8 with the
+per-cycle calculation (`clatune_meas.percycle`) on the committed table. Both give fc = 813.10 kHz
+and Q = 0.7637, and their readings once a frame agree within 1e-9 V. Doubling GM0 raises fc by a
+factor of 2.148 in both. KICK = 0.05 gives the fc and Q of the calculation with the coupling and
+damping cells scaled by 0.95, and leaves the DC gain at 1. The Icarus build gives the
+same step fit as Verilator. The model has not yet been compared with a transistor step.
