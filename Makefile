@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim sweep crossed layout extract gen flow test pytest signoff clean
+.PHONY: all deps sim sweep crossed layout extract gen flow plots test pytest signoff clean
 
 all: cosim
 
@@ -94,6 +94,12 @@ gen:
 
 flow:
 	bash flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet plots from the last make signoff
+# ----------------------------------------------------------------------------
+plots: deps
+	$(PYTHON) tools/plot_datasheet.py --run build/signoff/clatune/spec --out doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -165,3 +165,24 @@ ran as fast as on the schematic and read 0.77 % against 0.63 % at typical.
 high range and 0.784 in the low range at n = 2, where the table's coupling window of 6 half cycles
 was the one closest to the fc target. The trim of the calculation's fc target at n = 2 is now
 -8 %, which takes the coupling window to 5 half cycles and leaves every other entry as it was.
+
+1.8 Model, generator bench and flow
+-----------------------------------
+
+**Window table unreadable in Icarus.** The table package held its widths as unpacked array
+parameters, which Icarus 13 refuses ("unpacked array parameters are not supported yet"), and it
+refuses packed array parameters as well, so the reset test could not be built. The table command
+now writes two constant functions with a case statement. The entries are unchanged, and Yosys
+proved the generator with the new table equivalent to the old one.
+
+**Model Q 13 % above the transistors.** The first model bench at typical read fc 792 kHz against
+797 kHz (0.7 %) but Q 0.783 against 0.692. The model has no window loss and no extra damping,
+the two corrections that the per-cycle calculation needs to meet the transistor steps, and
+neither has been traced to a block figure, so they were left out rather than fitted. The fc row
+holds at every corner (at most 3.2 %). The kick that the cell bench measures on A1 is applied to
+the coupling and damping cells only, because it is A1's, and the feedback cell takes none.
+
+**Setup slack of 1 ps in the flow.** With a 1.0 ns input budget for code and range, the path from
+code[3] through the width table to on_c_arm closed at +0.001 ns at the slow corner. The inputs
+come from a register bank on the same clock, so their budget is now that bank's flop and wire,
+0.70 ns, and the worst setup slack is 0.22 ns.

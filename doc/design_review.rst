@@ -67,7 +67,8 @@ table below.
      - The table is computed with the measured lag, and the op-amp's Miller capacitors were cut
        to 8 pF so that the lag stays below 5 ns at fast_hot and 105 C (4.6 ns).
      - the opamp bench prints ``lag_ns`` at every corner and temperature; tuning and range rows;
-       model_agreement once the model exists (pending).
+       the model bench takes the lags from the opamp bench and its model_agreement row holds
+       at every corner.
    * - 6
      - A class-A output stage needs gm2 of 8.6 to 9.9 mS for 55 degrees at 50 MHz, 5.6 to 6.8 mW.
      - medium
