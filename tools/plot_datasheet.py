@@ -16,8 +16,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from clatune_meas.fit import find_step
-from clatune_meas.waveform import read_waveform
+sys.path.insert(0, str(ROOT / "tools"))
+
+from plot_step import step_curve
 
 CORNERS      = ("typ", "slow_cold", "fast_hot")
 TEMPERATURES = (-40, 27, 105)
@@ -94,11 +95,7 @@ def plot_model_step(run, output):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for label, path in (("transistors", Path(run) / "step" / "step_n8.txt"),
                         ("model", Path(run) / "model" / "step_n8.txt")):
-        record = read_waveform(path, columns=("time", "vout", "vin", "trk"))
-        t_step, amplitude = find_step(record["time"], record["vin"])
-        before = record["vout"][record["time"] < t_step]
-        base = before[-1] if len(before) else 0.0
-        axes.plot(1e6 * (record["time"] - t_step), (record["vout"] - base) / amplitude, label=label)
+        axes.plot(*step_curve(path), label=label)
     axes.set_xlim(-0.1, 2.0)
     axes.set_xlabel("time after the step (us)")
     axes.set_ylabel("vout / step")

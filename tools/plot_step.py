@@ -18,15 +18,19 @@ from clatune_meas.waveform import read_waveform
 CODES = (4, 8, 15)
 
 
+def step_curve(path):
+    """Time after the step in us, and vout from its level before the step over the step height."""
+    record = read_waveform(path)
+    t_step, amplitude = find_step(record["time"], record["vin"])
+    before = record["vout"][record["time"] < t_step]
+    base = before[-1] if len(before) else 0.0
+    return 1e6 * (record["time"] - t_step), (record["vout"] - base) / amplitude
+
+
 def main(folder, output):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for code in CODES:
-        record = read_waveform(Path(folder) / f"step_n{code}.txt")
-        t_step, amplitude = find_step(record["time"], record["vin"])
-        before = record["vout"][record["time"] < t_step]
-        base = before[-1] if len(before) else 0.0
-        axes.plot(1e6 * (record["time"] - t_step), (record["vout"] - base) / amplitude,
-                  label=f"n = {code}")
+        axes.plot(*step_curve(Path(folder) / f"step_n{code}.txt"), label=f"n = {code}")
     axes.set_xlim(-0.1, 3.0)
     axes.set_xlabel("time after the step (us)")
     axes.set_ylabel("vout / step")

@@ -141,7 +141,8 @@ bank's flop and wire (0.70 ns). The clock period and the derate were not changed
 
 The figures below were printed by `bash flow/run.sh` into `build/flow`, on the RTL of commit
 c54492d, where the width table is held as two case functions. Two runs of the same files printed
-the same figures.
+the same figures. The flow bench of `.ci/run` on a clean clone of commit 6db7403 printed the
+same three figures.
 
 | figure                       | slow  | fast  | printed |
 |------------------------------|-------|-------|---------|

@@ -111,10 +111,13 @@ frame reading 6 to 12 times as fast. It writes `doc/model_sweep.csv` and the plo
 `doc/model_sweep_response.png` and `doc/model_sweep_tracking.png`. `--param NAME=VALUE` replaces a
 typical value.
 
-At the typical values (A0 = 1000) the passband fc at n = 8 is 807.2 kHz with Q = 0.769, and both
-ranges agree to 0.000 % at every code. The model has none of the window loss and damping gain on
-which the table was centred for the transistors, so it reads fc 2.8 to 7.3 % above nominal at
-n = 2 to 7, and Q lies between 0.76 and 0.82 over the codes.
+Its typical values are the block figures of the model bench at the typical corner with the drawn
+cell extracted (Gm0 1.1476 mS, C1 84.04 pF, C2 192.06 pF, A0 68.6 dB, lags 3.10 and 2.84 ns,
+residual 1.81 %, kick 4.67 %). With them the passband fc at n = 8 is 789.2 kHz with Q = 0.785,
+and both ranges agree to 0.000 % at every code, because the model has no leakage. The model has
+none of the window loss and damping gain on which the table was centred for the transistors, so
+it tracks n/15 within +0.9 to +9.1 % at n = 2 to 14, and Q lies between 0.77 and 0.84 over the
+codes.
 
 ## 6. Verification
 
@@ -122,5 +125,11 @@ n = 2 to 7, and Q lies between 0.76 and 0.82 over the codes.
 per-cycle calculation (`clatune_meas.percycle`) on the committed table. Both give fc = 813.10 kHz
 and Q = 0.7637, and their readings once a frame agree within 1e-9 V. Doubling GM0 raises fc by a
 factor of 2.148 in both. KICK = 0.05 gives the fc and Q of the calculation with the coupling and
-damping cells scaled by 0.95, and leaves the DC gain at 1. The Icarus build gives the
-same step fit as Verilator. The model has not yet been compared with a transistor step.
+damping cells scaled by 0.95, and leaves the DC gain at 1. The Icarus build gives the same step
+fit as Verilator.
+
+The model bench of the sign-off (`benches/model.py`) builds the model at each corner with the
+figures of the cell, opamp and integrating-capacitor benches, runs its step and the transistor
+step at n = 8, and fits both with the same fitter. The model's fc agrees with the transistors
+within the specification's 5 % at every corner, while its Q reads 13 to 15 % higher (the
+datasheet, section 7).
