@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim sweep crossed layout extract gen flow plots test pytest signoff clean
+.PHONY: all deps sim figures table sweep crossed layout extract gen flow plots test pytest signoff clean
 
 all: cosim
 
@@ -60,6 +60,19 @@ build/extracted/dtgm.merged.spice: build/layout/dtgm.gds tools/merge_fingers.py
 doc/dtgm_layout.png: layout/dtgm.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/dtgm.py -rd out=build/layout/dtgm.gds -rd png=$@
+
+# ----------------------------------------------------------------------------
+# Block figures at typical and the window table made from them
+# ----------------------------------------------------------------------------
+FIGURES_RUN := build/figures
+
+figures: cosim deps extract
+	$(SIGNOFF) sim signoff/clatune.toml model --corner typ --out $(FIGURES_RUN)
+	cp $(FIGURES_RUN)/spec/model/typ/figures.txt doc/block_figures_typ.txt
+
+table: deps
+	cd python && $(PYTHON) -m clatune_meas.table --figures ../doc/block_figures_typ.txt --damping \
+	  --write ../rtl/pulsegen_table.sv
 
 # ----------------------------------------------------------------------------
 # Every-code sweep, outside CI

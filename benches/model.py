@@ -13,6 +13,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
 from clatune_meas.blockrun import BlockRunError, prepare_deck, run_ngspice
+from clatune_meas.blocks import CHANGES, BlockFigures, FiguresError, record_text
 from clatune_meas.post import MEASUREMENT_ERRORS, measure_step
 
 LEAVES = ("dtgm", "opamp", "clkdrv", "bias")
@@ -20,9 +21,11 @@ WINDOW = 2e-6
 FRAME  = 50e-9
 STOP   = 2.22e-6
 
+RECORD = "figures.txt"
+
 # block decks and the figures that the model takes from each
 BLOCKS = {
-    "cell":  ("benches/cell.sp",  ("gm0_ms", "prev_pct", "kick_left_pct", "residual_pct")),
+    "frame": ("benches/frame.sp", CHANGES + ("sample_gain", "prev_pct", "gm0_ms")),
     "opamp": ("benches/opamp.sp", ("a0_db", "fu1_mhz", "fu2_mhz", "lag1_ns", "lag2_ns")),
     "cint":  ("benches/cint.sp",  ("c1_pf", "c2_pf")),
     "step":  ("benches/step8.sp", ()),
@@ -54,18 +57,18 @@ def simulate_block(name, folder, header, netlist):
 # Model
 # --------------------------------------------------------------------------
 
-def model_parameters(blocks):
-    cell, opamp, cint = blocks["cell"], blocks["opamp"], blocks["cint"]
-    return {
-        "GM0":      cell["gm0_ms"] * 1e-3,
-        "RESIDUAL": cell["prev_pct"] / 100,
-        "KICK":     cell["kick_left_pct"] / 100,
-        "A0":       10 ** (opamp["a0_db"] / 20),
-        "LAG1":     opamp["lag1_ns"] * 1e-9,
-        "LAG2":     opamp["lag2_ns"] * 1e-9,
-        "C1":       cint["c1_pf"] * 1e-12,
-        "C2":       cint["c2_pf"] * 1e-12,
-    }
+def block_values(blocks):
+    values = {}
+    for name in ("frame", "opamp", "cint"):
+        values |= blocks[name]
+    return values
+
+
+def run_name():
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    commit = done.stdout.strip() if done.returncode == 0 else "outside git"
+    return f"signoff model bench at {corner}, commit {commit}"
 
 
 def simulate_model(folder, parameters):
@@ -98,35 +101,33 @@ def main():
     if errors:
         raise BlockRunError("\n".join(errors))
 
-    parameters = model_parameters(blocks)
-    model = measure_step(simulate_model(folder, parameters), WINDOW, FRAME)
+    values = block_values(blocks)
+    figures = BlockFigures.from_values(values)
+    (folder / RECORD).write_text(record_text(values, run_name()))
+    model = measure_step(simulate_model(folder, figures.model_parameters()), WINDOW, FRAME)
     transistors = measure_step(folder / "step" / "step_n8.txt", WINDOW, FRAME)
 
-    figures = [
+    printed = [
         ("fc8_err_pct",    100 * abs(model.fc / transistors.fc - 1)),
+        ("q8_err_pct",     100 * abs(model.q / transistors.q - 1)),
         ("fc8_model_khz",  model.fc / 1e3),
         ("fc8_tran_khz",   transistors.fc / 1e3),
         ("q8_model",       model.q),
         ("q8_tran",        transistors.q),
-        ("gm0_ms",         blocks["cell"]["gm0_ms"]),
-        ("prev_pct",       blocks["cell"]["prev_pct"]),
-        ("kick_left_pct",  blocks["cell"]["kick_left_pct"]),
-        ("a0_db",          blocks["opamp"]["a0_db"]),
-        ("fu1_mhz",        blocks["opamp"]["fu1_mhz"]),
-        ("fu2_mhz",        blocks["opamp"]["fu2_mhz"]),
-        ("lag1_ns",        blocks["opamp"]["lag1_ns"]),
-        ("lag2_ns",        blocks["opamp"]["lag2_ns"]),
-        ("c1_pf",          blocks["cint"]["c1_pf"]),
-        ("c2_pf",          blocks["cint"]["c2_pf"]),
+        ("slope",          figures.slope),
+        ("loss_ns",        figures.loss * 1e9),
+        ("gm_eff_ms",      figures.gm_eff * 1e3),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    printed += [(name, values[name]) for name in (*CHANGES, "sample_gain", "prev_pct", "gm0_ms", "a0_db",
+                                                  "fu1_mhz", "fu2_mhz", "lag1_ns", "lag2_ns", "c1_pf", "c2_pf")]
+    for name, value in printed:
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BlockRunError, OSError, *MEASUREMENT_ERRORS) as error:
+    except (BlockRunError, FiguresError, OSError, *MEASUREMENT_ERRORS) as error:
         for line in str(error).splitlines():
             print(f"model: error: {line}", file=sys.stderr)
         sys.exit(1)

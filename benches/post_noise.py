@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from clatune_meas.noise import POSITIONS, noise_sum
 from clatune_meas.post import read_printed, report, run_folder
-from clatune_meas.table import read_table
+from clatune_meas.windows import read_table
 
 CODE        = 15
 CYCLES      = 16

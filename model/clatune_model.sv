@@ -13,9 +13,10 @@ module clatune_model #(
   parameter real A0       = 1000.0,    // op-amp DC gain
   parameter real LAG1     = 3.4e-9,    // s, A1 with its integrator load
   parameter real LAG2     = 3.4e-9,    // s, A2 with its integrator load
-  parameter real RESIDUAL = 0.02,      // fraction of the previous sample left on C_H
-  parameter real KICK     = 0.0,       // op-amp output lost to the hold caps' kick at the sample
-  parameter int  SUBSTEPS = 10         // per half cycle, a divisor of 781250
+  parameter real RESIDUAL    = 0.02,   // fraction of the previous sample left on C_H
+  parameter real SAMPLE_GAIN = 1.0,    // held value of A1's cells per volt of A1, kick left in
+  parameter real LOSS        = 0.0,    // s of current lost at the start of each window
+  parameter int  SUBSTEPS    = 10      // per half cycle, a divisor of 781250
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -87,25 +88,20 @@ module clatune_model #(
   real i_damping;
   real i_coupling;
 
-  // KICK is the part of A1's kick that is left at the sample, as the cell
-  // bench measures it with the coupling and damping cells on A1. The input
-  // cell is driven from the source, and the feedback cell's kick on A2 is not
-  // measured, so both take none.
-  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .KICK(0.0)) gm1_input (
-    .tick (tick), .trk (trk), .steer (on_f), .vin (vin),  .iout (i_input)
-  );
+  // SAMPLE_GAIN is what the frame bench measures for the coupling and
+  // damping cells together on A1, kick included. The input cell and the
+  // feedback cell take a gain of 1.
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(1.0), .LOSS(LOSS), .STEP(SUBSTEP))
+    gm1_input (.tick (tick), .trk (trk), .steer (on_f), .vin (vin),  .iout (i_input));
 
-  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .KICK(KICK)) gm2_coupling (
-    .tick (tick), .trk (trk), .steer (on_c), .vin (v1),   .iout (i_coupling)
-  );
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(SAMPLE_GAIN), .LOSS(LOSS), .STEP(SUBSTEP))
+    gm2_coupling (.tick (tick), .trk (trk), .steer (on_c), .vin (v1),   .iout (i_coupling));
 
-  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .KICK(KICK)) gm3_damping (
-    .tick (tick), .trk (trk), .steer (on_d), .vin (v1),   .iout (i_damping)
-  );
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(SAMPLE_GAIN), .LOSS(LOSS), .STEP(SUBSTEP))
+    gm3_damping (.tick (tick), .trk (trk), .steer (on_d), .vin (v1),   .iout (i_damping));
 
-  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .KICK(0.0)) gm4_feedback (
-    .tick (tick), .trk (trk), .steer (on_f), .vin (vout), .iout (i_feedback)
-  );
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(1.0), .LOSS(LOSS), .STEP(SUBSTEP))
+    gm4_feedback (.tick (tick), .trk (trk), .steer (on_f), .vin (vout), .iout (i_feedback));
 
   // --------------------------------------------------------------------------
   // Integrators

@@ -5,15 +5,16 @@
 `timescale 1ps / 1fs
 
 module model_tb #(
-  parameter real GM0      = 1.14e-3,
-  parameter real C1       = 84e-12,
-  parameter real C2       = 192e-12,
-  parameter real A0       = 1000.0,
-  parameter real LAG1     = 3.4e-9,
-  parameter real LAG2     = 3.4e-9,
-  parameter real RESIDUAL = 0.02,
-  parameter real KICK     = 0.0,
-  parameter int  SUBSTEPS = 10
+  parameter real GM0         = 1.14e-3,
+  parameter real C1          = 84e-12,
+  parameter real C2          = 192e-12,
+  parameter real A0          = 1000.0,
+  parameter real LAG1        = 3.4e-9,
+  parameter real LAG2        = 3.4e-9,
+  parameter real RESIDUAL    = 0.02,
+  parameter real SAMPLE_GAIN = 1.0,
+  parameter real LOSS        = 0.0,
+  parameter int  SUBSTEPS    = 10
 );
 
   localparam real HALF_CYCLE_PS = 1562.5;
@@ -36,15 +37,16 @@ module model_tb #(
   logic [4:0] unused_pulses;   // on_d, on_f, on_c, cm1, cm2
 
   clatune_model #(
-    .GM0      (GM0),
-    .C1       (C1),
-    .C2       (C2),
-    .A0       (A0),
-    .LAG1     (LAG1),
-    .LAG2     (LAG2),
-    .RESIDUAL (RESIDUAL),
-    .KICK     (KICK),
-    .SUBSTEPS (SUBSTEPS)
+    .GM0         (GM0),
+    .C1          (C1),
+    .C2          (C2),
+    .A0          (A0),
+    .LAG1        (LAG1),
+    .LAG2        (LAG2),
+    .RESIDUAL    (RESIDUAL),
+    .SAMPLE_GAIN (SAMPLE_GAIN),
+    .LOSS        (LOSS),
+    .SUBSTEPS    (SUBSTEPS)
   ) dut (
     .clk   (clk),
     .rst_n (rst_n),
@@ -149,8 +151,8 @@ module model_tb #(
   endfunction
 
   task automatic configure();
-    $display("model_tb: GM0 %g S, C1 %g F, C2 %g F, A0 %g, LAG1 %g s, LAG2 %g s, RESIDUAL %g, KICK %g, %0d %s",
-             GM0, C1, C2, A0, LAG1, LAG2, RESIDUAL, KICK, SUBSTEPS, "substeps a half cycle");
+    $display("model_tb: GM0 %g S, C1 %g F, C2 %g F, A0 %g, LAG1 %g s, LAG2 %g s, RESIDUAL %g, SAMPLE_GAIN %g, LOSS %g s, %0d %s",
+             GM0, C1, C2, A0, LAG1, LAG2, RESIDUAL, SAMPLE_GAIN, LOSS, SUBSTEPS, "substeps a half cycle");
     if (!$value$plusargs("stimulus=%s", stimulus))
       $fatal(1, "model_tb: +stimulus=step or +stimulus=sine is required");
     if (!$value$plusargs("range=%d", range_value))

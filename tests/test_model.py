@@ -5,7 +5,7 @@
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from clatune_meas.percycle import CYCLE, HIGH_CYCLES, TABLE_PATH, Filter, step_fit
 from clatune_meas.post import measure_step
-from clatune_meas.table import read_table
+from clatune_meas.windows import read_table
 
 BUILD  = ROOT / "build" / "tests" / "model"
 CODE   = 8
@@ -102,28 +102,27 @@ def test_doubled_gm0_follows_the_calculation(typical, doubled):
     assert ratio == pytest.approx(expected, rel=0.01)
 
 
-@dataclass(frozen=True)
-class KickedFilter(Filter):
-    """The calculation with the coupling and damping cells scaled by 1 - kick."""
-
-    kick: float = 0.0
-
-    def gains(self, code):
-        feed, damping, coupling = super().gains(code)
-        return feed, damping * (1 - self.kick), coupling * (1 - self.kick)
-
-
-def test_kick_scales_the_cells_on_a1():
-    # A held value of (1 - KICK) of V1 is the same as a coupling and a
-    # damping cell of (1 - KICK) Gm0. The DC gain stays 1, because V1 is zero
+def test_sample_gain_scales_the_cells_on_a1():
+    # A held value of SAMPLE_GAIN of V1 is the same as a coupling and a
+    # damping cell of SAMPLE_GAIN Gm0. The DC gain stays 1, because V1 is zero
     # at DC.
-    kick = 0.05
-    kicked = model_step("kicked", TYPICAL | {"KICK": kick})
+    gain = 0.95
+    scaled = model_step("sample_gain", TYPICAL | {"SAMPLE_GAIN": gain})
     filt = calculation(TYPICAL)
-    fields = {name: getattr(filt, name) for name in filt.__dataclass_fields__}
-    expected = step_fit(KickedFilter(**fields, kick=kick), CODE, HIGH_CYCLES, WINDOW)
+    expected = step_fit(replace(filt, sample_gain=gain), CODE, HIGH_CYCLES, WINDOW)
     plain = step_fit(filt, CODE, HIGH_CYCLES, WINDOW)
-    assert kicked.fc == pytest.approx(expected.fc, rel=0.01)
-    assert kicked.q == pytest.approx(expected.q, rel=0.01)
+    assert scaled.fc == pytest.approx(expected.fc, rel=0.01)
+    assert scaled.q == pytest.approx(expected.q, rel=0.01)
     assert abs(expected.fc / plain.fc - 1) > 0.01
-    assert kicked.gain == pytest.approx(1.0, abs=0.01)
+    assert scaled.gain == pytest.approx(1.0, abs=0.01)
+
+
+def test_window_loss_follows_the_calculation(typical):
+    # 0.7 ns of every window is 5.6 % of the feed windows at n = 4 and 2.8 %
+    # at n = 8, so fc falls by a few percent.
+    loss = 0.7e-9
+    lossy = model_step("loss", TYPICAL | {"LOSS": loss})
+    expected = step_fit(replace(calculation(TYPICAL), loss=loss), CODE, HIGH_CYCLES, WINDOW)
+    assert lossy.fc == pytest.approx(expected.fc, rel=0.005)
+    assert lossy.q == pytest.approx(expected.q, rel=0.005)
+    assert lossy.fc < 0.985 * typical.fc

@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from clatune_meas import percycle, table
 from clatune_meas.percycle import CYCLE, Filter, on_flags, poles, simulate_step, step_fit
-from clatune_meas.table import TableError, build, generator_line, parse_table, read_table, render
+from clatune_meas.table import build
+from clatune_meas.windows import TableError, generator_line, parse_table, read_table, render
 
 IDEAL = Filter(lag=0.0, residual=0.0)
 
@@ -197,19 +198,6 @@ def test_table_round_trip(tmp_path):
     assert read_table(path) == (damping, coupling)
 
 
-def test_command_writes_what_it_prints(tmp_path, capsys):
-    path = tmp_path / "table.sv"
-    arguments = ["--gm0", "1.14", "--c1", "84", "--c2", "192", "--lag", "3.5", "--residual", "0.002",
-                 "--write", str(path)]
-    table.main(arguments)
-    text = path.read_text()
-    assert f"`python3 -m clatune_meas.table {' '.join(arguments)}` from python/" in text
-    damping, coupling = read_table(path)
-    printed = [line.split() for line in capsys.readouterr().out.splitlines() if line[:3].strip().isdigit()]
-    assert [int(row[2]) for row in printed] == coupling[2:]
-    assert [int(row[1]) for row in printed] == damping[2:]
-
-
 def table_function(name, entries):
     items = "".join(f"    4'd{index}: {name} = {entry};\n" for index, entry in enumerate(entries))
     return (f"function automatic logic [4:0] {name}(input logic [3:0] width);\n"
@@ -238,63 +226,28 @@ def test_missing_table_fails(tmp_path):
 
 
 # --------------------------------------------------------------------------
-# Centring on transistor steps
+# Window loss, sample gain and lags
 # --------------------------------------------------------------------------
 
-def test_window_loss_and_damping_gain_scale_the_currents():
+def test_window_loss_and_sample_gain_scale_the_currents():
     # n = 4: feed and damping windows of 8 half cycles (12.5 ns), coupling of 10.
     coupling_table = tuple(10 if code == 4 else 2 * max(code, 2) for code in range(16))
-    filt = replace(IDEAL, coupling=coupling_table, loss=1.25e-9, damping_gain=1.1)
+    filt = replace(IDEAL, coupling=coupling_table, loss=1.25e-9, sample_gain=0.95)
     feed, damping, coupling = filt.gains(4)
     assert feed == pytest.approx(0.9)
-    assert damping == pytest.approx(0.99)
-    assert coupling == pytest.approx(1 - 1.25 / 15.625)
+    assert damping == pytest.approx(0.9 * 0.95)
+    assert coupling == pytest.approx((1 - 1.25 / 15.625) * 0.95)
 
 
-def test_trims_interpolate_between_codes_and_hold_beyond():
-    trims = table.parse_trims("4:1,8:-1,15:-3")
-    assert trims == {4: 0.01, 8: -0.01, 15: -0.03}
-    assert table.trim_at(trims, 2) == pytest.approx(0.01)
-    assert table.trim_at(trims, 6) == pytest.approx(0.0)
-    assert table.trim_at(trims, 11) == pytest.approx(-0.01 - 0.02 * 3 / 7)
-    assert table.trim_at(trims, 15) == pytest.approx(-0.03)
-    assert table.trim_at({}, 9) == 0.0
-
-
-def test_trim_lowers_the_target_of_its_code_only():
-    filt = replace(IDEAL, c1=82e-12)
-    _, plain = build(filt)
-    _, trimmed = build(filt, trims={2: -0.08, 3: 0.0})
-    assert trimmed[2] < plain[2]
-    assert trimmed[3:] == plain[3:]
-
-
-@pytest.mark.parametrize("text", ["4", "4:x", "1:2", "4:1:2", "16:1"])
-def test_garbled_trim_fails(text):
-    with pytest.raises(TableError):
-        table.parse_trims(text)
-
-
-@pytest.mark.parametrize("text", ["4:400", "4:400:0.7", "4:400:0.7,8:x:0.7", "4:400:0.7,20:800:0.7",
-                                  "4:-400:0.7,8:800:0.7"])
-def test_garbled_steps_fail(text):
-    with pytest.raises(TableError):
-        table.parse_steps(text)
-
-
-def test_centring_recovers_a_known_loss_and_gain():
-    # Steps made by the calculation itself with a known loss and gain must
-    # give them back, from a start at no loss and unit gain.
-    base = Filter(gm0=1.14e-3, lag=3.4e-9, residual=0.018)
-    known = replace(base, loss=0.7e-9, damping_gain=1.08)
-    steps = {}
-    for code in (4, 15):
-        fit = step_fit(known, code, 16)
-        steps[code] = (fit.fc, fit.q)
-    fitted, misses = table.centre(base, steps)
-    assert fitted.loss == pytest.approx(0.7e-9, abs=0.03e-9)
-    assert fitted.damping_gain == pytest.approx(1.08, abs=0.005)
-    assert max(abs(value) for value in misses) < 1e-3
+def test_lag_of_a2_acts_on_a2_alone():
+    # A2's lag delays only vout, and the loop then sees it, so the poles
+    # move; with lag2 equal to lag they are those of the one-lag filter.
+    base = Filter(lag=3e-9, residual=0.01)
+    same, _, _ = poles(replace(base, lag2=3e-9), 8)
+    plain, _, _ = poles(base, 8)
+    slower, _, _ = poles(replace(base, lag2=6e-9), 8)
+    assert sorted(same, key=lambda z: z.imag) == pytest.approx(sorted(plain, key=lambda z: z.imag), abs=1e-12)
+    assert abs(slower[0] - plain[0]) > 1e-4
 
 
 # --------------------------------------------------------------------------

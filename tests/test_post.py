@@ -230,7 +230,7 @@ NOISE_PARTS = {"temp_c": 27.0, "c_int1": 84e-12, "cell_200k": 3.0e-12, "cell_whi
 
 
 def test_noise_figures_follow_the_table(tmp_path):
-    from clatune_meas.table import read_table
+    from clatune_meas.windows import read_table
 
     for name, value in NOISE_PARTS.items():
         (tmp_path / f"noise_{name}.txt").write_text(f"{name} = {value:.6e}\n")

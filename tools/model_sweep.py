@@ -21,10 +21,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from clatune_meas.blocks import FiguresError, read_record
 from clatune_meas.figures import range_error, tuning_error
 from clatune_meas.passband import PassbandError, fit_passband, read_response
 from clatune_meas.percycle import CODES, CYCLE, HIGH_CYCLES, RANGES, TABLE_PATH, nominal_ratio
-from clatune_meas.table import TableError, generator_line
+from clatune_meas.windows import TableError, generator_line
 
 BUILD         = Path("build/model_sweep")
 BINARY        = BUILD / "Vmodel_tb"
@@ -39,23 +40,14 @@ REFERENCE     = 15
 TRACKING_BAND = 5.0
 Q_BAND        = (0.636, 0.778)
 
-# Block figures of the model bench at the typical corner, with the drawn
-# cell extracted (signoff sim signoff/clatune.toml model --corner typ). The
-# windows switch only on clock edges and every substep is solved exactly, so
-# the output read once a frame does not depend on the substep count. One
-# substep a half cycle runs 6 to 12 times as fast as the default of ten.
-TYPICAL = {
-    "GM0":      "1.1476e-3",
-    "C1":       "84.04e-12",
-    "C2":       "192.06e-12",
-    "A0":       "2704",
-    "LAG1":     "3.098e-9",
-    "LAG2":     "2.838e-9",
-    "RESIDUAL": "0.0181",
-    "KICK":     "0.0467",
-    "SUBSTEPS": "1",
-}
-NAMES = tuple(TYPICAL)
+# The model takes the block figures of the model bench at the typical corner
+# (make figures). The windows switch only on clock edges and every substep
+# is solved exactly, so the output read once a frame does not depend on the
+# substep count. One substep a half cycle runs 6 to 12 times as fast as the
+# default of ten.
+FIGURES  = Path("doc/block_figures_typ.txt")
+NAMES    = ("GM0", "C1", "C2", "A0", "LAG1", "LAG2", "RESIDUAL", "SAMPLE_GAIN", "LOSS", "SUBSTEPS")
+SUBSTEPS = "1"
 
 # Test frequencies over the nominal fc (n x 100 kHz high, n x 12.5 kHz low)
 RATIOS = (0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0,
@@ -259,8 +251,17 @@ def plot_tracking(table_rows):
 # Command
 # --------------------------------------------------------------------------
 
+def typical_parameters():
+    try:
+        figures, run = read_record(ROOT / FIGURES)
+    except FiguresError as error:
+        raise SweepError(str(error)) from None
+    parameters = {name: f"{value:.6e}" for name, value in figures.model_parameters().items()}
+    return parameters | {"SUBSTEPS": SUBSTEPS}, run
+
+
 def parse_parameters(words):
-    parameters = dict(TYPICAL)
+    parameters, run = typical_parameters()
     for word in words or []:
         name, equals, value = word.partition("=")
         if not equals or name not in NAMES:
@@ -269,10 +270,10 @@ def parse_parameters(words):
             number = float(value)
         except ValueError:
             raise SweepError(f"--param {word!r} holds no number") from None
-        if not math.isfinite(number) or number < 0:
-            raise SweepError(f"--param {word!r} must be finite and not negative")
+        if not math.isfinite(number) or (number < 0 and name != "LOSS"):
+            raise SweepError(f"--param {word!r} must be finite and, but for LOSS, not negative")
         parameters[name] = value
-    return parameters
+    return parameters, run
 
 
 def main(argv=None):
@@ -288,7 +289,7 @@ def main(argv=None):
     os.chdir(ROOT)
 
     try:
-        parameters = parse_parameters(arguments.param)
+        parameters, run = parse_parameters(arguments.param)
         words = build(parameters)
         responses, errors = run_all(arguments.jobs)
     except SweepError as error:
@@ -298,7 +299,7 @@ def main(argv=None):
     fits = fit_all(responses, errors)
     table_rows = rows(fits, errors)
     try:
-        write_table(table_rows, command, words)
+        write_table(table_rows, command, f"{words} (block figures of {run}{', changed by --param' if arguments.param else ''})")
     except TableError as error:
         print(f"model_sweep: error: {error}", file=sys.stderr)
         return 1

@@ -24,7 +24,7 @@ import matplotlib.pyplot as plt
 from clatune_meas.figures import tuning_error
 from clatune_meas.percycle import CODES, CYCLE, RANGES, TABLE_PATH, nominal_ratio, window
 from clatune_meas.post import MEASUREMENT_ERRORS, measure_step, read_printed
-from clatune_meas.table import TableError, generator_line
+from clatune_meas.windows import TableError, generator_line
 
 CONFIG        = "signoff/review.toml"
 BENCH         = "sweep"

@@ -11,6 +11,7 @@ import numpy as np
 
 from .figures import range_error, tuning_error
 from .fit import FitError, fit_step
+from .windows import TABLE_PATH, TableError, read_table
 
 CYCLE       = 3.125e-9
 HALF        = CYCLE / 2
@@ -19,8 +20,6 @@ LOW_CYCLES  = 128
 CODES       = tuple(range(2, 16))
 RANGES      = {"high": HIGH_CYCLES, "low": LOW_CYCLES}
 TRK_HIGH    = 1.2
-ROOT        = Path(__file__).resolve().parents[2]
-TABLE_PATH  = ROOT / "rtl" / "pulsegen_table.sv"
 
 # state vector
 V1, V2, OUT1, OUT2, HELD_INPUT, HELD_FEEDBACK, HELD_DAMPING, HELD_COUPLING, INPUT = range(9)
@@ -42,22 +41,28 @@ class Filter:
     coupling: tuple = TRIAL_COUPLING
     damping:  tuple = None
     loss:     float = 0.0
-    damping_gain: float = 1.0
+    sample_gain: float = 1.0
+    lag2:     float = None
 
     def widths(self, code):
         """Feed, damping and coupling windows in half cycles."""
         damping = 2 * code if self.damping is None else self.damping[code]
         return 2 * code, damping, self.coupling[code]
 
+    def lags(self):
+        """Lag of A1 and of A2."""
+        return self.lag, self.lag if self.lag2 is None else self.lag2
+
     def gains(self, code):
         """Feed, damping and coupling current scales at a code.
 
-        Each window loses the charge of `loss` seconds, and the damping cell
-        delivers damping_gain times Gm0. Both stand for what the transistor
-        steps show beyond this calculation, fitted at the typical corner.
+        Each window loses the charge of `loss` seconds. The damping and
+        coupling cells hold sample_gain of A1's output, which scales their
+        currents alike.
         """
         scales = [max(width * HALF - self.loss, 0.0) / (width * HALF) for width in self.widths(code)]
-        scales[1] *= self.damping_gain
+        scales[1] *= self.sample_gain
+        scales[2] *= self.sample_gain
         return tuple(scales)
 
 
@@ -107,13 +112,13 @@ def ramp(filt, flags, offsets, gains=(1.0, 1.0, 1.0)):
 
     matrices = []
     for offset in np.atleast_1d(offsets):
-        # A first-order lag follows a ramp as ramp - slope tau plus a decaying start error.
-        decay = math.exp(-offset / filt.lag) if filt.lag > 0 else 0.0
-        lag_term = offset - filt.lag + decay * filt.lag if filt.lag > 0 else offset
         matrix = np.eye(STATES)
         matrix[V1] += offset * slope1
         matrix[V2] += offset * slope2
-        for out, node, slope in ((OUT1, V1, slope1), (OUT2, V2, slope2)):
+        for out, node, slope, lag in ((OUT1, V1, slope1, filt.lags()[0]), (OUT2, V2, slope2, filt.lags()[1])):
+            # A first-order lag follows a ramp as ramp - slope tau plus a decaying start error.
+            decay = math.exp(-offset / lag) if lag > 0 else 0.0
+            lag_term = offset - lag + decay * lag if lag > 0 else offset
             matrix[out] = slope * lag_term
             matrix[out, node] += 1 - decay
             matrix[out, out] += decay
@@ -254,7 +259,7 @@ def spread(values, scale=1.0, digits=1, signed=False):
 def print_grid(filt):
     print(f"Gm0 {filt.gm0 * 1e3:.3f} mS, C1 {filt.c1 * 1e12:.1f} pF, C2 {filt.c2 * 1e12:.1f} pF, "
           f"lag {spread(LAGS, 1e9)} ns, residual {spread(RESIDUALS, 100)} %, "
-          f"loss {filt.loss * 1e9:.3f} ns, damping gain {filt.damping_gain:.4f}")
+          f"loss {filt.loss * 1e9:.3f} ns, sample gain {filt.sample_gain:.4f}")
     print("coupling half cycles " + " ".join(f"{filt.coupling[code]}" for code in CODES))
     print("damping half cycles  " + " ".join(f"{filt.widths(code)[1]}" for code in CODES))
     summary = []
@@ -298,8 +303,9 @@ def print_grid(filt):
 
 def print_table(filt):
     print(f"Gm0 {filt.gm0 * 1e3:.3f} mS, C1 {filt.c1 * 1e12:.1f} pF, C2 {filt.c2 * 1e12:.1f} pF, "
-          f"lag {filt.lag * 1e9:.2f} ns, residual {100 * filt.residual:.2f} %, "
-          f"loss {filt.loss * 1e9:.3f} ns, damping gain {filt.damping_gain:.4f}")
+          f"lag {filt.lags()[0] * 1e9:.2f} / {filt.lags()[1] * 1e9:.2f} ns, "
+          f"residual {100 * filt.residual:.2f} %, "
+          f"loss {filt.loss * 1e9:.3f} ns, sample gain {filt.sample_gain:.4f}")
     print(f"{'n':>3} {'D':>3} {'C':>3} | {'high fc kHz':>11} {'ratio':>6} {'Q':>6} {'td ns':>6}"
           f" | {'low fc kHz':>10} {'ratio':>6} {'Q':>6} {'td ns':>7} | {'pole fc':>8} {'pole Q':>6}")
     high, low = sweep(filt, HIGH_CYCLES), sweep(filt, LOW_CYCLES)
@@ -321,18 +327,17 @@ def print_table(filt):
 # --------------------------------------------------------------------------
 
 def main(argv=None):
-    from .table import TableError, read_table
-
     parser = argparse.ArgumentParser(prog="python3 -m clatune_meas.percycle",
                                      description="Per-cycle calculation of the common-sample filter")
     parser.add_argument("command", choices=("table", "grid"))
     parser.add_argument("--gm0", type=float, default=1.14, help="Gm0 in mS")
     parser.add_argument("--c1", type=float, default=84.0, help="C1 in pF")
     parser.add_argument("--c2", type=float, default=192.0, help="C2 in pF")
-    parser.add_argument("--lag", type=float, default=3.5, help="op-amp lag in ns")
-    parser.add_argument("--residual", type=float, default=0.002, help="track residual as a fraction")
+    parser.add_argument("--lag", type=float, default=3.5, help="lag of A1 in ns")
+    parser.add_argument("--lag2", type=float, help="lag of A2 in ns, that of A1 if not given")
+    parser.add_argument("--residual", type=float, default=0.002, help="previous sample as a fraction")
     parser.add_argument("--loss", type=float, default=0.0, help="charge lost per window, in ns of current")
-    parser.add_argument("--damping-gain", type=float, default=1.0, help="damping cell strength over Gm0")
+    parser.add_argument("--sample-gain", type=float, default=1.0, help="held value of A1's cells per volt")
     parser.add_argument("--table", default=str(TABLE_PATH), help="window table (SystemVerilog)")
     arguments = parser.parse_args(argv)
 
@@ -343,7 +348,8 @@ def main(argv=None):
     filt = Filter(gm0=arguments.gm0 * 1e-3, c1=arguments.c1 * 1e-12, c2=arguments.c2 * 1e-12,
                   lag=arguments.lag * 1e-9, residual=arguments.residual,
                   coupling=tuple(coupling), damping=tuple(damping),
-                  loss=arguments.loss * 1e-9, damping_gain=arguments.damping_gain)
+                  loss=arguments.loss * 1e-9, sample_gain=arguments.sample_gain,
+                  lag2=None if arguments.lag2 is None else arguments.lag2 * 1e-9)
     if arguments.command == "table":
         print_table(filt)
     else:

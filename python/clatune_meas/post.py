@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .figures import FigureError
 from .fit import FitError, fit_step
-from .table import TableError
+from .windows import TableError
 from .waveform import WaveformError, read_waveform
 
 MEASUREMENT_ERRORS = (WaveformError, FitError, FigureError, TableError)
