@@ -43,8 +43,8 @@ VOL    on_l  0  {vddd}
 * --------------------------------------------------------------------------
 * Steering cell into A1
 * --------------------------------------------------------------------------
-* The input is negative, so A1 walks down from about +100 mV and ends near
-* -70 mV after the five windows.
+* The input is negative, so A1 walks down from +80 to +95 mV and ends near
+* -73 to -87 mV after the five windows.
 VSIP   sinp  0  {0.3-0.05}
 VSIN   sinn  0  {0.3+0.05}
 XDS    trk_l on_w trks trkbs ons onbs vdd 0 clkdrv
