@@ -13,7 +13,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
 from clatune_meas.blockrun import BlockRunError, prepare_deck, run_ngspice
-from clatune_meas.blocks import CHANGES, BlockFigures, FiguresError, record_text
+from clatune_meas.blocks import FRAME_NAMES, NAMES, BlockFigures, FiguresError, record_text
 from clatune_meas.post import MEASUREMENT_ERRORS, measure_step
 
 LEAVES = ("dtgm", "opamp", "clkdrv", "bias")
@@ -25,7 +25,7 @@ RECORD = "figures.txt"
 
 # block decks and the figures that the model takes from each
 BLOCKS = {
-    "frame": ("benches/frame.sp", CHANGES + ("sample_gain", "prev_pct", "gm0_ms")),
+    "frame": ("benches/frame.sp", FRAME_NAMES),
     "opamp": ("benches/opamp.sp", ("a0_db", "fu1_mhz", "fu2_mhz", "lag1_ns", "lag2_ns")),
     "cint":  ("benches/cint.sp",  ("c1_pf", "c2_pf")),
     "step":  ("benches/step8.sp", ()),
@@ -115,11 +115,16 @@ def main():
         ("q8_model",       model.q),
         ("q8_tran",        transistors.q),
         ("slope",          figures.slope),
+        ("slope2",         figures.slope2),
         ("loss_ns",        figures.loss * 1e9),
+        ("loss2_ns",       figures.loss2 * 1e9),
+        ("start_loss_ns",  figures.start_loss * 1e9),
         ("gm_eff_ms",      figures.gm_eff * 1e3),
+        ("c2_eff_pf",      figures.c2_eff * 1e12),
+        ("fu1_mhz",        values["fu1_mhz"]),
+        ("fu2_mhz",        values["fu2_mhz"]),
     ]
-    printed += [(name, values[name]) for name in (*CHANGES, "sample_gain", "prev_pct", "gm0_ms", "a0_db",
-                                                  "fu1_mhz", "fu2_mhz", "lag1_ns", "lag2_ns", "c1_pf", "c2_pf")]
+    printed += [(name, values[name]) for name in NAMES]
     for name, value in printed:
         print(f"{name} = {value:.6g}")
 

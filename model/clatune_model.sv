@@ -16,6 +16,13 @@ module clatune_model #(
   parameter real RESIDUAL    = 0.02,   // fraction of the previous sample left on C_H
   parameter real SAMPLE_GAIN = 1.0,    // held value of A1's cells per volt of A1, kick left in
   parameter real LOSS        = 0.0,    // s of current lost at the start of each window
+  parameter real START_LOSS  = 0.0,    // s more for a window that opens as the track ends
+  parameter real LEAD1       = 0.0,    // s of ramp that A1 stands past its level at the sample
+  parameter real LEAD2       = 0.0,    // s of ramp that A2 stands past its level at the sample
+  parameter real GAIN_FEEDBACK     = 1.0,   // held value of the feedback cell per volt of A2
+  parameter real RESIDUAL_FEEDBACK = 0.02,  // its previous sample
+  parameter real GAIN_INPUT        = 1.0,   // held value of the input cell per volt of vin
+  parameter real RESIDUAL_INPUT    = 0.02,  // its previous sample
   parameter int  SUBSTEPS    = 10      // per half cycle, a divisor of 781250
 ) (
   input  logic       clk,
@@ -82,26 +89,30 @@ module clatune_model #(
   // Cells
   // --------------------------------------------------------------------------
 
-  real v1;
+  real v1_sample;
+  real v2_sample;
   real i_input;
   real i_feedback;
   real i_damping;
   real i_coupling;
 
-  // SAMPLE_GAIN is what the frame bench measures for the coupling and
-  // damping cells together on A1, kick included. The input cell and the
-  // feedback cell take a gain of 1.
-  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(1.0), .LOSS(LOSS), .STEP(SUBSTEP))
+  // Each position takes the held value and previous sample that the frame
+  // bench measures for it, the kick included.
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL_INPUT), .SAMPLE_GAIN(GAIN_INPUT), .LOSS(LOSS),
+                .START_LOSS(START_LOSS), .STEP(SUBSTEP))
     gm1_input (.tick (tick), .trk (trk), .steer (on_f), .vin (vin),  .iout (i_input));
 
-  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(SAMPLE_GAIN), .LOSS(LOSS), .STEP(SUBSTEP))
-    gm2_coupling (.tick (tick), .trk (trk), .steer (on_c), .vin (v1),   .iout (i_coupling));
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(SAMPLE_GAIN), .LOSS(LOSS),
+                .START_LOSS(START_LOSS), .STEP(SUBSTEP))
+    gm2_coupling (.tick (tick), .trk (trk), .steer (on_c), .vin (v1_sample), .iout (i_coupling));
 
-  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(SAMPLE_GAIN), .LOSS(LOSS), .STEP(SUBSTEP))
-    gm3_damping (.tick (tick), .trk (trk), .steer (on_d), .vin (v1),   .iout (i_damping));
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(SAMPLE_GAIN), .LOSS(LOSS),
+                .START_LOSS(START_LOSS), .STEP(SUBSTEP))
+    gm3_damping (.tick (tick), .trk (trk), .steer (on_d), .vin (v1_sample), .iout (i_damping));
 
-  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL), .SAMPLE_GAIN(1.0), .LOSS(LOSS), .STEP(SUBSTEP))
-    gm4_feedback (.tick (tick), .trk (trk), .steer (on_f), .vin (vout), .iout (i_feedback));
+  dtgm_model #(.GM0(GM0), .RESIDUAL(RESIDUAL_FEEDBACK), .SAMPLE_GAIN(GAIN_FEEDBACK), .LOSS(LOSS),
+                .START_LOSS(START_LOSS), .STEP(SUBSTEP))
+    gm4_feedback (.tick (tick), .trk (trk), .steer (on_f), .vin (v2_sample), .iout (i_feedback));
 
   // --------------------------------------------------------------------------
   // Integrators
@@ -113,12 +124,16 @@ module clatune_model #(
 
   assign i_first = i_input - i_feedback - i_damping;
 
-  integ_model #(.CAP(C1), .A0(A0), .LAG(LAG1), .STEP(SUBSTEP)) a1 (
-    .tick (tick), .iin (i_first),    .vout (v1)
+  // The cells take each integrator's level and lead. A1's lagged output is
+  // read nowhere, and A2's is the output that the step fits read.
+  integ_model #(.CAP(C1), .A0(A0), .LAG(LAG1), .LEAD(LEAD1), .STEP(SUBSTEP)) a1 (
+    /* verilator lint_off PINCONNECTEMPTY */
+    .tick (tick), .trk (trk), .iin (i_first),    .vout (),     .vsample (v1_sample)
+    /* verilator lint_on PINCONNECTEMPTY */
   );
 
-  integ_model #(.CAP(C2), .A0(A0), .LAG(LAG2), .STEP(SUBSTEP)) a2 (
-    .tick (tick), .iin (i_coupling), .vout (vout)
+  integ_model #(.CAP(C2), .A0(A0), .LAG(LAG2), .LEAD(LEAD2), .STEP(SUBSTEP)) a2 (
+    .tick (tick), .trk (trk), .iin (i_coupling), .vout (vout), .vsample (v2_sample)
   );
 
 endmodule

@@ -9,6 +9,7 @@ module dtgm_model #(
   parameter real RESIDUAL    = 0.02,       // fraction of the previous sample left on C_H
   parameter real SAMPLE_GAIN = 1.0,        // held value per volt of vin at a steady level
   parameter real LOSS        = 0.0,        // s of current lost at the start of each window
+  parameter real START_LOSS  = 0.0,        // s more for a window that opens as the track ends
   parameter real STEP        = 156.25e-12  // s, one substep
 ) (
   input  logic tick,
@@ -20,6 +21,7 @@ module dtgm_model #(
 
   real  held;
   real  steered_for;   // s since the window opened, at the start of the substep
+  real  lost;          // charge time lost by the open window
   real  share;         // part of this substep past the loss
   logic tracking;
   logic steering;
@@ -27,6 +29,7 @@ module dtgm_model #(
   initial begin
     held        = 0.0;
     steered_for = 0.0;
+    lost        = LOSS;
     tracking    = 1'b0;
     steering    = 1'b0;
   end
@@ -44,13 +47,15 @@ module dtgm_model #(
     tracking    <= trk;
     steering    <= steer;
     steered_for <= (steering && steer) ? steered_for + STEP : 0.0;
+    if (steer && !steering)
+      lost <= (tracking && !trk) ? LOSS + START_LOSS : LOSS;
   end
 
   // The charge of LOSS is taken from the first substeps of a window, so a
   // loss shorter than a substep only scales the first one. A negative loss
   // adds its charge to the first substep.
   always_comb begin
-    share = (steered_for + STEP - LOSS) / STEP;
+    share = (steered_for + STEP - lost) / STEP;
     if (share < 0.0) share = 0.0;
     if (share > 1.0 && steered_for > 0.0) share = 1.0;
   end

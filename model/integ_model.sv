@@ -1,5 +1,5 @@
 // ============================================================================
-// integ_model.sv  Op-amp integrator with DC gain and lag
+// integ_model.sv  Op-amp integrator with DC gain, lag and sample lead
 // ============================================================================
 
 `timescale 1ps / 1fs
@@ -8,11 +8,14 @@ module integ_model #(
   parameter real CAP  = 84e-12,       // F
   parameter real A0   = 1000.0,       // op-amp DC gain
   parameter real LAG  = 3.4e-9,       // s
+  parameter real LEAD = 0.0,          // s of ramp that the output stands past its level at the sample
   parameter real STEP = 156.25e-12    // s, one substep
 ) (
   input  logic tick,
+  input  logic trk,
   input  real  iin,
-  output real  vout
+  output real  vout,
+  output real  vsample
 );
 
   localparam real GAIN  = A0 / (1.0 + A0);
@@ -22,10 +25,12 @@ module integ_model #(
   real level_next;
   real lagged;
   real ramp;          // slope of GAIN * level during the substep
+  real last_ramp;     // slope of the last substep before the track cycle
 
   initial begin
-    level  = 0.0;
-    lagged = 0.0;
+    level     = 0.0;
+    lagged    = 0.0;
+    last_ramp = 0.0;
   end
 
   assign ramp       = GAIN * iin / CAP;
@@ -41,8 +46,17 @@ module integ_model #(
   always @(negedge tick) begin
     level  <= level_next;
     lagged <= GAIN * level_next - ramp * LAG + (lagged - GAIN * level + ramp * LAG) * DECAY;
+    if (!trk)
+      last_ramp <= ramp;
   end
 
-  assign vout = lagged;
+  // --------------------------------------------------------------------------
+  // Output seen by the sampling cells
+  // --------------------------------------------------------------------------
+
+  // Every window ends where the track cycle starts, so the ramp of the last
+  // substep before it is the one whose end makes the output jump.
+  assign vout    = lagged;
+  assign vsample = GAIN * level + LEAD * last_ramp;
 
 endmodule

@@ -14,6 +14,13 @@ module model_tb #(
   parameter real RESIDUAL    = 0.02,
   parameter real SAMPLE_GAIN = 1.0,
   parameter real LOSS        = 0.0,
+  parameter real START_LOSS  = 0.0,
+  parameter real LEAD1       = 0.0,
+  parameter real LEAD2       = 0.0,
+  parameter real GAIN_FEEDBACK     = 1.0,
+  parameter real RESIDUAL_FEEDBACK = 0.02,
+  parameter real GAIN_INPUT        = 1.0,
+  parameter real RESIDUAL_INPUT    = 0.02,
   parameter int  SUBSTEPS    = 10
 );
 
@@ -46,6 +53,13 @@ module model_tb #(
     .RESIDUAL    (RESIDUAL),
     .SAMPLE_GAIN (SAMPLE_GAIN),
     .LOSS        (LOSS),
+    .START_LOSS  (START_LOSS),
+    .LEAD1       (LEAD1),
+    .LEAD2       (LEAD2),
+    .GAIN_FEEDBACK     (GAIN_FEEDBACK),
+    .RESIDUAL_FEEDBACK (RESIDUAL_FEEDBACK),
+    .GAIN_INPUT        (GAIN_INPUT),
+    .RESIDUAL_INPUT    (RESIDUAL_INPUT),
     .SUBSTEPS    (SUBSTEPS)
   ) dut (
     .clk   (clk),
@@ -151,8 +165,10 @@ module model_tb #(
   endfunction
 
   task automatic configure();
-    $display("model_tb: GM0 %g S, C1 %g F, C2 %g F, A0 %g, LAG1 %g s, LAG2 %g s, RESIDUAL %g, SAMPLE_GAIN %g, LOSS %g s, %0d %s",
-             GM0, C1, C2, A0, LAG1, LAG2, RESIDUAL, SAMPLE_GAIN, LOSS, SUBSTEPS, "substeps a half cycle");
+    $display("model_tb: GM0 %g S, C1 %g F, C2 %g F, A0 %g, LAG1 %g s, LAG2 %g s, LEAD1 %g s, LEAD2 %g s, %s %g %g %g %g %g %g, LOSS %g s, START_LOSS %g s, %0d %s",
+             GM0, C1, C2, A0, LAG1, LAG2, LEAD1, LEAD2, "gains and residuals (A1, feedback, input)",
+             SAMPLE_GAIN, RESIDUAL, GAIN_FEEDBACK, RESIDUAL_FEEDBACK, GAIN_INPUT, RESIDUAL_INPUT,
+             LOSS, START_LOSS, SUBSTEPS, "substeps a half cycle");
     if (!$value$plusargs("stimulus=%s", stimulus))
       $fatal(1, "model_tb: +stimulus=step or +stimulus=sine is required");
     if (!$value$plusargs("range=%d", range_value))

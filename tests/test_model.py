@@ -32,6 +32,8 @@ TYPICAL = {
     "LAG1":     3.4e-9,
     "LAG2":     3.4e-9,
     "RESIDUAL": 0.018,
+    "RESIDUAL_FEEDBACK": 0.018,
+    "RESIDUAL_INPUT": 0.018,
 }
 
 
@@ -115,6 +117,22 @@ def test_sample_gain_scales_the_cells_on_a1():
     assert scaled.q == pytest.approx(expected.q, rel=0.01)
     assert abs(expected.fc / plain.fc - 1) > 0.01
     assert scaled.gain == pytest.approx(1.0, abs=0.01)
+
+
+def test_leads_gains_and_start_loss_follow_the_calculation():
+    # The figures that the frame bench gives beyond the first model: the
+    # leads of both integrators at the sample, each position's own gain and
+    # residual, and the extra loss of a window that opens with the frame.
+    extra = {"LEAD1": 1.5e-9, "LEAD2": 8.5e-9, "GAIN_FEEDBACK": 0.985, "RESIDUAL_FEEDBACK": 0.05,
+             "GAIN_INPUT": 0.995, "RESIDUAL_INPUT": 0.02, "SAMPLE_GAIN": 0.99, "START_LOSS": 0.5e-9}
+    stepped = model_step("figures", TYPICAL | extra)
+    filt = replace(calculation(TYPICAL), lead1=1.5e-9, lead2=8.5e-9, gain_feedback=0.985,
+                   residual_feedback=0.05, gain_input=0.995, residual_input=0.02, sample_gain=0.99,
+                   start_loss=0.5e-9)
+    expected = step_fit(filt, CODE, HIGH_CYCLES, WINDOW)
+    assert stepped.fc == pytest.approx(expected.fc, rel=0.005)
+    assert stepped.q == pytest.approx(expected.q, rel=0.005)
+    assert expected.q < step_fit(calculation(TYPICAL), CODE, HIGH_CYCLES, WINDOW).q - 0.02
 
 
 def test_window_loss_follows_the_calculation(typical):

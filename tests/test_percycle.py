@@ -68,10 +68,11 @@ def brute_force(filt, code, cycles, frames, substeps=100):
                 v2 += current2 / filt.c2 * dt
                 out1 += (v1 - out1) * dt / filt.lag
                 out2 += (v2 - out2) * dt / filt.lag
+        # The cells take the levels, the lagged outputs are only read.
         held = {"input": (1 - eps) * vin + eps * held["input"],
-                "feedback": (1 - eps) * out2 + eps * held["feedback"],
-                "damping": (1 - eps) * out1 + eps * held["damping"],
-                "coupling": (1 - eps) * out1 + eps * held["coupling"]}
+                "feedback": (1 - eps) * v2 + eps * held["feedback"],
+                "damping": (1 - eps) * v1 + eps * held["damping"],
+                "coupling": (1 - eps) * v1 + eps * held["coupling"]}
     return np.array(readings)
 
 
@@ -229,25 +230,69 @@ def test_missing_table_fails(tmp_path):
 # Window loss, sample gain and lags
 # --------------------------------------------------------------------------
 
-def test_window_loss_and_sample_gain_scale_the_currents():
+def test_window_loss_scales_the_currents():
     # n = 4: feed and damping windows of 8 half cycles (12.5 ns), coupling of 10.
     coupling_table = tuple(10 if code == 4 else 2 * max(code, 2) for code in range(16))
-    filt = replace(IDEAL, coupling=coupling_table, loss=1.25e-9, sample_gain=0.95)
+    filt = replace(IDEAL, coupling=coupling_table, loss=1.25e-9)
     feed, damping, coupling = filt.gains(4)
     assert feed == pytest.approx(0.9)
-    assert damping == pytest.approx(0.9 * 0.95)
-    assert coupling == pytest.approx((1 - 1.25 / 15.625) * 0.95)
+    assert damping == pytest.approx(0.9)
+    assert coupling == pytest.approx(1 - 1.25 / 15.625)
 
 
-def test_lag_of_a2_acts_on_a2_alone():
-    # A2's lag delays only vout, and the loop then sees it, so the poles
-    # move; with lag2 equal to lag they are those of the one-lag filter.
+def test_each_position_takes_its_own_gain_and_residual():
+    filt = replace(IDEAL, sample_gain=0.95, residual=0.1, gain_input=0.99, residual_input=0.02,
+                   gain_feedback=0.97, residual_feedback=0.05)
+    slopes = (np.zeros(percycle.STATES), np.zeros(percycle.STATES))
+    matrix = percycle.sample_matrix(filt, slopes)
+    for held, source, gain, residual in ((percycle.HELD_INPUT, percycle.INPUT, 0.99, 0.02),
+                                         (percycle.HELD_FEEDBACK, percycle.V2, 0.97, 0.05),
+                                         (percycle.HELD_DAMPING, percycle.V1, 0.95, 0.1),
+                                         (percycle.HELD_COUPLING, percycle.V1, 0.95, 0.1)):
+        assert matrix[held, source] == pytest.approx((1 - residual) * gain)
+        assert matrix[held, held] == pytest.approx(residual)
+    # without their own figures, input and feedback take the A1 residual
+    plain = percycle.sample_matrix(replace(IDEAL, residual=0.1), slopes)
+    assert plain[percycle.HELD_INPUT, percycle.HELD_INPUT] == pytest.approx(0.1)
+
+
+def test_lag_shapes_only_the_reading():
+    # The cells take the integrators' levels, so the lag leaves the poles
+    # alone and only moves the output that the step fit reads.
     base = Filter(lag=3e-9, residual=0.01)
-    same, _, _ = poles(replace(base, lag2=3e-9), 8)
-    plain, _, _ = poles(base, 8)
-    slower, _, _ = poles(replace(base, lag2=6e-9), 8)
-    assert sorted(same, key=lambda z: z.imag) == pytest.approx(sorted(plain, key=lambda z: z.imag), abs=1e-12)
-    assert abs(slower[0] - plain[0]) > 1e-4
+    slow = replace(base, lag=1e-9, lag2=6e-9)
+    assert sorted(poles(slow, 8)[0], key=lambda z: z.imag) == pytest.approx(
+        sorted(poles(base, 8)[0], key=lambda z: z.imag), abs=1e-12)
+    assert step_fit(slow, 8, 16).fc != pytest.approx(step_fit(base, 8, 16).fc, rel=1e-4)
+
+
+def test_lead_of_a2_meets_its_recursion():
+    # Without lag, residual, loss or gain, the feedback cell takes
+    # V2 + lead2 Gm0 V1[k-1] / C2, because the coupling window ends with the
+    # frame's windows and its current is Gm0 times the held V1[k-1]. The
+    # state (V1, V2, V1[k-1]) then follows a 3 x 3 recursion.
+    code, coupling = 8, 17
+    lead = 9e-9
+    filt = replace(IDEAL, coupling=(coupling,) * 16, lead2=lead)
+    a = filt.gm0 * CYCLE / 2
+    d_feed = d_damp = a * 2 * code / filt.c1
+    d_coup = a * coupling / filt.c2
+    e = lead * filt.gm0 / filt.c2
+    matrix = np.array([[1 - d_damp, -d_feed, -d_feed * e], [d_coup, 1, 0], [1, 0, 0]])
+    expected = sorted(np.linalg.eigvals(matrix), key=abs)[-2:]
+    pair, _, q = poles(filt, code)
+    assert sorted(pair, key=lambda z: z.imag) == pytest.approx(sorted(expected, key=lambda z: z.imag), abs=1e-9)
+    assert q < poles(replace(filt, lead2=0.0), code)[2] - 0.02
+
+
+def test_start_loss_acts_on_windows_that_open_with_the_frame():
+    # At n = 15 the feed window (30 half cycles) opens with the frame, the
+    # damping window of 28 half cycles a cycle later.
+    filt = replace(IDEAL, start_loss=1e-9, damping=(28,) * 16)
+    feed, damping, coupling = filt.gains(15)
+    assert feed == pytest.approx(1 - 1e-9 / (15 * CYCLE))
+    assert damping == pytest.approx(1.0) and coupling == pytest.approx(1.0)
+    assert filt.gains(14) == pytest.approx((1.0, 1.0, 1.0))
 
 
 # --------------------------------------------------------------------------

@@ -43,6 +43,13 @@ class Filter:
     loss:     float = 0.0
     sample_gain: float = 1.0
     lag2:     float = None
+    lead1:    float = 0.0
+    lead2:    float = 0.0
+    start_loss: float = 0.0
+    residual_input:    float = None
+    residual_feedback: float = None
+    gain_input:        float = 1.0
+    gain_feedback:     float = 1.0
 
     def widths(self, code):
         """Feed, damping and coupling windows in half cycles."""
@@ -53,17 +60,25 @@ class Filter:
         """Lag of A1 and of A2."""
         return self.lag, self.lag if self.lag2 is None else self.lag2
 
-    def gains(self, code):
+    def gains(self, code, cycles=HIGH_CYCLES):
         """Feed, damping and coupling current scales at a code.
 
-        Each window loses the charge of `loss` seconds. The damping and
-        coupling cells hold sample_gain of A1's output, which scales their
-        currents alike.
+        Each window loses the charge of `loss` seconds, and a window that
+        opens as the track ends loses start_loss more.
         """
-        scales = [max(width * HALF - self.loss, 0.0) / (width * HALF) for width in self.widths(code)]
-        scales[1] *= self.sample_gain
-        scales[2] *= self.sample_gain
+        scales = []
+        for width in self.widths(code):
+            lost = self.loss + (self.start_loss if width >= 2 * cycles - 2 else 0.0)
+            scales.append(max(width * HALF - lost, 0.0) / (width * HALF))
         return tuple(scales)
+
+    def positions(self):
+        """(gain, residual) of the input, feedback and A1 positions."""
+        def residual(value):
+            return self.residual if value is None else value
+        return {"input": (self.gain_input, residual(self.residual_input)),
+                "feedback": (self.gain_feedback, residual(self.residual_feedback)),
+                "a1": (self.sample_gain, self.residual)}
 
 
 # --------------------------------------------------------------------------
@@ -102,13 +117,7 @@ def on_flags(filt, code, cycles):
 
 def ramp(filt, flags, offsets, gains=(1.0, 1.0, 1.0)):
     """Matrices that carry the state over each offset into a half cycle."""
-    feed, damping, coupling = (flag * gain for flag, gain in zip(flags, gains))
-    slope1 = np.zeros(STATES)
-    slope1[HELD_INPUT] += feed * filt.gm0 / filt.c1
-    slope1[HELD_FEEDBACK] -= feed * filt.gm0 / filt.c1
-    slope1[HELD_DAMPING] -= damping * filt.gm0 / filt.c1
-    slope2 = np.zeros(STATES)
-    slope2[HELD_COUPLING] = coupling * filt.gm0 / filt.c2
+    slope1, slope2 = slopes_of(filt, flags, gains)
 
     matrices = []
     for offset in np.atleast_1d(offsets):
@@ -126,14 +135,37 @@ def ramp(filt, flags, offsets, gains=(1.0, 1.0, 1.0)):
     return matrices
 
 
-def sample_matrix(residual):
+def sample_matrix(filt, slopes):
+    """Matrix of the common sample.
+
+    The cells take each integrator's charge level plus its lead times the
+    ramp rate of the frame's last windowed half cycle. The lagged outputs
+    are what the step fits read, just before the track cycle.
+    """
+    level1 = np.eye(STATES)[V1] + filt.lead1 * slopes[0]
+    level2 = np.eye(STATES)[V2] + filt.lead2 * slopes[1]
+    positions = filt.positions()
+    sources = {HELD_INPUT: (np.eye(STATES)[INPUT], positions["input"]),
+               HELD_FEEDBACK: (level2, positions["feedback"]),
+               HELD_DAMPING: (level1, positions["a1"]),
+               HELD_COUPLING: (level1, positions["a1"])}
     matrix = np.eye(STATES)
-    for held, source in ((HELD_INPUT, INPUT), (HELD_FEEDBACK, OUT2),
-                         (HELD_DAMPING, OUT1), (HELD_COUPLING, OUT1)):
-        matrix[held] = 0.0
-        matrix[held, source] = 1 - residual
-        matrix[held, held] = residual
+    for held, (source, (gain, residual)) in sources.items():
+        matrix[held] = (1 - residual) * gain * source
+        matrix[held, held] += residual
     return matrix
+
+
+def slopes_of(filt, flags, gains):
+    """Ramp rates of V1 and V2 as rows over the held states."""
+    feed, damping, coupling = (flag * gain for flag, gain in zip(flags, gains))
+    slope1 = np.zeros(STATES)
+    slope1[HELD_INPUT] += feed * filt.gm0 / filt.c1
+    slope1[HELD_FEEDBACK] -= feed * filt.gm0 / filt.c1
+    slope1[HELD_DAMPING] -= damping * filt.gm0 / filt.c1
+    slope2 = np.zeros(STATES)
+    slope2[HELD_COUPLING] = coupling * filt.gm0 / filt.c2
+    return slope1, slope2
 
 
 def frame_matrices(filt, code, cycles, points=1):
@@ -146,14 +178,18 @@ def frame_matrices(filt, code, cycles, points=1):
     cache = {}
     frame = np.eye(STATES)
     rows = []
-    gains = filt.gains(code)
-    for flags in on_flags(filt, code, cycles):
-        if flags not in cache:
-            cache[flags] = ramp(filt, flags, offsets, gains)
-        steps = cache[flags]
+    gains = filt.gains(code, cycles)
+    flags = on_flags(filt, code, cycles)
+    for half_flags in flags:
+        if half_flags not in cache:
+            cache[half_flags] = ramp(filt, half_flags, offsets, gains)
+        steps = cache[half_flags]
         rows.extend(step[OUT2] @ frame for step in steps)
         frame = steps[-1] @ frame
-    return sample_matrix(filt.residual) @ frame, np.array(rows)
+    # The held states do not move within the frame, so the ramp rates of the
+    # last windowed half cycle can be read from the state at its end.
+    slopes = slopes_of(filt, flags[2 * cycles - 3], gains)
+    return sample_matrix(filt, slopes) @ frame, np.array(rows)
 
 
 def poles(filt, code, cycles=HIGH_CYCLES):
