@@ -328,7 +328,7 @@ for sign, suffix in ((-1, "p"), (1, "n")):
     xsf = Mos("nmos", xs[1], SWITCH_BASE, 10.0, 0.2, [vin, far, vin, far, vin],
               ["trk"] * 4, {far: 2.5, vin: 5.0})
     xsg = Mos("nmos", xs[2], SWITCH_BASE, 10.0, 0.13, ["vb", gate, "vb"],
-              ["trk"] * 2, {gate: 7.5, "vb": 5.0})
+              ["trkg"] * 2, {gate: 7.5, "vb": 5.0})
     xsd = Mos("nmos", xs[3], SWITCH_BASE, 10.0, 0.13, [gate, gate], ["trkb"],
               {gate: 7.5})
     if sign < 0:
@@ -338,9 +338,6 @@ for sign, suffix in ((-1, "p"), (1, "n")):
     block_left, block_right = ring("p", min(inner, outer), SWITCH_BASE - 1.5,
                                    max(inner, outer), SWITCH_BASE + 11.7)
     blocks[suffix] = (xsc, xsf, xsg, xsd, block_left, block_right)
-
-    # trk gate bar shared by the sampling and gate-plate switches
-    hwire("metal2", xsf.gate_x(0), xsg.gate_x(1), xsf.gate_y, "trk")
 
     # far plate to Metal5 of the capacitor, gate plate to TopMetal1
     stack_x = sign * 81.0
@@ -361,8 +358,8 @@ for sign, suffix in ((-1, "p"), (1, "n")):
 # Routing: lanes on Metal4, risers on Metal3
 # ----------------------------------------------------------------------------
 LANE = {"dn": 62.5, "dp": 63.3, "sp": 64.1, "sn": 64.9, "sr": 65.7,
-        "gp": 84.0, "gn": 85.0, "vb": 86.0, "trk": 87.0, "trkb": 88.0, "vcm": 89.0,
-        "on": 9.6, "onb": 10.4}
+        "trkg": 83.0, "gp": 84.0, "gn": 85.0, "vb": 86.0, "trk": 87.0, "trkb": 88.0,
+        "vcm": 89.0, "on": 9.6, "onb": 10.4}
 
 # load rows: drains to the side trunks, sources to the ring, gates to bn
 DP_TRUNK, DN_TRUNK, BN_TRUNK = -52.0, 52.0, 58.5
@@ -454,14 +451,20 @@ lane(LANE["sp"], -63.5, islands[3].strip_x(3), "sp")
 lane(LANE["sn"], 63.5, RS_BOTTOM, "sn")
 lane(LANE["sr"], -10.0, xrp.strip_x(2), "sr")
 
-# switch blocks
-GP_X, TRK_X = 82.5, 91.0
+# switch blocks, the trk and trkg gate bars each led into the gap between
+# the far-plate and gate-plate switches
+GP_X, TRK_X, TRKG_X = 82.5, 91.2, 90.3
 for sign, suffix in ((-1, "p"), (1, "n")):
     xsc, xsf, xsg, xsd, block_left, block_right = blocks[suffix]
     gate = "g" + suffix
+    far_end = xsf.gate_x(3) if sign < 0 else xsf.gate_x(0)
+    gate_end = xsg.gate_x(0) if sign < 0 else xsg.gate_x(1)
     stub(sign * GP_X, xsd.tracks[gate], LANE[gate], gate)
     stub(xsg.strip_x(1), xsg.tracks["vb"], LANE["vb"], "vb")
+    hwire("metal2", far_end, sign * TRK_X, xsf.gate_y, "trk")
     stub(sign * TRK_X, xsf.gate_y, LANE["trk"], "trk")
+    hwire("metal2", gate_end, sign * TRKG_X, xsg.gate_y, "trkg")
+    stub(sign * TRKG_X, xsg.gate_y, LANE["trkg"], "trkg")
     stub(xsc.gate_x(1) + 0.29, xsc.gate_y, LANE["trkb"], "trkb")
     stub(xsd.gate_x(0) + sign * 0.6, xsd.gate_y, LANE["trkb"], "trkb")
     xsd.extend("trkb", xsd.gate_x(0) + sign * 0.6)
@@ -471,6 +474,7 @@ lane(LANE["gp"], -GP_X, islands[3].gate_x(7), "gp")
 lane(LANE["gn"], GP_X, islands[1].gate_x(7), "gn")
 lane(LANE["vb"], blocks["p"][2].strip_x(1), blocks["n"][2].strip_x(1), "vb")
 lane(LANE["trk"], -TRK_X, TRK_X, "trk")
+lane(LANE["trkg"], -TRKG_X, TRKG_X, "trkg")
 lane(LANE["trkb"], blocks["p"][0].gate_x(1) + 0.29, blocks["n"][0].gate_x(1) + 0.29, "trkb")
 lane(LANE["vcm"], -VCM_TRUNK, VCM_TRUNK, "vcm")
 for sign in (-1, 1):
@@ -495,7 +499,7 @@ for sign, suffix in ((-1, "p"), (1, "n")):
 # ----------------------------------------------------------------------------
 # Port labels
 # ----------------------------------------------------------------------------
-xsc_p, xsf_p = blocks["p"][0], blocks["p"][1]
+xsc_p, xsf_p, xsg_p = blocks["p"][0], blocks["p"][1], blocks["p"][2]
 xsf_n = blocks["n"][1]
 PORTS = [
     ("vinp", xsf_p.strip_x(0), xsf_p.tracks["vinp"]),
@@ -504,6 +508,7 @@ PORTS = [
     ("ioutn", xonn.strip_x(1), xonn.tracks["ioutn"]),
     ("vcm", xofp.strip_x(1), xofp.tracks["vcm"]),
     ("vb", blocks["p"][2].strip_x(0), blocks["p"][2].tracks["vb"]),
+    ("trkg", xsg_p.gate_x(1), xsg_p.gate_y),
     ("trk", xsf_p.gate_x(1), xsf_p.gate_y),
     ("trkb", xsc_p.gate_x(1), xsc_p.gate_y),
     ("on", xonp.gate_x(0), xonp.gate_y),

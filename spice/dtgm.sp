@@ -4,23 +4,29 @@
 * A positive sampled vinp - vinn drives current out of ioutp and into ioutn
 * while on is high. Gm0 is the half-circuit value, so ioutp - ioutn = Gm0 (vinp - vinn).
 
-.subckt dtgm vinp vinn ioutp ioutn vcm vb trk trkb on onb ib vdd vss
+.subckt dtgm vinp vinn ioutp ioutn vcm vb trkg trk trkb on onb ib vdd vss
 
 * --------------------------------------------------------------------------
 * Level-shifting sample
 * --------------------------------------------------------------------------
 * In track the gate plate sits at vb and the far plate follows the input.
 * In hold the far plate goes to vcm, so the gate carries vb - (vin - vcm).
-* The gate plate opens first with trk, so charge injection from the far-plate
-* switches never reaches the held charge.
+* The gate plate opens first, on trkg, and only then the far plate on trk,
+* so the sample is taken on the gate side and the charge of the far-plate
+* switches goes to a plate that vcm resets. trkb turns the vcm switches on
+* after both have opened.
 XSFP  fp   trk  vinp vss   sg13_lv_nmos w=40u l=0.2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; 37 ohm at typ, track residual
 XSFN  fn   trk  vinn vss   sg13_lv_nmos w=40u l=0.2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; matched to XSFP
 XSCP  fp   trkb vcm  vss   sg13_lv_nmos w=40u l=0.2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; hold plate to vcm
 XSCN  fn   trkb vcm  vss   sg13_lv_nmos w=40u l=0.2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; matched to XSCP
 XCHP  gp   fp   cap_cmim w=73u l=73u                                                          ; C_H 8 pF, kT/C and droop
 XCHN  gn   fn   cap_cmim w=73u l=73u                                                          ; matched to XCHP
-XSGP  gp   trk  vb   vss   sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; V_GS near 1 V at vb
-XSGN  gn   trk  vb   vss   sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; matched to XSGP
+XSGP  gp   trkg vb   vss   sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; V_GS near 1 V at vb
+XSGN  gn   trkg vb   vss   sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; matched to XSGP
+* The dummies stay on trkb. The gate plate floats from its opening to the
+* next track, so a dummy cancels the injected charge whenever it turns on in
+* that time, and trkb rises only after trkg has fallen. A dummy that turned
+* on before the opening would draw its channel from vb and cancel nothing.
 XSDP  gp   trkb gp   vss   sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; half-size dummy
 XSDN  gn   trkb gn   vss   sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; half-size dummy
 
