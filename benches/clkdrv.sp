@@ -19,8 +19,24 @@ XBO    on_l  ol vddd 0 sg13g2_buf_1
 * the driver loaded by a real cell
 IBIAS  vdd   ibias 20u
 XBIAS  ibias ib1 ib2 ib3 ib4 iba1 iba2 vcm vb vdd 0 bias
-XDRV   trk_l on_l trk trkb on onb vdd 0 clkdrv
-XCELL  vcm vcm vcm vcm vcm vb trk trkb on onb ib1 vdd 0 dtgm
+XDRV   trk_l on_l trkg trk trkb on onb vdd 0 clkdrv
+XCELL  vcm vcm vcm vcm vcm vb trkg trk trkb on onb ib1 vdd 0 dtgm
+
+* --------------------------------------------------------------------------
+* Switch thresholds
+* --------------------------------------------------------------------------
+* A switch opens, or starts to conduct, when its gate crosses the voltage
+* at which a diode-connected copy of it carries 100 nA x W/L with its source
+* at the switch's source-side level: vb for the gate plate, vcm for the far
+* plate and for its V_CM switch, which is the same device. The copies sit on
+* bench sources that repeat vb and vcm, so they follow the corner and load
+* neither. The cell's inputs are at vcm, the far plate's source level.
+EVB    vbcopy  0  vb   0  1
+EVCM   vcmcopy 0  vcm  0  1
+IGATE  vdd   vtgate 15.4u                                                             ; 100 nA x 20/0.13
+XGATE  vtgate vtgate vbcopy 0 sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; gate-plate switch
+IFAR   vdd   vtfar  20u                                                               ; 100 nA x 40/0.2
+XFAR   vtfar vtfar vcmcopy 0 sg13_lv_nmos w=40u l=0.2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; far-plate and V_CM switches
 
 * The gate plates have no DC path until the first track cycle.
 .ic v(xcell.gp)=0.12 v(xcell.gn)=0.12 v(xcell.fp)=0.30 v(xcell.fn)=0.30
@@ -28,6 +44,8 @@ XCELL  vcm vcm vcm vcm vcm vb trk trkb on onb ib1 vdd 0 dtgm
 .control
 set num_threads=1
 tran 2p 40n 0 5p
+
+* edges and steering at half the supply
 let half = 0.5*v(vdd)
 let low  = 0.1*v(vdd)
 let high = 0.9*v(vdd)
@@ -48,11 +66,30 @@ meas tran trk_rise  trig v(trk)  val=vlow  rise=1 targ v(trk)  val=vhigh rise=1
 meas tran trk_fall  trig v(trk)  val=vhigh fall=1 targ v(trk)  val=vlow  fall=1
 meas tran trkb_rise trig v(trkb) val=vlow  rise=1 targ v(trkb) val=vhigh rise=1
 meas tran trkb_fall trig v(trkb) val=vhigh fall=1 targ v(trkb) val=vlow  fall=1
-let edge_ps = 1e12*max(max(trk_rise, trk_fall), max(trkb_rise, trkb_fall))
+meas tran trkg_rise trig v(trkg) val=vlow  rise=1 targ v(trkg) val=vhigh rise=1
+meas tran trkg_fall trig v(trkg) val=vhigh fall=1 targ v(trkg) val=vlow  fall=1
+let edge_ps = 1e12*max(max(max(trk_rise, trk_fall), max(trkb_rise, trkb_fall)), max(trkg_rise, trkg_fall))
 let cross_ps = 1e12*max(abs(trk_f - trkb_r), abs(trk_r - trkb_f))
 let overlap_rise_ps = 1e12*(onb_f - on_r)
 let overlap_fall_ps = 1e12*(on_f - onb_r)
 let on_asym_ps = 1e12*abs((on_f - onl_f) - (on_r - onl_r))
+
+* switch order at the sample and at the start of track
+meas tran vt_gate find v(vtgate) at=1n
+meas tran vt_far  find v(vtfar)  at=1n
+let gate_drive = v(trkg) - v(vtgate)
+let far_drive  = v(trk) - v(vtfar)
+let vcm_drive  = v(trkb) - v(vtfar)
+meas tran gate_open when gate_drive=0 fall=1
+meas tran far_open  when far_drive=0  fall=1
+meas tran vcm_on    when vcm_drive=0  rise=1
+meas tran vcm_off   when vcm_drive=0  fall=1
+meas tran far_close when far_drive=0  rise=1
+let gate_first_ps = 1e12*(far_open - gate_open)
+let vcm_after_ps  = 1e12*(vcm_on - max(gate_open, far_open))
+let vcm_off_ps    = 1e12*(far_close - vcm_off)
+
 print edge_ps cross_ps overlap_rise_ps overlap_fall_ps on_asym_ps
+print gate_first_ps vcm_after_ps vcm_off_ps
 .endc
 .end
