@@ -36,8 +36,8 @@ XBO    on_l  onw vddd 0 sg13g2_buf_4
 * --------------------------------------------------------------------------
 VIP    inp   0  {0.3+0.05}
 VIN    inn   0  {0.3-0.05}
-XDR    trk_l on_l trk trkb on onb vdd 0 clkdrv
-XDUT   inp inn op on_out vcm vb trk trkb on onb ib1 vdd 0 dtgm
+XDR    trk_l on_l trkg trk trkb on onb vdd 0 clkdrv
+XDUT   inp inn op on_out vcm vb trkg trk trkb on onb ib1 vdd 0 dtgm
 VOP    op     vout 0
 VON    on_out vout 0
 

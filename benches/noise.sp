@@ -21,7 +21,7 @@ BCONE  cone  0  V={cint1}
 * Cell in the on phase, track closed and steered
 * --------------------------------------------------------------------------
 * The outputs are held at vcm and their difference is read as a voltage.
-XCELL  vcm vcm op on vcm vb vdd 0 vdd 0 ib1 vdd 0 dtgm
+XCELL  vcm vcm op on vcm vb vdd vdd 0 vdd 0 ib1 vdd 0 dtgm
 VSOP   op    vcm DC 0 AC 1
 VSON   on    vcm 0
 HCELL  icell 0  poly(2) VSOP VSON 0 1 -1
@@ -33,7 +33,7 @@ VGP    gvp   0  {0.3+0.05}
 VGN    gvn   0  {0.3-0.05}
 VGTRK  gtrk  0  PWL(0 {vdd} 3n {vdd} 3.1n 0)
 VGTRB  gtrkb 0  PWL(0 0 3n 0 3.1n {vdd})
-XGM    gvp gvn gop gon vcm vb gtrk gtrkb vdd 0 ib2 vdd 0 dtgm
+XGM    gvp gvn gop gon vcm vb gtrk gtrk gtrkb vdd 0 ib2 vdd 0 dtgm
 VGOP   gop   vcm 0
 VGON   gon   vcm 0
 

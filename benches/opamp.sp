@@ -46,11 +46,11 @@ RDN1   vgn1   bp1    200k
 
 * loads: three cell outputs steered onto each virtual ground, and two cells
 * tracking each output
-XL1A   vcm vcm vgp1 vgn1 vcm vb vddc 0 vddc 0 ibl1 vddc 0 dtgm
-XL1B   vcm vcm vgp1 vgn1 vcm vb vddc 0 vddc 0 ibl2 vddc 0 dtgm
-XL1C   vcm vcm vgp1 vgn1 vcm vb vddc 0 vddc 0 ibl3 vddc 0 dtgm
-XS1A   bp1 bn1 vcm vcm   vcm vb vddc 0 0 vddc ibl4 vddc 0 dtgm
-XS1B   bp1 bn1 vcm vcm   vcm vb vddc 0 0 vddc ibl5 vddc 0 dtgm
+XL1A   vcm vcm vgp1 vgn1 vcm vb vddc vddc 0 vddc 0 ibl1 vddc 0 dtgm
+XL1B   vcm vcm vgp1 vgn1 vcm vb vddc vddc 0 vddc 0 ibl2 vddc 0 dtgm
+XL1C   vcm vcm vgp1 vgn1 vcm vb vddc vddc 0 vddc 0 ibl3 vddc 0 dtgm
+XS1A   bp1 bn1 vcm vcm   vcm vb vddc vddc 0 0 vddc ibl4 vddc 0 dtgm
+XS1B   bp1 bn1 vcm vcm   vcm vb vddc vddc 0 0 vddc ibl5 vddc 0 dtgm
 
 * ==========================================================================
 * Integrator 2 with C2, broken the same way
@@ -69,8 +69,8 @@ RDN2   vgn2   bp2    200k
 
 * loads: one cell steered onto each virtual ground, one cell tracking each
 * output and the next stage
-XL2A   vcm vcm vgp2 vgn2 vcm vb vddc 0 vddc 0 ibl6 vddc 0 dtgm
-XS2A   bp2 bn2 vcm vcm   vcm vb vddc 0 0 vddc ibl7 vddc 0 dtgm
+XL2A   vcm vcm vgp2 vgn2 vcm vb vddc vddc 0 vddc 0 ibl6 vddc 0 dtgm
+XS2A   bp2 bn2 vcm vcm   vcm vb vddc vddc 0 0 vddc ibl7 vddc 0 dtgm
 CLP2   bp2    0      2p
 CLN2   bn2    0      2p
 

@@ -21,20 +21,20 @@ XINT2 vg2p vg2n voutp voutn vcm cm1 cm2 iba2 vdd vss integ cint={cint2}
 * Sampled transconductors
 * --------------------------------------------------------------------------
 * input Gm1, window F
-XG1   vinp vinn vg1p vg1n vcm vb trk1 trkb1 on1 onb1 ib1 vdd vss dtgm
-XD1   trk   on_f trk1 trkb1 on1 onb1 vdd vss clkdrv
+XG1   vinp vinn vg1p vg1n vcm vb trkg1 trk1 trkb1 on1 onb1 ib1 vdd vss dtgm
+XD1   trk   on_f trkg1 trk1 trkb1 on1 onb1 vdd vss clkdrv
 
 * coupling Gm2, window C
-XG2   v1p  v1n  vg2p vg2n vcm vb trk2 trkb2 on2 onb2 ib2 vdd vss dtgm
-XD2   trk   on_c trk2 trkb2 on2 onb2 vdd vss clkdrv
+XG2   v1p  v1n  vg2p vg2n vcm vb trkg2 trk2 trkb2 on2 onb2 ib2 vdd vss dtgm
+XD2   trk   on_c trkg2 trk2 trkb2 on2 onb2 vdd vss clkdrv
 
 * damping Gm3, window D, subtracting
-XG3   v1p  v1n  vg1n vg1p vcm vb trk3 trkb3 on3 onb3 ib3 vdd vss dtgm
-XD3   trk   on_d trk3 trkb3 on3 onb3 vdd vss clkdrv
+XG3   v1p  v1n  vg1n vg1p vcm vb trkg3 trk3 trkb3 on3 onb3 ib3 vdd vss dtgm
+XD3   trk   on_d trkg3 trk3 trkb3 on3 onb3 vdd vss clkdrv
 
 * feedback Gm4, window F, subtracting
-XG4   voutp voutn vg1n vg1p vcm vb trk4 trkb4 on4 onb4 ib4 vdd vss dtgm
-XD4   trk   on_f trk4 trkb4 on4 onb4 vdd vss clkdrv
+XG4   voutp voutn vg1n vg1p vcm vb trkg4 trk4 trkb4 on4 onb4 ib4 vdd vss dtgm
+XD4   trk   on_f trkg4 trk4 trkb4 on4 onb4 vdd vss clkdrv
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
