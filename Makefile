@@ -71,7 +71,7 @@ figures: cosim deps extract
 	cp $(FIGURES_RUN)/spec/model/typ/figures.txt doc/block_figures_typ.txt
 
 table: deps
-	cd python && $(PYTHON) -m clatune_meas.table --figures ../doc/block_figures_typ.txt --damping \
+	cd python && $(PYTHON) -m clatune_meas.table --figures ../doc/block_figures_typ.txt --damping --fit-passes 2 \
 	  --write ../rtl/pulsegen_table.sv
 
 # ----------------------------------------------------------------------------

@@ -47,8 +47,8 @@ VOL    on_l  0  {vddd}
 * -73 to -87 mV after the five windows.
 VSIP   sinp  0  {0.3-0.05}
 VSIN   sinn  0  {0.3+0.05}
-XDS    trk_l on_w trks trkbs ons onbs vdd 0 clkdrv
-XSTR   sinp sinn sop son vcm vb trks trkbs ons onbs ib1 vdd 0 dtgm
+XDS    trk_l on_w trkgs trks trkbs ons onbs vdd 0 clkdrv
+XSTR   sinp sinn sop son vcm vb trkgs trks trkbs ons onbs ib1 vdd 0 dtgm
 VSOP   sop   vg1p 0
 VSON   son   vg1n 0
 
@@ -58,10 +58,10 @@ VSON   son   vg1n 0
 * The damping and coupling cells stay steered into the stiff 0.3 V, so
 * their output currents read the held samples.
 XINT1  vg1p vg1n o1p o1n vcm cm1 cm2 iba1 vdd 0 integ cint={cint1}
-XDK1   trk_l on_l trk1 trkb1 on1 onb1 vdd 0 clkdrv
-XDK2   trk_l on_l trk2 trkb2 on2 onb2 vdd 0 clkdrv
-XK1    o1p o1n k1p k1n vcm vb trk1 trkb1 on1 onb1 ib2 vdd 0 dtgm
-XK2    o1p o1n k2p k2n vcm vb trk2 trkb2 on2 onb2 ib3 vdd 0 dtgm
+XDK1   trk_l on_l trkg1 trk1 trkb1 on1 onb1 vdd 0 clkdrv
+XDK2   trk_l on_l trkg2 trk2 trkb2 on2 onb2 vdd 0 clkdrv
+XK1    o1p o1n k1p k1n vcm vb trkg1 trk1 trkb1 on1 onb1 ib2 vdd 0 dtgm
+XK2    o1p o1n k2p k2n vcm vb trkg2 trk2 trkb2 on2 onb2 ib3 vdd 0 dtgm
 VK1P   k1p   vout 0
 VK1N   k1n   vout 0
 VK2P   k2p   vout 0
@@ -81,13 +81,13 @@ CWON   o1n   0  80f
 * +40 mV by the same 41 cycles of charge, a fifth of A1's swing.
 IBIAS2 vdd   ibias2 20u
 XBIAS2 ibias2 jb1 jb2 jb3 jb4 jba1 jba2 vcm2 vb2 vdd 0 bias
-XDS2   trk_l on_w trks2 trkbs2 ons2 onbs2 vdd 0 clkdrv
-XSTR2  sinp sinn s2op s2on vcm2 vb2 trks2 trkbs2 ons2 onbs2 jb1 vdd 0 dtgm
+XDS2   trk_l on_w trkgs2 trks2 trkbs2 ons2 onbs2 vdd 0 clkdrv
+XSTR2  sinp sinn s2op s2on vcm2 vb2 trkgs2 trks2 trkbs2 ons2 onbs2 jb1 vdd 0 dtgm
 VS2OP  s2op  vg2p 0
 VS2ON  s2on  vg2n 0
 XINT2  vg2p vg2n o2p o2n vcm2 cm1 cm2 jba1 vdd 0 integ cint={cint2}
-XDF    trk_l on_l trkf trkbf onf onbf vdd 0 clkdrv
-XFB    o2p o2n fbp fbn vcm2 vb2 trkf trkbf onf onbf jb2 vdd 0 dtgm
+XDF    trk_l on_l trkgf trkf trkbf onf onbf vdd 0 clkdrv
+XFB    o2p o2n fbp fbn vcm2 vb2 trkgf trkf trkbf onf onbf jb2 vdd 0 dtgm
 VFBP   fbp   vout 0
 VFBN   fbn   vout 0
 CL2P   o2p   0  2p
@@ -108,8 +108,8 @@ VINP   inpsrc 0  PWL(0 0.35 446.9n 0.35 447n 0.25 746.9n 0.25 747n 0.35 1046.9n 
 VINN   innsrc 0  PWL(0 0.25 446.9n 0.25 447n 0.35 746.9n 0.35 747n 0.25 1046.9n 0.25 1047n 0.35)
 RINP   inpsrc xinp 25
 RINN   innsrc xinn 25
-XDI    trk_l on_l trki trkbi oni onbi vdd 0 clkdrv
-XIN    xinp xinn inop inon vcm2 vb2 trki trkbi oni onbi jb3 vdd 0 dtgm
+XDI    trk_l on_l trkgi trki trkbi oni onbi vdd 0 clkdrv
+XIN    xinp xinn inop inon vcm2 vb2 trkgi trki trkbi oni onbi jb3 vdd 0 dtgm
 VINOP  inop  vout 0
 VINON  inon  vout 0
 
@@ -118,8 +118,8 @@ VINON  inon  vout 0
 * --------------------------------------------------------------------------
 VRP    rinp  0  {0.3+0.05}
 VRN    rinn  0  {0.3-0.05}
-XDR    trk_l on_l trkr trkbr onr onbr vdd 0 clkdrv
-XREF   rinp rinn rop ron vcm vb trkr trkbr onr onbr ib4 vdd 0 dtgm
+XDR    trk_l on_l trkgr trkr trkbr onr onbr vdd 0 clkdrv
+XREF   rinp rinn rop ron vcm vb trkgr trkr trkbr onr onbr ib4 vdd 0 dtgm
 VROP   rop   vout 0
 VRON   ron   vout 0
 
@@ -145,7 +145,7 @@ VRON   ron   vout 0
 
 .control
 set num_threads=1
-save v(o1p) v(o1n) v(trk1) v(o2p) v(o2n) v(trkf) i(vfbp) i(vfbn) i(vinop) i(vinon) i(vrop) i(vron) i(vk1p) i(vk1n) i(vk2p) i(vk2n)
+save v(o1p) v(o1n) v(trkg1) v(o2p) v(o2n) v(trkgf) i(vfbp) i(vfbn) i(vinop) i(vinon) i(vrop) i(vron) i(vk1p) i(vk1n) i(vk2p) i(vk2n)
 
 * A 100 ps step limit reads every held value within 0.03 mV of a 50 ps
 * limit, in half the time.
@@ -167,7 +167,8 @@ let vin_mv = 1e3*vin
 * --------------------------------------------------------------------------
 * A1 before each track cycle, and at each sample
 * --------------------------------------------------------------------------
-* The sample is taken where trk of a sampling cell falls through 0.6 V.
+* The sample is taken where trkg of a sampling cell falls through 0.6 V,
+* which opens the gate plate.
 meas tran settled6  avg va1 from=344n to=346.5n
 meas tran settled7  avg va1 from=394n to=396.5n
 meas tran settled9  avg va1 from=494n to=496.5n
@@ -180,16 +181,16 @@ meas tran settled18 avg va1 from=944n to=946.5n
 meas tran settled19 avg va1 from=994n to=996.5n
 meas tran settled21 avg va1 from=1094n to=1096.5n
 
-meas tran sampled7  find va1 when v(trk1)=0.6 fall=1 td=390n
-meas tran sampled8  find va1 when v(trk1)=0.6 fall=1 td=440n
-meas tran sampled10 find va1 when v(trk1)=0.6 fall=1 td=540n
-meas tran sampled11 find va1 when v(trk1)=0.6 fall=1 td=590n
-meas tran sampled13 find va1 when v(trk1)=0.6 fall=1 td=690n
-meas tran sampled14 find va1 when v(trk1)=0.6 fall=1 td=740n
-meas tran sampled16 find va1 when v(trk1)=0.6 fall=1 td=840n
-meas tran sampled17 find va1 when v(trk1)=0.6 fall=1 td=890n
-meas tran sampled19 find va1 when v(trk1)=0.6 fall=1 td=990n
-meas tran sampled20 find va1 when v(trk1)=0.6 fall=1 td=1040n
+meas tran sampled7  find va1 when v(trkg1)=0.6 fall=1 td=390n
+meas tran sampled8  find va1 when v(trkg1)=0.6 fall=1 td=440n
+meas tran sampled10 find va1 when v(trkg1)=0.6 fall=1 td=540n
+meas tran sampled11 find va1 when v(trkg1)=0.6 fall=1 td=590n
+meas tran sampled13 find va1 when v(trkg1)=0.6 fall=1 td=690n
+meas tran sampled14 find va1 when v(trkg1)=0.6 fall=1 td=740n
+meas tran sampled16 find va1 when v(trkg1)=0.6 fall=1 td=840n
+meas tran sampled17 find va1 when v(trkg1)=0.6 fall=1 td=890n
+meas tran sampled19 find va1 when v(trkg1)=0.6 fall=1 td=990n
+meas tran sampled20 find va1 when v(trkg1)=0.6 fall=1 td=1040n
 
 * --------------------------------------------------------------------------
 * Charge line
@@ -249,11 +250,11 @@ meas tran level18 avg va2 from=944n to=946.5n
 meas tran level19 avg va2 from=994n to=996.5n
 meas tran level21 avg va2 from=1094n to=1096.5n
 
-meas tran taken8  find va2 when v(trkf)=0.6 fall=1 td=440n
-meas tran taken11 find va2 when v(trkf)=0.6 fall=1 td=590n
-meas tran taken14 find va2 when v(trkf)=0.6 fall=1 td=740n
-meas tran taken17 find va2 when v(trkf)=0.6 fall=1 td=890n
-meas tran taken20 find va2 when v(trkf)=0.6 fall=1 td=1040n
+meas tran taken8  find va2 when v(trkgf)=0.6 fall=1 td=440n
+meas tran taken11 find va2 when v(trkgf)=0.6 fall=1 td=590n
+meas tran taken14 find va2 when v(trkgf)=0.6 fall=1 td=740n
+meas tran taken17 find va2 when v(trkgf)=0.6 fall=1 td=890n
+meas tran taken20 find va2 when v(trkgf)=0.6 fall=1 td=1040n
 
 * feedback cell, held value and previous sample
 let held2 = 0.1*(i(vfbp) - i(vfbn))/iref

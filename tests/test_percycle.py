@@ -181,6 +181,18 @@ def test_ideal_table_with_damping_meets_the_target_poles():
         assert q == pytest.approx(1 / math.sqrt(2), rel=0.04), code
 
 
+def test_fit_passes_aim_the_step_fits_at_the_target():
+    # The rows judge step fits, which read a staircase a little off its poles,
+    # so a pass that aims the poles by the fits' ratio brings the fits closer.
+    filt = replace(Filter(), c1=82e-12)
+
+    def worst(tables):
+        tabled = replace(filt, damping=tuple(tables[0]), coupling=tuple(tables[1]))
+        return max(abs(step_fit(tabled, code, 16).fc / (code * 100e3) - 1) for code in (4, 8, 15))
+
+    assert worst(build(filt, fit_passes=1)) < worst(build(filt))
+
+
 def test_suggested_c1_meets_the_forward_euler_sum():
     # Without lag the sum is 2 - d1 with d1 = Gm0 Tc n / C1, so the best C1
     # over the codes follows from the target sums in closed form.

@@ -12,7 +12,7 @@ from pathlib import Path
 from scipy.optimize import minimize_scalar
 
 from .blocks import FiguresError, read_record
-from .percycle import CODES, CYCLE, HIGH_CYCLES, Filter, poles
+from .percycle import CODES, CYCLE, HIGH_CYCLES, Filter, poles, step_fit
 from .windows import ENTRIES, HALF_MAX, HALF_MIN, render
 
 TARGET_Q   = 1 / math.sqrt(2)
@@ -48,40 +48,61 @@ def with_widths(filt, code, damping, coupling):
     return replace(filt, damping=tuple(damping_table), coupling=tuple(coupling_table))
 
 
-def miss(filt, code, damping, coupling, scale, use_damping):
+def miss(filt, code, damping, coupling, scale, use_damping, fit_ratio=(1.0, 1.0)):
     """Distance of the dominant poles from the target, in log fc and, with damping, log Q.
 
-    Without a damping table only w0 is met. Meeting the pole product instead
-    would hold w0/Q, and the lag lowers Q, so fc would land well below target.
+    fit_ratio is the step fit's fc and Q over the poles' at this code, so
+    that the target is met as the step fits read it. Without a damping table
+    only w0 is met. Meeting the pole product instead would hold w0/Q, and the
+    lag lowers Q, so fc would land well below target.
     """
     _, fc, q = poles(with_widths(filt, code, damping, coupling), code)
     if not (fc > 0 and q > 0):
         return math.inf
-    error = math.log(fc / (scale * code * 100e3))
+    error = math.log(fit_ratio[0] * fc / (scale * code * 100e3))
     if use_damping:
-        return math.hypot(error, Q_WEIGHT * math.log(q / TARGET_Q))
+        return math.hypot(error, Q_WEIGHT * math.log(fit_ratio[1] * q / TARGET_Q))
     return abs(error)
 
 
-def choose(filt, code, scale=1.0, use_damping=False):
+def choose(filt, code, scale=1.0, use_damping=False, fit_ratio=(1.0, 1.0)):
     """Damping and coupling widths in half cycles that best meet the target at one code."""
     dampings = range(HALF_MIN, HALF_MAX + 1) if use_damping else (2 * code,)
     best = None
     for damping in dampings:
         for coupling in range(HALF_MIN, HALF_MAX + 1):
-            error = miss(filt, code, damping, coupling, scale, use_damping)
+            error = miss(filt, code, damping, coupling, scale, use_damping, fit_ratio)
             if best is None or error < best[0]:
                 best = (error, damping, coupling)
     return best[1], best[2]
 
 
-def build(filt, scale=1.0, use_damping=False):
-    """Damping and coupling tables of 16 entries, entries 0 and 1 repeating entry 2."""
-    damping, coupling = [0] * ENTRIES, [0] * ENTRIES
+def fit_ratios(filt, damping, coupling):
+    """Step fit's fc and Q over the poles' at every code of the high range."""
+    tabled = replace(filt, damping=tuple(damping), coupling=tuple(coupling))
+    ratios = {}
     for code in CODES:
-        damping[code], coupling[code] = choose(filt, code, scale, use_damping)
-    for code in (0, 1):
-        damping[code], coupling[code] = damping[2], coupling[2]
+        _, fc, q = poles(tabled, code)
+        fit = step_fit(tabled, code, HIGH_CYCLES)
+        ratios[code] = (fit.fc / fc, fit.q / q)
+    return ratios
+
+
+def build(filt, scale=1.0, use_damping=False, fit_passes=0):
+    """Damping and coupling tables of 16 entries, entries 0 and 1 repeating entry 2.
+
+    Each fit pass reads the step fits of the last table and aims the poles
+    where those fits meet the target, because the rows judge step fits and a
+    staircase fit reads fc and Q a few percent off its poles at some codes.
+    """
+    damping, coupling = [0] * ENTRIES, [0] * ENTRIES
+    ratios = {code: (1.0, 1.0) for code in CODES}
+    for _ in range(fit_passes + 1):
+        for code in CODES:
+            damping[code], coupling[code] = choose(filt, code, scale, use_damping, ratios[code])
+        for code in (0, 1):
+            damping[code], coupling[code] = damping[2], coupling[2]
+        ratios = fit_ratios(filt, damping, coupling)
     return damping, coupling
 
 
@@ -110,6 +131,8 @@ def main(argv=None):
     parser.add_argument("--figures", required=True, metavar="RECORD",
                         help="block figures at the typical corner, as the model bench writes them")
     parser.add_argument("--damping", action="store_true", help="also choose a damping table")
+    parser.add_argument("--fit-passes", type=int, default=0, choices=range(0, 4),
+                        help="passes that aim the poles where the step fits meet the target")
     parser.add_argument("--write", metavar="PATH", help="write the SystemVerilog table")
     arguments = parser.parse_args(argv)
 
@@ -118,16 +141,19 @@ def main(argv=None):
     except FiguresError as error:
         parser.exit(1, f"table: error: {error}\n")
     filt = Filter(**figures.filter_fields())
-    damping, coupling = build(filt, use_damping=arguments.damping)
+    damping, coupling = build(filt, use_damping=arguments.damping, fit_passes=arguments.fit_passes)
     tabled = replace(filt, damping=tuple(damping), coupling=tuple(coupling))
 
     print(f"{run}: {figures.summary()}")
-    print(f"{'n':>3} {'D':>3} {'C':>3} {'fc kHz':>8} {'target':>8} {'error %':>8} {'Q':>6}")
+    print(f"{'n':>3} {'D':>3} {'C':>3} {'fc kHz':>8} {'target':>8} {'error %':>8} {'Q':>6}"
+          f" {'fit fc':>8} {'error %':>8} {'fit Q':>6}")
     for code in CODES:
         _, fc, q = poles(tabled, code)
+        fit = step_fit(tabled, code, HIGH_CYCLES)
         target = code * 100e3
         print(f"{code:3d} {damping[code]:3d} {coupling[code]:3d} {fc / 1e3:8.1f} {target / 1e3:8.1f} "
-              f"{100 * (fc / target - 1):+8.2f} {q:6.3f}")
+              f"{100 * (fc / target - 1):+8.2f} {q:6.3f} {fit.fc / 1e3:8.1f} {100 * (fit.fc / target - 1):+8.2f}"
+              f" {fit.q:6.3f}")
     print(f"suggested C1 {suggest_c1(filt, coupling) * 1e12:.1f} pF "
           f"(pole sum over codes 2 to 15, damping width n)")
 
