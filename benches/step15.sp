@@ -21,6 +21,10 @@ VSP   srcp  0  PWL(0 0.3  216.30n 0.3  216.35n 0.4)
 VSN   srcn  0  PWL(0 0.3  216.30n 0.3  216.35n 0.2)
 VRNG  range 0  0
 
+* At a relative tolerance of 2e-3 the n = 8 step at typical fitted 0.05 %
+* lower in fc and 0.04 % higher in Q, and took a fifth less CPU time.
+.options reltol=2e-3
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -43,6 +43,10 @@ VRNG  range 0  {vddd*lowrange}
 .csparam code_run={code}
 .csparam lowrange_run={lowrange}
 
+* At a relative tolerance of 2e-3 the n = 8 step at typical fitted 0.05 %
+* lower in fc and 0.04 % higher in Q, and took a fifth less CPU time.
+.options reltol=2e-3
+
 .control
 set num_threads=1
 set wr_singlescale
