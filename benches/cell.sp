@@ -61,8 +61,8 @@ XBD2   on_d2 dl2 vddd 0 sg13g2_buf_1
 * --------------------------------------------------------------------------
 VRP    rinp  0  {0.3+0.05}
 VRN    rinn  0  {0.3-0.05}
-XDR    trk_lr on_l trkr trkbr onr onbr vdd 0 clkdrv
-XREF   rinp rinn rop ron vcmr vbr trkr trkbr onr onbr ibr vdd 0 dtgm
+XDR    trk_lr on_l trkgr trkr trkbr onr onbr vdd 0 clkdrv
+XREF   rinp rinn rop ron vcmr vbr trkgr trkr trkbr onr onbr ibr vdd 0 dtgm
 VROP   rop   vout 0
 VRON   ron   vout 0
 
@@ -73,8 +73,8 @@ VSP    srcp  0  PWL(0 {0.3+0.05} 450n {0.3+0.05} 450.1n {0.3-0.05})
 VSN    srcn  0  PWL(0 {0.3-0.05} 450n {0.3-0.05} 450.1n {0.3+0.05})
 RSP    srcp  inp 25
 RSN    srcn  inn 25
-XDI    trk_l on_l trki trkbi oni onbi vdd 0 clkdrv
-XIN    inp inn iop ion vcm vb trki trkbi oni onbi ib1 vdd 0 dtgm
+XDI    trk_l on_l trkgi trki trkbi oni onbi vdd 0 clkdrv
+XIN    inp inn iop ion vcm vb trkgi trki trkbi oni onbi ib1 vdd 0 dtgm
 VIOP   iop   vout 0
 VION   ion   vout 0
 
@@ -89,10 +89,10 @@ CW1P   o1p   0  80f   ; A1 output to two cell inputs
 CW1N   o1n   0  80f
 CWG1P  vg1p  0  60f   ; three cell outputs to A1
 CWG1N  vg1n  0  60f
-XDK1   trk_l on_l trk1 trkb1 on1 onb1 vdd 0 clkdrv
-XDK2   trk_l on_l trk2 trkb2 on2 onb2 vdd 0 clkdrv
-XK1    o1p o1n k1p k1n vcm vb trk1 trkb1 on1 onb1 ib3 vdd 0 dtgm
-XK2    o1p o1n k2p k2n vcm vb trk2 trkb2 on2 onb2 ib2 vdd 0 dtgm
+XDK1   trk_l on_l trkg1 trk1 trkb1 on1 onb1 vdd 0 clkdrv
+XDK2   trk_l on_l trkg2 trk2 trkb2 on2 onb2 vdd 0 clkdrv
+XK1    o1p o1n k1p k1n vcm vb trkg1 trk1 trkb1 on1 onb1 ib3 vdd 0 dtgm
+XK2    o1p o1n k2p k2n vcm vb trkg2 trk2 trkb2 on2 onb2 ib2 vdd 0 dtgm
 VK1P   k1p   vout 0
 VK1N   k1n   vout 0
 VK2P   k2p   vout 0
@@ -100,8 +100,8 @@ VK2N   k2n   vout 0
 
 VD1P   d1p   0  PWL(0 {0.3+0.075} 325n {0.3+0.075} 325.1n {0.3-0.075})
 VD1N   d1n   0  PWL(0 {0.3-0.075} 325n {0.3-0.075} 325.1n {0.3+0.075})
-XDD1   trk_ld on_d1 trkd1 trkbd1 ond1 onbd1 vdd 0 clkdrv
-XDRV1  d1p d1n vg1p vg1n vcmd vbd trkd1 trkbd1 ond1 onbd1 ibd1 vdd 0 dtgm
+XDD1   trk_ld on_d1 trkgd1 trkd1 trkbd1 ond1 onbd1 vdd 0 clkdrv
+XDRV1  d1p d1n vg1p vg1n vcmd vbd trkgd1 trkd1 trkbd1 ond1 onbd1 ibd1 vdd 0 dtgm
 
 * --------------------------------------------------------------------------
 * Feedback position, one cell on A2
@@ -113,15 +113,15 @@ CW2P   o2p   0  80f   ; A2 output to the feedback cell and the pins
 CW2N   o2n   0  80f
 CWG2P  vg2p  0  30f
 CWG2N  vg2n  0  30f
-XDF    trk_l on_l trkf trkbf onf onbf vdd 0 clkdrv
-XFB    o2p o2n fbp fbn vcm vb trkf trkbf onf onbf ib4 vdd 0 dtgm
+XDF    trk_l on_l trkgf trkf trkbf onf onbf vdd 0 clkdrv
+XFB    o2p o2n fbp fbn vcm vb trkgf trkf trkbf onf onbf ib4 vdd 0 dtgm
 VFBP   fbp   vout 0
 VFBN   fbn   vout 0
 
 VD2P   d2p   0  PWL(0 {0.3+0.075} 325n {0.3+0.075} 325.1n {0.3-0.075})
 VD2N   d2n   0  PWL(0 {0.3-0.075} 325n {0.3-0.075} 325.1n {0.3+0.075})
-XDD2   trk_ld on_d2 trkd2 trkbd2 ond2 onbd2 vdd 0 clkdrv
-XDRV2  d2p d2n vg2p vg2n vcmd vbd trkd2 trkbd2 ond2 onbd2 ibd2 vdd 0 dtgm
+XDD2   trk_ld on_d2 trkgd2 trkd2 trkbd2 ond2 onbd2 vdd 0 clkdrv
+XDRV2  d2p d2n vg2p vg2n vcmd vbd trkgd2 trkd2 trkbd2 ond2 onbd2 ibd2 vdd 0 dtgm
 
 * --------------------------------------------------------------------------
 * Operating point
