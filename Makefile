@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim figures table sweep crossed layout extract gen flow plots test pytest signoff clean
+.PHONY: all deps sim figures table sweep compare crossed layout extract gen flow plots test pytest signoff clean
 
 all: cosim
 
@@ -66,8 +66,10 @@ doc/dtgm_layout.png: layout/dtgm.py
 # ----------------------------------------------------------------------------
 FIGURES_RUN := build/figures
 
+# The record is copied whatever the rows of the run read, and a run that
+# wrote none makes the copy fail.
 figures: cosim deps extract
-	$(SIGNOFF) sim signoff/clatune.toml model --corner typ --out $(FIGURES_RUN)
+	-$(SIGNOFF) sim signoff/clatune.toml model --corner typ --out $(FIGURES_RUN)
 	cp $(FIGURES_RUN)/spec/model/typ/figures.txt doc/block_figures_typ.txt
 
 table: deps
@@ -79,6 +81,11 @@ table: deps
 # ----------------------------------------------------------------------------
 sweep: cosim deps extract
 	$(PYTHON) tools/sweep.py
+
+# Model steps against the transistor steps of every code, from the last make
+# sweep and make model-sweep
+compare: deps
+	$(PYTHON) tools/compare_sweeps.py
 
 # ----------------------------------------------------------------------------
 # Crossed corners, outside CI

@@ -67,8 +67,12 @@ def block_values(blocks):
 def run_name():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    commit = done.stdout.strip() if done.returncode == 0 else "outside git"
-    return f"signoff model bench at {corner}, commit {commit}"
+    if done.returncode != 0:
+        return f"signoff model bench at {corner}, outside git"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return (f"signoff model bench at {corner}, commit {done.stdout.strip()}"
+            + (" with uncommitted changes" if changed else ""))
 
 
 def simulate_model(folder, parameters):

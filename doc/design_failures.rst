@@ -7,7 +7,8 @@ clatune design failures
 
 Each failure met while the filter was built is kept below with its cause and its fix, block by
 block. Sections 1.1 to 1.6 come from the first cut, section 1.7 from the move to the common-sample
-timing and the corners.
+timing and the corners, section 1.8 from the model and the generator's flow, and section 1.9 from
+the sampling edge and the block figures.
 
 1.1 Transconductor cell (dtgm)
 ------------------------------
@@ -186,3 +187,63 @@ the coupling and damping cells only, because it is A1's, and the feedback cell t
 code[3] through the width table to on_c_arm closed at +0.001 ns at the slow corner. The inputs
 come from a register bank on the same clock, so their budget is now that bank's flop and wire,
 0.70 ns, and the worst setup slack is 0.22 ns.
+
+1.9 Sampling edge and block figures
+-----------------------------------
+
+**The far plate opened before the gate plate.** Both switches took trk, and an NMOS switch opens
+when its gate falls below its lower terminal plus V_T, so the far-plate switch (near 0.3 V) opened
+7 to 11 ps before the gate-plate switch (at V_B) on the driver bench's replica thresholds, and at
+fast_hot the V_CM switch conducted 6 ps before the gate plate opened. clkdrv now gives the gate
+plate its own phase, trkg, in a non-overlapping generator where each phase waits on the one
+before it, sensed on the phase wire itself. Four iterations were needed. Sense inverters with NAND
+and OAI pre-drivers held the order but let trk fall about 200 ps after on rose, because every
+handoff took a sense inverter, a loaded pre-driver and a driver (the kit's FO4 is about 70 ps at
+typical). A trk driver with split gates behind one NOR and a high-trip trkb sense shortened the
+chain, and a balanced six-inverter line in front of the steering NAND pair delays both edges of on
+by about 233 ps. A long-channel inverter pair tried first for that delay gave 110 to 141 ps of on
+delay asymmetry. trk still falls 11 to 21 ps after on rises, against the plan's budget of none.
+
+**Track shortened by the order.** Each phase waiting on the last costs 300, 570 and 195 ps between
+the gate plate's opening and the V_CM switch conducting at typ, slow_cold and fast_hot, and the
+effective track lost about 177, 263 and 129 ps. The one-cell residual of the old cell bench rose
+from 6.5, 15.1 and 4.6 % to 7.0, 16.1 and 4.8 %.
+
+**Kick on A1 read 4.7 % from the bench's start.** The cell bench set both outputs of A1 by .ic,
+which left the op-amp's first stage up to 0.09 V off its level. Its level shift to the output
+PMOS (50 kohm, 3.6 pF) recovered slowly, so A1's output common mode and V_CM drifted and the held
+value of A1's cells read 0.938 to 0.956 of A1's output. The frame bench sets one output only and
+lets the CMFB place the other, and reads 0.989 at typical. The kick is no gain error but a memory:
+the hold capacitors draw C_H times the change since the last sample from A1's output, and 10 to
+15 % of that step is left when the track ends.
+
+**Previous sample of 15 % read from small steps.** The frame bench first took the previous sample
+from the second and third samples of a settled level, whose steps were 1 to 5 mV, so an error of
+0.3 mV in the level moved the figure from 4 to 26 % between windows. It is now read from the
+sample right after each window of 8 cycles or more, a step of 30 to 60 mV, against A1's own level
+at that sample.
+
+**Model Q 13 % above the transistors.** Probing the filter's step at n = 8 at typical showed the
+input cell's charge per window within 0.1 % of the frame bench's charge line and each integrator
+taking its cells' charge within 2 %, but A2's output stood about 8 ns of the
+coupling ramp past its settled level when the feedback cell sampled it, because the integrator's
+output jumps when a window's current stops. The feedback cell carried that excess, proportional
+to V1, into A1 as extra damping. The op-amp lag of the plan, a delay, has the opposite sign. The
+frame bench now measures each integrator's sample lead (1.0 to 1.3 ns on A1, 8 ns on A2 at
+typical), and the calculation and the model let the cells take the integrator's level plus its
+lead times the last ramp, with the lag kept only for the output that the step fits read.
+
+**Window loss of 0.70 ns not found.** The settled charge line of one cell into A1 loses 0.11 ns a
+window, most of it the driver's edges and make-before-break overlap, and R_VG takes 1.3 to 1.6 %
+of the charge as a slope. The window that opens as the cell's own track ends (the input and
+feedback windows at n = 15) loses 0.5 ns more, because the held value forms while the window is
+open, which is what the old table's trim at n = 15 stood for.
+
+**Step fits read a staircase off its poles.** At n = 10 to 15 the fitted fc of the calculation's
+own step lies 1 to 4 % below its dominant poles. The table command now aims the poles where the
+step fits, which the rows judge, meet the target (two passes).
+
+**CI time underestimated.** A tuning run took about 15 CPU-minutes at stage 3 on a loaded machine,
+not the 5.5 measured alone, and the stage 4 driver added 72 transistors to every filter run. The
+step benches now run at a relative tolerance of 2e-3 and every transient at looser abstol, vntol
+and trtol, which cut a run by about 35 % with fits unchanged to 0.05 %.

@@ -9,7 +9,8 @@ The plan was reviewed before design by reviewers who saw only the requirements a
 Findings 0 to 9 come from that review. The first cut was built on it with a staggered schedule,
 and its results and a second reading of the plan gave findings 10 to 13. The frame timing was then
 changed to a common sample with a coupling-window table, findings 14 to 18 come from a review of
-that revision, and finding 19 from a trial of it on the first cut's circuit. Severity is high
+that revision, and finding 19 from a trial of it on the first cut's circuit. Findings 20 to 25
+come from a review of the plan for the sampling edge, the block figures and the modes. Severity is high
 where a binding row fails as first planned and medium where it fails at one corner or takes most
 of a margin. The findings, their fixes and the test or run that covers each are listed in the
 table below.
@@ -104,8 +105,8 @@ table below.
      - high
      - Common sample in cycle N - 1, every window ending in cycle N - 2, and the coupling-window
        table (``rtl/pulsegen.sv``).
-     - row q15 of ``signoff/review.toml`` at every corner; tuning, range and hd3 rows; Q of every
-       code of both ranges in ``doc/percycle.rst`` and ``make sweep``.
+     - row q15 of ``signoff/clatune.toml`` (``tuning.q15``) at every corner; tuning, range and hd3
+       rows; Q of every code of both ranges in ``make sweep``.
    * - 11
      - A C1/C2 bank for high-range codes 10 to 15 holds Q in the calculation, but the low range
        keeps other equations, and at +23 % Gm0/C with a 10 % track residual the range error
@@ -134,18 +135,19 @@ table below.
      - The first table of the revision was computed at Gm0 = 1 mS and gave fc(8) = 613 kHz, below
        main_typ's 720 kHz.
      - high
-     - The table is computed at the measured Gm0 (1.14 mS) and C1 = 84 pF, C2 = 192 pF, then
-       centred on transistor steps at typical.
-     - main_typ and q rows; the generating line of ``rtl/pulsegen_table.sv``.
+     - The table is computed from the block figures of the model bench at typical
+       (``doc/block_figures_typ.txt``, ``make figures``), which carry Gm0, C1 and C2 as the
+       frame bench's charge lines into both integrators.
+     - main_typ and q rows; the generating line and the figures in the header of
+       ``rtl/pulsegen_table.sv``.
    * - 15
      - The hold capacitors' kick on the op-amp output was claimed to leave 25 % after the track
        cycle.
      - wrong as stated
-     - Kept as a requirement: the residual stays below 5 % at every corner, measured with A1
-       loaded by its two cells.
-     - row track_residual of ``signoff/review.toml`` (``benches/cell.sp``) at every corner. On
-       the extracted cell it reads 6.5 % at typical, 15.1 % at slow_cold and 4.6 % at fast_hot,
-       and it stands in ``signoff/pending`` after three recorded attempts.
+     - Kept as a requirement: the residual stays below 5 % at every corner, measured for every
+       position as it runs in the filter (finding 22).
+     - row track_residual of ``signoff/review.toml`` (``benches/cell.sp``) at every corner. It
+       stands in ``signoff/pending`` after three recorded attempts (finding 22).
    * - 16
      - The tracking budget adds to 6 % (schedule, rounding, edge asymmetry, charge injection and
        the make-before-break loss).
@@ -168,9 +170,56 @@ table below.
      - The first cut's circuit with the calculation's table read -10.8 % tracking at n = 4 and Q
        of 0.60 to 0.67 at typical.
      - high
-     - C1/C2 and the table are centred on transistor steps at typical: the per-cycle calculation
-       is fitted to the steps by a window loss and a damping gain, and the table is computed
-       from the fitted calculation (``python3 -m clatune_meas.table --centre``).
-     - tuning, q and range rows at every corner; ``make sweep`` on transistors
-       (``doc/sweep_typ.csv``: codes 4 to 14 within -0.76 to +1.77 %, Q of every code of both
-       ranges within 0.674 to 0.750 at typical).
+     - First centred on transistor steps by a fitted window loss and damping gain. The frame
+       bench traced the difference to block figures (finding 21): each integrator's output
+       stands past its level at the sample (the sample lead), the cells keep 3 to 15 % of their
+       previous sample, and a window that opens as the track ends loses 0.5 ns more. The table
+       is now computed from those figures alone.
+     - tuning, q and range rows at every corner; the model_q8 row; ``make sweep`` against
+       ``make model-sweep``.
+   * - 20
+     - Both plates' switches took trk, so the far plate opened 7 to 11 ps before the gate plate on
+       the driver bench's replica thresholds, and at fast_hot the V_CM switch conducted 6 ps
+       before the gate plate opened.
+     - high
+     - clkdrv gives the gate-plate switches their own phase, trkg, in a non-overlapping generator
+       in which each phase waits on the one before it (``spice/clkdrv.sp``).
+     - rows gate_first (at least 50 ps) and vcm_after (above 0) of ``signoff/clatune.toml`` from
+       the clkdrv bench at every corner; hd3 and tuning rows.
+   * - 21
+     - A frame bench read at the next sample counts the op-amp's lag twice and lengthens the
+       low-code windows.
+     - high
+     - The charge lines are read with the integrator settled, and the table command is tested
+       on a lag-only record, for which it finds no loss. The frame bench also found the
+       integrators' outputs past their levels at the sample, not lagging, which the calculation
+       and the model now take as a sample lead.
+     - ``tests/test_blocks.py`` (lag-only record, known loss, garbled records); row model_q8 of
+       ``signoff/clatune.toml`` at every corner; ``make sweep`` against ``make model-sweep``.
+   * - 22
+     - A longer track has no margin at n = 15, and the cause of the residual at slow_cold was not
+       known.
+     - high
+     - Measured first: at slow_cold a second track cycle takes the input position from 6.5 to
+       0.3 %, the switches' RC, while A1 and A2 overshoot their new level by 3 to 7 % and stay,
+       their own recovery from the hold capacitors' charge. Wider switches were the first lever
+       (three attempts); per-group tracks and a faster A1 are not built.
+     - row track_residual at every corner, per position (``benches/cell.sp``); the track-length
+       table of the datasheet, section 4.5.
+   * - 23
+     - The response shapes run out of coupling window at the top codes.
+     - high
+     - Not built yet (modes).
+     - none yet
+   * - 24
+     - Power-down leaves nodes floating and wakes without a sequence.
+     - high
+     - Not built yet (modes).
+     - none yet
+   * - 25
+     - Stages 4 to 6 had no CI time budget.
+     - medium
+     - The frame bench runs inside the model bench, the step benches run at a relative tolerance
+       of 2e-3, every transient at looser abstol, vntol and trtol, and the q15 row reads the
+       tuning bench's own n = 15 step.
+     - the CI wall and CPU time printed by ``.ci/run`` and recorded in the README.

@@ -24,7 +24,8 @@ import numpy as np
 from clatune_meas.blocks import FiguresError, read_record
 from clatune_meas.figures import range_error, tuning_error
 from clatune_meas.passband import PassbandError, fit_passband, read_response
-from clatune_meas.percycle import CODES, CYCLE, HIGH_CYCLES, RANGES, TABLE_PATH, nominal_ratio
+from clatune_meas.percycle import CODES, CYCLE, HIGH_CYCLES, RANGES, TABLE_PATH, nominal_ratio, window
+from clatune_meas.post import MEASUREMENT_ERRORS, measure_step
 from clatune_meas.windows import TableError, generator_line
 
 BUILD         = Path("build/model_sweep")
@@ -60,7 +61,7 @@ SETTLE_PERIODS    = 3.0
 MIN_WINDOW_FRAMES = 64
 
 COLUMNS = ("range", "code", "fc_khz", "fc_over_nominal", "tracking_pct", "q", "gain_db",
-           "rms_db", "worst_db", "worst_khz", "error")
+           "rms_db", "worst_db", "worst_khz", "step_fc_khz", "step_tracking_pct", "step_q", "error")
 
 
 class SweepError(Exception):
@@ -128,21 +129,44 @@ def run_one(name, code):
     if result.returncode != 0:
         raise SweepError(f"{name} n = {code}: model exited with status {result.returncode}, "
                          f"see {folder / 'run.log'}")
-    return read_response(response_path)
+    return read_response(response_path), run_step(name, code, folder)
+
+
+def run_step(name, code, folder):
+    """The step that tools/sweep.py runs on transistors, on the model, and its fit."""
+    cycles = RANGES[name]
+    low = name == "low"
+    step_time = 216.30e-9 + 200e-9 * low
+    span = window(code, cycles)
+    stop = 218.75e-9 + 200e-9 * low + span + 10e-9
+    record = folder / "step.txt"
+    record.unlink(missing_ok=True)
+    command = [str(BINARY), "+stimulus=step", f"+range={int(low)}", f"+code={code}",
+               f"+step_time={step_time:.5e}", f"+stop={stop:.5e}", f"+record={record}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "step.log").write_text(f"command: {shlex.join(command)}\nstatus: {result.returncode}\n\n"
+                                     + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SweepError(f"{name} n = {code}: model step exited with status {result.returncode}, "
+                         f"see {folder / 'step.log'}")
+    try:
+        return measure_step(record, span, cycles * CYCLE)
+    except MEASUREMENT_ERRORS as error:
+        raise SweepError(f"{name} n = {code}: step fit: {error}") from None
 
 
 def run_all(jobs):
     RUNS.mkdir(parents=True, exist_ok=True)
     chosen = [(name, code) for name in RANGES for code in CODES]
-    responses, errors = {}, {}
+    responses, steps, errors = {}, {}, {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {point: pool.submit(run_one, *point) for point in chosen}
         for point, run in runs.items():
             try:
-                responses[point] = run.result()
+                responses[point], steps[point] = run.result()
             except (SweepError, PassbandError) as error:
                 errors[point] = " ".join(str(error).split())
-    return responses, errors
+    return responses, steps, errors
 
 
 # --------------------------------------------------------------------------
@@ -159,13 +183,17 @@ def fit_all(responses, errors):
     return fits
 
 
-def rows(fits, errors):
+def rows(fits, steps, errors):
     result = []
     for name, cycles in RANGES.items():
         fc = {code: fits[name, code].fc for code in CODES if (name, code) in fits}
         tracking = tuning_error(fc, REFERENCE) if REFERENCE in fc else {}
         if REFERENCE in fc:
             tracking[REFERENCE] = 0.0
+        step_fc = {code: steps[name, code].fc for code in CODES if (name, code) in steps}
+        step_tracking = tuning_error(step_fc, REFERENCE) if REFERENCE in step_fc else {}
+        if REFERENCE in step_fc:
+            step_tracking[REFERENCE] = 0.0
         for code in CODES:
             row = {"range": name, "code": code, "error": errors.get((name, code), "")}
             if (name, code) in fits:
@@ -181,6 +209,10 @@ def rows(fits, errors):
                     row["tracking_pct"] = f"{100 * tracking[code]:+.3f}"
                 else:
                     row["error"] = row["error"] or f"no tracking, n = {REFERENCE} has no fit"
+            if (name, code) in steps:
+                row |= {"step_fc_khz": f"{steps[name, code].fc / 1e3:.3f}", "step_q": f"{steps[name, code].q:.4f}"}
+                if code in step_tracking:
+                    row["step_tracking_pct"] = f"{100 * step_tracking[code]:+.3f}"
             result.append(row)
     return result
 
@@ -291,13 +323,13 @@ def main(argv=None):
     try:
         parameters, run = parse_parameters(arguments.param)
         words = build(parameters)
-        responses, errors = run_all(arguments.jobs)
+        responses, steps, errors = run_all(arguments.jobs)
     except SweepError as error:
         print(f"model_sweep: error: {error}", file=sys.stderr)
         return 1
 
     fits = fit_all(responses, errors)
-    table_rows = rows(fits, errors)
+    table_rows = rows(fits, steps, errors)
     try:
         write_table(table_rows, command, f"{words} (block figures of {run}{', changed by --param' if arguments.param else ''})")
     except TableError as error:

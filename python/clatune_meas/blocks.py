@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .percycle import CYCLE
+from .timing import CYCLE
 
 WIDTHS = (2, 4, 8, 12, 15)
 LINE_WIDTHS = WIDTHS[:-1]

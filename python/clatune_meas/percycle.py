@@ -11,14 +11,10 @@ import numpy as np
 
 from .figures import range_error, tuning_error
 from .fit import FitError, fit_step
+from .blocks import FiguresError, read_record
+from .timing import CODES, CYCLE, HALF, HIGH_CYCLES, LOW_CYCLES, RANGES
 from .windows import TABLE_PATH, TableError, read_table
 
-CYCLE       = 3.125e-9
-HALF        = CYCLE / 2
-HIGH_CYCLES = 16
-LOW_CYCLES  = 128
-CODES       = tuple(range(2, 16))
-RANGES      = {"high": HIGH_CYCLES, "low": LOW_CYCLES}
 TRK_HIGH    = 1.2
 
 # state vector
@@ -375,17 +371,27 @@ def main(argv=None):
     parser.add_argument("--loss", type=float, default=0.0, help="charge lost per window, in ns of current")
     parser.add_argument("--sample-gain", type=float, default=1.0, help="held value of A1's cells per volt")
     parser.add_argument("--table", default=str(TABLE_PATH), help="window table (SystemVerilog)")
+    parser.add_argument("--figures", metavar="RECORD",
+                        help="block figures as the model bench writes them, in place of the options above")
     arguments = parser.parse_args(argv)
 
     try:
         damping, coupling = read_table(arguments.table)
     except TableError as error:
         parser.exit(1, f"percycle: error: {error}\n")
-    filt = Filter(gm0=arguments.gm0 * 1e-3, c1=arguments.c1 * 1e-12, c2=arguments.c2 * 1e-12,
-                  lag=arguments.lag * 1e-9, residual=arguments.residual,
-                  coupling=tuple(coupling), damping=tuple(damping),
-                  loss=arguments.loss * 1e-9, sample_gain=arguments.sample_gain,
-                  lag2=None if arguments.lag2 is None else arguments.lag2 * 1e-9)
+    if arguments.figures:
+        try:
+            figures, run = read_record(arguments.figures)
+        except FiguresError as error:
+            parser.exit(1, f"percycle: error: {error}\n")
+        print(f"{run}: {figures.summary()}")
+        filt = Filter(**figures.filter_fields(), coupling=tuple(coupling), damping=tuple(damping))
+    else:
+        filt = Filter(gm0=arguments.gm0 * 1e-3, c1=arguments.c1 * 1e-12, c2=arguments.c2 * 1e-12,
+                      lag=arguments.lag * 1e-9, residual=arguments.residual,
+                      coupling=tuple(coupling), damping=tuple(damping),
+                      loss=arguments.loss * 1e-9, sample_gain=arguments.sample_gain,
+                      lag2=None if arguments.lag2 is None else arguments.lag2 * 1e-9)
     if arguments.command == "table":
         print_table(filt)
     else:

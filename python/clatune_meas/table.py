@@ -12,7 +12,8 @@ from pathlib import Path
 from scipy.optimize import minimize_scalar
 
 from .blocks import FiguresError, read_record
-from .percycle import CODES, CYCLE, HIGH_CYCLES, Filter, poles, step_fit
+from .percycle import Filter, poles, step_fit
+from .timing import CODES, CYCLE, HIGH_CYCLES
 from .windows import ENTRIES, HALF_MAX, HALF_MIN, render
 
 TARGET_Q   = 1 / math.sqrt(2)

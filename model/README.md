@@ -6,11 +6,16 @@
 table drive four instances of `dtgm_model` and two of `integ_model`, so the windows are exactly
 those of the chip at every code and range. vin and vout are differential voltages.
 
-Each cell tracks while trk is high and holds on its falling edge, keeping the fraction ε
-(RESIDUAL) of its previous sample, held = (1 − ε)(1 − k)·v + ε·held. The kick k (KICK) is the part
-of A1's output that the hold capacitors' kick leaves at the sample, and it applies to the coupling
-and damping cells on A1. The input cell is driven from the source, and the feedback cell's kick on
-A2 is not measured, so both take k = 0. While its window is high a cell delivers GM0·held. The cells are connected as listed below.
+Each cell tracks while trk is high and holds on its falling edge, keeping the fraction ε of its
+previous sample, held = (1 − ε)·g·v + ε·held. Each position has its own gain g and ε as the
+frame bench measures them: the input cell on the 50 Ω source (GAIN_INPUT, RESIDUAL_INPUT), the
+feedback cell on A2 (GAIN_FEEDBACK, RESIDUAL_FEEDBACK) and the damping and coupling cells on A1
+(SAMPLE_GAIN, RESIDUAL). The v that a cell sampling an integrator takes is that integrator's charge
+level plus its lead (LEAD1, LEAD2) times the ramp rate of the frame's last windowed substep,
+because the op-amp output jumps past its level when the window current stops. While its window is
+high a cell delivers GM0·held, less the charge of LOSS at the start of each window and of
+START_LOSS more for a window that opens as its own track ends. The cells are connected as listed
+below.
 
 | cell | samples | window | integrator |
 |------|---------|--------|------------|
@@ -19,8 +24,9 @@ A2 is not measured, so both take k = 0. While its window is high a cell delivers
 | gm3_damping | V1 | on_d | A1, − |
 | gm4_feedback | V2 (vout) | on_f | A1, − |
 
-Each integrator gathers its current on C1 or C2. The op-amp output follows A0/(1 + A0) times that
-charge over the capacitor through a first-order lag (LAG1 or LAG2), and vout is the output of A2.
+Each integrator gathers its current on C1 or C2. Its output, which the step fits read, follows
+A0/(1 + A0) times that charge over the capacitor through a first-order lag (LAG1 or LAG2), and vout
+is the output of A2.
 The DC gain is +1, as in the per-frame equations of "clatune architecture", section 2
 (Frame timing).
 
@@ -44,8 +50,15 @@ The parameters of `clatune_model` and `model_tb` are listed below, in SI units.
 | A0 | 1000 | op-amp DC gain |
 | LAG1 | 3.4e-9 | lag of A1 with its load (s) |
 | LAG2 | 3.4e-9 | lag of A2 with its load (s) |
-| RESIDUAL | 0.02 | fraction of the previous sample left on C_H |
-| KICK | 0 | fraction of A1's output lost to the hold capacitors' kick at the sample |
+| RESIDUAL | 0.02 | previous sample left on the damping and coupling cells |
+| SAMPLE_GAIN | 1 | held value of the damping and coupling cells per volt of A1 |
+| RESIDUAL_FEEDBACK | 0.02 | previous sample left on the feedback cell |
+| GAIN_FEEDBACK | 1 | held value of the feedback cell per volt of A2 |
+| RESIDUAL_INPUT | 0.02 | previous sample left on the input cell |
+| GAIN_INPUT | 1 | held value of the input cell per volt of vin |
+| LEAD1, LEAD2 | 0 | ramp time that A1 and A2 stand past their levels at the sample (s) |
+| LOSS | 0 | charge time lost at the start of every window (s) |
+| START_LOSS | 0 | charge time lost more by a window that opens as its track ends (s) |
 | SUBSTEPS | 10 | substeps a half cycle |
 
 ## 3. Testbench
