@@ -209,6 +209,29 @@ the gate plate's opening and the V_CM switch conducting at typ, slow_cold and fa
 effective track lost about 177, 263 and 129 ps. The one-cell residual of the old cell bench rose
 from 6.5, 15.1 and 4.6 % to 7.0, 16.1 and 4.8 %.
 
+**Track residual of 21 % on A1, per position.** The cell bench now measures each position as it
+runs in the filter. After the order fix the drawn cell reads 3.5, 9.4 and 3.1 % at the input,
+21.2, 30.0 and 20.8 % on A1 and 11.0, 18.8 and 11.5 % on A2 (typ, slow_cold, fast_hot). At
+slow_cold a second track cycle takes the input from 6.5 to 0.3 %, the switches' RC, while A1 and A2
+overshoot their new levels by 3 to 7 % and stay there, their own recovery from the charge that the
+hold capacitors draw. Three attempts lowered the track resistance on the schematic: far-plate
+switches of 80 um with gate-plate switches of 40 um (A1 14.2, 21.5 and 14.4 %), 120 um with 60 um
+(12.3, 19.3 and 12.6 %, typical edge 139 ps against 120 ps), and 80 um with 60 um and V_CM switches
+of 16 um (12.7, 18.9 and 12.8 %, HD3 -50.5 dBc at typ, charge row 0.13 %). None meets 5 %, and
+the third is not yet drawn, so the drawn cell keeps the sizes of the order fix. The next levers
+are a track per group over the cycles that each window leaves free and a faster A1.
+
+**Cell bench positions read 30 to 45 % on the integrators.** The first version of the
+per-position bench forced the integrators' differential start by .ic, and they rang for hundreds
+of nanoseconds. The integrators now start at the common mode, a driver cell sets each level, and
+the positions skip one track so that each step has settled before it is sampled. The reference
+cell's held value also moved 0.4 % from frame to frame through the bias block that it shared with
+the driver cells, and it now has its own.
+
+**Longer switches are no lower in resistance.** At ss and -40 C the far-plate switch's R times W
+is lowest near L = 0.2 um (1765 ohm um, against 2444 ohm um at 0.5 um), because the lower
+threshold of a longer channel does not make up for its length. Width was the only lever.
+
 **Kick on A1 read 4.7 % from the bench's start.** The cell bench set both outputs of A1 by .ic,
 which left the op-amp's first stage up to 0.09 V off its level. Its level shift to the output
 PMOS (50 kohm, 3.6 pF) recovered slowly, so A1's output common mode and V_CM drifted and the held

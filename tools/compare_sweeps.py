@@ -10,13 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
 TRANSISTORS = Path("doc/sweep_typ.csv")
 MODEL       = Path("doc/model_sweep.csv")
-PNG_PATH    = Path("doc/sweep_compare_typ.png")
 CODES       = tuple(range(2, 16))
 RANGES      = ("high", "low")
 Q_LIMIT     = 3.0       # % of the transistors' Q
@@ -71,29 +66,6 @@ def compare():
     return result
 
 
-def plot(result):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.4), dpi=90, sharex=True)
-    for name, marker in zip(RANGES, ("o", "s")):
-        codes = [code for code in CODES if (name, code) in result]
-        for axes, tran_column, model_column in ((top, "tracking_pct", "step_tracking_pct"),
-                                                (bottom, "q", "step_q")):
-            axes.plot(codes, [result[name, code]["tran"][tran_column] for code in codes], marker=marker,
-                      markersize=4, label=f"{name} range, transistors")
-            axes.plot(codes, [result[name, code]["model"][model_column] for code in codes], marker=marker,
-                      markersize=4, linestyle="--", fillstyle="none", label=f"{name} range, model")
-    top.set_ylabel("fc(n)/fc(15) against n/15 (%)")
-    top.set_title("Fitted steps of every code at typical, transistors and model", fontsize=10)
-    bottom.set_ylabel("Q")
-    bottom.set_xlabel("code n")
-    bottom.set_xticks(CODES)
-    for axes in (top, bottom):
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(ROOT / PNG_PATH)
-    plt.close(figure)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model steps against transistor steps at every code")
     parser.parse_args(argv)
@@ -102,7 +74,6 @@ def main(argv=None):
     except CompareError as error:
         print(f"compare_sweeps: error: {error}", file=sys.stderr)
         return 1
-    plot(result)
     print(f"{'range':<6} {'n':>3} {'Q tran':>7} {'Q model':>8} {'Q %':>7} {'track tran':>11} "
           f"{'track model':>12} {'points':>7} {'fc %':>7}")
     for (name, code), entry in sorted(result.items(), key=lambda item: (item[0][0] != "high", item[0][1])):
@@ -114,7 +85,6 @@ def main(argv=None):
     print(f"worst Q: {worst_q[1]['q_pct']:+.2f} % ({worst_q[0][0]} n = {worst_q[0][1]}), aim {Q_LIMIT} %")
     print(f"worst tracking: {worst_track[1]['track_points']:+.2f} points ({worst_track[0][0]} "
           f"n = {worst_track[0][1]}), aim {TRACK_LIMIT} points")
-    print(f"wrote {PNG_PATH}")
     return 0
 
 

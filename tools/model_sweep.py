@@ -123,13 +123,16 @@ def run_one(name, code):
     response_path.unlink(missing_ok=True)
     command = [str(BINARY), "+stimulus=sine", f"+range={int(name == 'low')}", f"+code={code}",
                f"+amplitude={AMPLITUDE}", "+reading=frame", f"+points={points_path}", f"+response={response_path}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (folder / "run.log").write_text(f"command: {shlex.join(command)}\nstatus: {result.returncode}\n\n"
-                                    + result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SweepError(f"{name} n = {code}: model exited with status {result.returncode}, "
-                         f"see {folder / 'run.log'}")
+    run_model(command, folder / "run.log", f"{name} n = {code}: model")
     return read_response(response_path), run_step(name, code, folder)
+
+
+def run_model(command, log, what):
+    """One run of the model binary, with its command and output in log."""
+    result = subprocess.run(command, capture_output=True, text=True)
+    log.write_text(f"command: {shlex.join(command)}\nstatus: {result.returncode}\n\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SweepError(f"{what} exited with status {result.returncode}, see {log}")
 
 
 def run_step(name, code, folder):
@@ -143,12 +146,7 @@ def run_step(name, code, folder):
     record.unlink(missing_ok=True)
     command = [str(BINARY), "+stimulus=step", f"+range={int(low)}", f"+code={code}",
                f"+step_time={step_time:.5e}", f"+stop={stop:.5e}", f"+record={record}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (folder / "step.log").write_text(f"command: {shlex.join(command)}\nstatus: {result.returncode}\n\n"
-                                     + result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SweepError(f"{name} n = {code}: model step exited with status {result.returncode}, "
-                         f"see {folder / 'step.log'}")
+    run_model(command, folder / "step.log", f"{name} n = {code}: model step")
     try:
         return measure_step(record, span, cycles * CYCLE)
     except MEASUREMENT_ERRORS as error:

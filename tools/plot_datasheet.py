@@ -35,7 +35,7 @@ LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # Inputs
 # --------------------------------------------------------------------------
 
-def read_sweep(path):
+def read_sweep(path, tracking="tracking_pct", quality="q"):
     """Rows of a sweep record by (range, code), comment lines skipped."""
     with open(path) as handle:
         lines = [line for line in handle if not line.startswith("#")]
@@ -43,7 +43,7 @@ def read_sweep(path):
     for row in csv.DictReader(lines):
         if row.get("error"):
             continue
-        rows[(row["range"], int(row["code"]))] = (float(row["tracking_pct"]), float(row["q"]))
+        rows[(row["range"], int(row["code"]))] = (float(row[tracking]), float(row[quality]))
     if not rows:
         sys.exit(f"plot_datasheet: {path} holds no fitted code")
     return rows
@@ -66,8 +66,9 @@ def read_figures(path, names):
 # --------------------------------------------------------------------------
 
 def plot_tracking(transistor_csv, model_csv, output):
+    # The model's steps are fitted as the transistors' are, so both read the same way.
     sources = (("transistors, make sweep", read_sweep(transistor_csv), "o", "-"),
-               ("model, make model-sweep", read_sweep(model_csv), "s", "--"))
+               ("model, make model-sweep", read_sweep(model_csv, "step_tracking_pct", "step_q"), "s", "--"))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), dpi=100, sharex=True)
     for label, rows, marker, style in sources:
         for band in ("high", "low"):

@@ -20,12 +20,14 @@ high range covers 0.2 to 1.5 MHz (N = 16, 50 ns frames) and the low range 25 to 
  ibias 20 uA ─► bias tree, V_CM, V_B ─► every block
 ```
 
-Every cell tracks its input in the last cycle of the frame and holds it for the rest. Every
-steering window ends in the cycle before that common sample, so each frame is one step of a
-forward-Euler state equation and both ranges follow the same equations per frame. The input and
-feedback windows are n cycles wide. The damping and coupling windows take their widths in half
-cycles from a table (`rtl/pulsegen_table.sv`) that removes the forward-Euler warping, computed by
-`python3 -m clatune_meas.table` from the per-frame poles and centred on transistor steps.
+Every cell tracks its input in the last cycle of the frame and holds it for the rest, and its
+gate plate opens before its far plate. Every steering window ends in the cycle before that common
+sample, so each frame is one step of a forward-Euler state equation and both ranges follow the
+same equations per frame. The input and feedback windows are n cycles wide. The damping and
+coupling windows take their widths in half cycles from a table (`rtl/pulsegen_table.sv`) that
+removes the forward-Euler warping. `make table` computes it from the per-frame poles with the
+block figures that the model bench measures at the typical corner (`doc/block_figures_typ.txt`),
+and nothing else.
 
 The product's datasheet is `doc/datasheet.rst`. It gives the pins, the frame timing and the
 window table, code and range changes and reset, the electrical characteristics over the corners
@@ -35,7 +37,7 @@ and in mismatch, the real-number model, the generator's verification and flow, a
 
 The rows of the specification are listed below at the typical corner (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, slow passives) and fast_hot (ff, 1.32 V, 105 C, fast passives).
-Every figure comes from run A, `.ci/run` on a clean clone of commit 6db7403, which runs
+Every figure comes from run C, `.ci/run` on a clean clone of commit 6a31fee, which runs
 `signoff run` on `signoff/clatune.toml`, `signoff/review.toml` and `signoff/dtgm.toml`. The
 analog figures are transistor-level simulations in ngspice with the drawn `dtgm` extracted and
 every other block as schematic with estimated wire loads, and the generator in Verilator through
@@ -43,33 +45,38 @@ d_cosim. signoff marks these rows as schematic in its own tables, because only `
 
 | row | limit | typ | slow_cold | fast_hot | source |
 |-----|-------|-----|-----------|----------|--------|
-| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 0.77 % | 3.46 % | 2.27 % | extracted |
-| tuning over five mismatch samples | at most 5 % | 0.50 to 1.00 % | | | extracted |
-| range, low over high fc at n = 15 against 1/8 | at most 5 % | 0.68 % | 1.23 % | 3.01 % | extracted |
-| Q at n = 8 | 0.636 to 0.778 | 0.692 | 0.705 | 0.685 | extracted |
-| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.691 to 0.706 | | | extracted |
-| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -49.7 dBc | -48.2 dBc | -46.1 dBc | extracted |
-| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 42.3 | 42.3 | 42.8 | extracted |
+| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 2.31 % | 2.22 % | 4.55 % | extracted |
+| tuning over five mismatch samples | at most 5 % | 1.91 to 2.61 % | | | extracted |
+| range, low over high fc at n = 15 against 1/8 | at most 5 % | 1.50 % | 2.59 % | 3.69 % | extracted |
+| Q at n = 8 | 0.636 to 0.778 | 0.696 | 0.716 | 0.687 | extracted |
+| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.691 to 0.707 | | | extracted |
+| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -50.0 dBc | -48.2 dBc | -46.2 dBc | extracted |
+| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 42.6 | 42.6 | 43.1 | extracted |
 | op-amp phase margin, worst temperature | at least 55 deg | 71.9 deg | 74.6 deg | 70.2 deg | extracted |
 | op-amp common-mode phase margin, worst temperature | at least 55 deg | 69.7 deg | 71.8 deg | 67.6 deg | extracted |
-| analog power, generator excluded | at most 6 mW | 5.53 mW | | | extracted |
-| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 797 kHz | 709 kHz, no limit | 850 kHz, no limit | extracted |
-| DC gain at n = 8 | -1 to +1 dB | +0.03 dB | +0.05 dB | +0.05 dB | extracted |
-| model fc at n = 8 against the transistors | at most 5 % | 0.67 % | 3.21 % | 1.73 % | model and extracted |
+| analog power, generator excluded | at most 6 mW | 5.59 mW | | | extracted |
+| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 796 kHz | 706 kHz, no limit | 848 kHz, no limit | extracted |
+| DC gain at n = 8 | -1 to +1 dB | +0.03 dB | +0.06 dB | +0.04 dB | extracted |
+| model fc at n = 8 against the transistors | at most 5 % | 1.21 % | 2.15 % | 2.19 % | model and extracted |
 | generator's self-checking bench, mismatches | 0 | 0 | | | logic |
 | reset test, outputs wrong or unknown after reset | 0 | 0 | | | logic |
-| generator setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.221 ns | | | routed layout |
-| generator hold slack, same | at least 0 ns | 0.077 ns | | | routed layout |
+| generator setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.254 ns | | | routed layout |
+| generator hold slack, same | at least 0 ns | 0.076 ns | | | routed layout |
 | generator violations after detailed routing | 0 | 0 | | | routed layout |
-| Q at n = 15, project row | 0.636 to 0.778 | 0.722 | 0.749 | 0.724 | extracted |
-| track residual, project row | at most 5 % | 6.5 %, missed | 15.1 %, missed | 4.6 % | extracted |
+| Q at n = 15, project row | 0.636 to 0.778 | 0.685 | 0.722 | 0.680 | extracted |
+| gate plate open before the far plate, project row | at least 50 ps | 146 ps | 246 ps | 98 ps | extracted |
+| V_CM switch on after both plates open, project row | at least 1 ps | 158 ps | 320 ps | 98 ps | extracted |
+| model Q at n = 8 against the transistors, project row | at most 3 % | 4.85 %, missed | 6.26 %, missed | 5.50 %, missed | model and extracted |
+| track residual, worst position, project row | at most 5 % | 21.2 %, missed | 30.0 %, missed | 20.8 %, missed | extracted |
 
 Every row of the specification is met at every corner and in the mismatch run. The stretch rows
 gate nothing and miss: HD3 misses -55 dBc at every corner, and the noise misses 35 nV/rtHz except
-at -40 C. The track residual, a budget of the plan kept as a project row, is missed at typical and
-slow_cold and stands in `signoff/pending` after three recorded attempts. The drawn cell passes
-`signoff/dtgm.toml` (DRC clean, LVS matched, its charge row within 0.16 % against 1 %), and the
-four planted faults (`tests/faults/`) were caught.
+at -40 C (34.9 nV/rtHz). Two project rows are missed and stand in `signoff/pending`. The track
+residual is left by A1's recovery from the charge that its two sampling cells draw in the one
+track cycle (datasheet, section 4.5). The model's Q is 4.9 to 6.3 % above the transistors',
+because it takes the previous sample of A1's cells (13 to 22 %) more strongly than the circuit
+shows (datasheet, section 7). The drawn cell passes `signoff/dtgm.toml` (DRC clean, LVS matched,
+its charge row), and the four planted faults (`tests/faults/`) were caught.
 
 ## 2. Use
 
@@ -90,8 +97,11 @@ OPEN only. The other targets are listed below.
 |--------|----------|
 | `make gen` | the generator's self-checking bench and reset test (`tb/run_gen.sh`) |
 | `make flow` | the stock OpenROAD flow of the generator (`flow/run.sh`) |
-| `make model-sweep` | stepped sines of every code of both ranges on the model, outside CI (`doc/model_sweep.csv` and plots) |
+| `make figures` | the model bench at typical, which keeps its block figures in `doc/block_figures_typ.txt` |
+| `make table` | the window table from those figures (`rtl/pulsegen_table.sv`) |
+| `make model-sweep` | stepped sines and steps of every code of both ranges on the model, outside CI (`doc/model_sweep.csv` and plots) |
 | `make sweep` | steps of every code of both ranges on transistors at typical, outside CI (`doc/sweep_typ.csv` and plot) |
+| `make compare` | the model's steps against the transistors' at every code, from the last two sweeps |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/crossed/crossed.toml`, outside CI |
 | `make plots` | the datasheet's tracking, model-step and noise plots from the last `make signoff` |
 | `make layout`, `make extract` | the drawn cell and its extraction with fingers merged |
@@ -133,11 +143,16 @@ The project is laid out as listed below.
 
 ## 4. CI time
 
-`.ci/run` on a clean clone of commit 6db7403 took 1661 s on 8 cores, with little else running on
-the machine. Its pytest part took 101 s, and the three sign-off configurations ran side by side. The
-specification's rows of `signoff/clatune.toml` took 1109 s and its three planted faults, run after
-them, 427 s, most of it the C2 fault's tuning run. The project's rows took 312 s and the drawn
-cell about 140 s. The transient benches dominate, above all the eight tuning runs (three corners
-and five mismatch samples, 7.7 us of simulation each, about 5.5 CPU-minutes each). Run alone,
-the model bench takes about 3 minutes a corner and the generator's flow 161 s. A machine with 2
-cores was not tried.
+`.ci/run` on a clean clone of commit 6a31fee (run C) took 4135 s on 8 cores, against the
+30 minutes aimed at. Every test and every sign-off verdict of that run came out as in section 1,
+but the script then stopped on its own CPU-time line, a `read` that met the end of its input under
+`set -e`. That line is fixed, and the clean-clone run of the fixed script is recorded below. The
+transient benches dominate. In run C the specification's rows of `signoff/clatune.toml` took
+2623 s and its three planted faults, run after them, 1242 s, most of it the C2 fault's tuning run.
+The eight tuning runs (three corners and five mismatch samples, 7.7 us of simulation each) took
+about 19 CPU-minutes each when all eight ran at once, against 5.5 at stage 3, because the stage 4
+driver adds 18 transistors to each of the four clkdrv and its delay line and sense stages add
+switching events to every filter run. The step benches now run at a relative tolerance of 2e-3
+and every transient at looser abstol, vntol and trtol, which cut a run by about a third, and the
+q15 row reads the tuning bench's own n = 15 step. The project's rows of `signoff/review.toml` took
+421 s and the drawn cell about 4 minutes. A machine with 2 cores was not tried.

@@ -124,25 +124,24 @@ frame reading 6 to 12 times as fast. It writes `doc/model_sweep.csv` and the plo
 `doc/model_sweep_response.png` and `doc/model_sweep_tracking.png`. `--param NAME=VALUE` replaces a
 typical value.
 
-Its typical values are the block figures of the model bench at the typical corner with the drawn
-cell extracted (Gm0 1.1476 mS, C1 84.04 pF, C2 192.06 pF, A0 68.6 dB, lags 3.10 and 2.84 ns,
-residual 1.81 %, kick 4.67 %). With them the passband fc at n = 8 is 789.2 kHz with Q = 0.785,
-and both ranges agree to 0.000 % at every code, because the model has no leakage. The model has
-none of the window loss and damping gain on which the table was centred for the transistors, so
-it tracks n/15 within +0.9 to +9.1 % at n = 2 to 14, and Q lies between 0.77 and 0.84 over the
-codes.
+Its typical values are the block figures of the model bench at the typical corner
+(`doc/block_figures_typ.txt`, `make figures`), read through `clatune_meas.blocks`. Each code and
+range also runs the step of `tools/sweep.py` and fits it with the same fitter, so that
+`make compare` can hold the model's steps against the transistors'. With the committed figures
+the step at n = 8 fits 805.8 kHz with Q = 0.730, and the passband 791.5 kHz with Q = 0.751. The
+ranges differ by 0.9 % at n = 15 in the passband fits, because the input and feedback windows
+open as the track ends only in the high range.
 
 ## 6. Verification
 
 `tests/test_model.py` builds the model with A0 = 1e9 and compares the fitted step at n = 8 with the
-per-cycle calculation (`clatune_meas.percycle`) on the committed table. Both give fc = 813.10 kHz
-and Q = 0.7637, and their readings once a frame agree within 1e-9 V. Doubling GM0 raises fc by a
-factor of 2.148 in both. KICK = 0.05 gives the fc and Q of the calculation with the coupling and
-damping cells scaled by 0.95, and leaves the DC gain at 1. The Icarus build gives the same step
-fit as Verilator.
+per-cycle calculation (`clatune_meas.percycle`) on the committed table, within 1 % in fc and Q.
+Doubling GM0 follows the calculation's fc ratio. A sample gain of 0.95 on A1's cells, a window
+loss of 0.7 ns, and the leads, per-position gains and residuals and start loss of the frame bench
+each give the calculation's fc and Q within 0.5 to 1 %, and move them by more than the tolerance.
 
 The model bench of the sign-off (`benches/model.py`) builds the model at each corner with the
-figures of the cell, opamp and integrating-capacitor benches, runs its step and the transistor
-step at n = 8, and fits both with the same fitter. The model's fc agrees with the transistors
-within the specification's 5 % at every corner, while its Q reads 13 to 15 % higher (the
-datasheet, section 7).
+figures of the frame, opamp and integrating-capacitor benches, runs its step and the transistor
+step at n = 8, and fits both with the same fitter. Its rows are model_agreement (fc within the
+specification's 5 %) and model_q8 (Q within 3 %, a project row); the datasheet's section 7 gives
+the figures.
