@@ -197,6 +197,11 @@ given below, with w = max(n, 2).
      - both CMFBs
      - cycles 1 and 2, cycles 7 and 8
 
+Each cell's driver turns trk into three phases. When the track ends the gate-plate switches open
+first (trkg), which takes the sample on the gate side, then the far-plate switches (trk), and only
+then do the V_CM switches close (trkb). When the track starts trkb opens first. Each phase waits
+on the one before it, so the order holds at every corner (section 4.5).
+
 Because every window is complete before the next sample, each frame is one step of a forward-Euler
 state equation. With a = Gm0·Tc and the widths in cycles (n_D, n_C), the equations are given
 below.

@@ -59,8 +59,9 @@ count opens it on the falling edge in cycle N − 2 − (h − 1)/2.
 COUPLING_HALF(w), each a case statement with one entry for every value of w. The tables are
 functions rather than array parameters, because Icarus reads neither packed nor unpacked array
 parameters. In this form the file also reads in Verilator and in Yosys, with either `read_slang`
-or `read_verilog -sv`. It is written by `python3 -m clatune_meas.table` from `python/` and must
-be read ahead of `pulsegen.sv`. Entries 0 and 1 repeat entry 2.
+or `read_verilog -sv`. It is written by `make table` (`python3 -m clatune_meas.table` from
+`python/`) from the block figures in `doc/block_figures_typ.txt`, and must be read ahead of
+`pulsegen.sv`. Entries 0 and 1 repeat entry 2.
 
 Every entry must lie between 2 and 30 half cycles. At 30 the window fills cycles 0 to 14 of a
 high-range frame, and a single half cycle cannot be made without running into the track cycle.
