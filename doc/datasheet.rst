@@ -332,8 +332,8 @@ cycle N − 1 of that frame.
 
 The analog part has no enable. The bias block has no feedback loop, so V_CM and V_B follow the
 supply and the reference current as soon as they are present. The power bench ramps the supply
-from zero with the filter running at n = 15. V_CM reached 213 mV after 1 µs and 295 mV after 2 µs
-at the typical corner (run B of section 4).
+from zero with the filter running at n = 15. V_CM reached 216 mV after 1 µs and 296 mV after 2 µs
+at the typical corner (run C of section 4).
 
 4. Electrical characteristics
 =============================
