@@ -146,7 +146,8 @@ The project is laid out as listed below.
 `.ci/run` on a clean clone of commit 6a31fee (run C) took 4135 s on 8 cores, against the
 30 minutes aimed at. Every test and every sign-off verdict of that run came out as in section 1,
 but the script then stopped on its own CPU-time line, a `read` that met the end of its input under
-`set -e`. That line is fixed, and the clean-clone run of the fixed script is recorded below. The
+`set -e`. With that line fixed, `.ci/run` on a clean clone of commit d0ac3a1 (run D, the same
+circuits and figures) passed in 4234 s with 360.9 CPU-minutes, against the 180 aimed at. The
 transient benches dominate. In run C the specification's rows of `signoff/clatune.toml` took
 2623 s and its three planted faults, run after them, 1242 s, most of it the C2 fault's tuning run.
 The eight tuning runs (three corners and five mismatch samples, 7.7 us of simulation each) took
