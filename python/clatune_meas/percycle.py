@@ -5,7 +5,6 @@
 import argparse
 import math
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 
