@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim figures table sweep compare crossed layout extract gen flow plots test pytest signoff clean
+.PHONY: all deps sim typical figures table sweep compare crossed layout extract gen flow plots test pytest signoff clean
 
 all: cosim
 
@@ -27,15 +27,23 @@ $(DEPS_STAMP): requirements.txt
 	@touch $@
 
 # ----------------------------------------------------------------------------
-# Typical-corner benches
+# Typical-corner runs
 # ----------------------------------------------------------------------------
-SIM_BENCHES := opamp noise power tuning range hd3
+# make sim is the step at n = 8 alone, a few minutes. make typical runs every
+# bench of the specification's rows at typical, one after another.
+SIM_RUN      := build/sim
+TYPICAL_RUN  := build/typical
+TYPICAL_BENCHES := opamp noise power tuning range hd3
 
 sim: cosim deps extract
-	@for bench in $(SIM_BENCHES); do \
-	  $(SIGNOFF) sim signoff/clatune.toml $$bench --corner typ --samples 0 || exit 1; \
+	$(SIGNOFF) sim signoff/clatune.toml step8 --corner typ --samples 0 --out $(SIM_RUN)
+	$(PYTHON) tools/plot_step.py $(SIM_RUN)/spec/step8/typ build/step8_typ.png
+
+typical: cosim deps extract
+	@for bench in $(TYPICAL_BENCHES); do \
+	  $(SIGNOFF) sim signoff/clatune.toml $$bench --corner typ --samples 0 --out $(TYPICAL_RUN)/$$bench || exit 1; \
 	done
-	$(PYTHON) tools/plot_step.py build/signoff/clatune.sim.tuning/spec/tuning/typ doc/step_typ.png
+	$(PYTHON) tools/plot_step.py $(TYPICAL_RUN)/tuning/spec/tuning/typ build/step_typ.png
 
 # ----------------------------------------------------------------------------
 # Drawn cells
@@ -120,6 +128,7 @@ flow:
 # ----------------------------------------------------------------------------
 plots: deps
 	$(PYTHON) tools/plot_datasheet.py --run build/signoff/clatune/spec --out doc
+	$(PYTHON) tools/plot_step.py build/signoff/clatune/spec/tuning/typ doc/step_typ.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -129,13 +138,22 @@ test: cosim deps pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs at once, so a short one shares the cores of the long
-# one. Only SIGNOFF PASS and SIGNOFF OPEN let the target pass.
+# The filter's configuration takes every core but one, and the others run one
+# after another on that core, so that no run waits for a core and the CPU time
+# stays that of the runs alone. Only SIGNOFF PASS and SIGNOFF OPEN let the
+# target pass.
+CORES         ?= $(shell nproc)
+LONG_CONFIG   := signoff/clatune.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
+
 signoff: cosim deps extract
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
-	done; wait
+	@long=$$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )); \
+	$(SIGNOFF) run $(LONG_CONFIG) -j $$long > build/$$(basename $(LONG_CONFIG) .toml).signoff.log 2>&1 & \
+	( for config in $(SHORT_CONFIGS); do \
+	    $(SIGNOFF) run $$config -j 1 > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	  done ) & \
+	wait
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  cat $$log; \
@@ -146,6 +164,7 @@ signoff: cosim deps extract
 	  esac; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
+	echo "minutes of each run, by bench:"; $(PYTHON) tools/run_times.py build/signoff || status=1; \
 	exit $$status
 
 clean:

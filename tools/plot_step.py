@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# plot_step.py  Step responses of the tuning bench as a PNG
+# plot_step.py  Step responses of a step bench as a PNG
 # ==========================================================================
 
 import sys
@@ -15,9 +15,6 @@ import matplotlib.pyplot as plt
 from clatune_meas.fit import find_step
 from clatune_meas.waveform import read_waveform
 
-CODES = (4, 8, 15)
-
-
 def step_curve(path):
     """Time after the step in us, and vout from its level before the step over the step height."""
     record = read_waveform(path)
@@ -29,8 +26,11 @@ def step_curve(path):
 
 def main(folder, output):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for code in CODES:
-        axes.plot(*step_curve(Path(folder) / f"step_n{code}.txt"), label=f"n = {code}")
+    records = sorted(Path(folder).glob("step_n*.txt"), key=lambda path: int(path.stem[6:]))
+    if not records:
+        sys.exit(f"plot_step: no step_n*.txt in {folder}")
+    for path in records:
+        axes.plot(*step_curve(path), label=f"n = {path.stem[6:]}")
     axes.set_xlim(-0.1, 3.0)
     axes.set_xlabel("time after the step (us)")
     axes.set_ylabel("vout / step")

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# run_times.py  Minutes of every sign-off run, by bench
+# ==========================================================================
+
+import argparse
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+# A run is a folder with its deck (run.sp) or its command's log (run.log)
+# written as it starts. Its end is the newest file below it. Each run holds
+# one core, so its wall time stands for its CPU time while the runs at once
+# number no more than the cores.
+
+
+def runs(root):
+    for deck in sorted(root.rglob("run.log.cmd")):
+        folder = deck.parent
+        parts = folder.relative_to(root).parts
+        if "spec" in parts:
+            kind = "spec"
+        elif "faults" in parts or "fault" in parts:
+            kind = "fault"
+        else:
+            continue
+        index = parts.index(kind if kind in parts else "fault")
+        if len(parts) < index + 3:
+            continue
+        files = [path for path in folder.rglob("*") if path.is_file()]
+        start = min(path.stat().st_mtime for path in files)
+        end = max(path.stat().st_mtime for path in files)
+        yield parts[0], kind, parts[index + 1], (end - start) / 60
+
+
+def table(root):
+    totals = defaultdict(lambda: [0, 0.0])
+    for config, kind, bench, minutes in runs(root):
+        entry = totals[(config, kind, bench)]
+        entry[0] += 1
+        entry[1] += minutes
+    return totals
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="minutes of every sign-off run, by bench")
+    parser.add_argument("root", nargs="?", default="build/signoff")
+    arguments = parser.parse_args(argv)
+    root = Path(arguments.root)
+    totals = table(root)
+    if not totals:
+        sys.exit(f"run_times: no sign-off runs under {root}")
+    print(f"{'configuration':<14} {'part':<6} {'bench':<10} {'runs':>4} {'minutes':>8}")
+    for (config, kind, bench), (count, minutes) in sorted(totals.items(), key=lambda item: -item[1][1]):
+        print(f"{config:<14} {kind:<6} {bench:<10} {count:>4} {minutes:>8.1f}")
+    print(f"{'all runs':<32} {sum(count for count, _ in totals.values()):>4} "
+          f"{sum(minutes for _, minutes in totals.values()):>8.1f}")
+
+
+if __name__ == "__main__":
+    main()
