@@ -8,29 +8,27 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# A run is a folder with its deck (run.sp) or its command's log (run.log)
-# written as it starts. Its end is the newest file below it. Each run holds
-# one core, so its wall time stands for its CPU time while the runs at once
-# number no more than the cores.
+# A run is a folder whose command line (run.log.cmd) is written as it starts,
+# and it ends with the newest file below it. Each run holds one core, so its
+# wall time stands for its CPU time while no more runs go at once than there
+# are cores.
 
 
 def runs(root):
     for deck in sorted(root.rglob("run.log.cmd")):
         folder = deck.parent
         parts = folder.relative_to(root).parts
-        if "spec" in parts:
-            kind = "spec"
-        elif "faults" in parts or "fault" in parts:
-            kind = "fault"
+        # A fault's runs sit below its own folder and count under its name.
+        for kind in ("faults", "spec"):
+            if kind in parts and len(parts) > parts.index(kind) + 2:
+                label = parts[parts.index(kind) + 1]
+                break
         else:
-            continue
-        index = parts.index(kind if kind in parts else "fault")
-        if len(parts) < index + 3:
             continue
         files = [path for path in folder.rglob("*") if path.is_file()]
         start = min(path.stat().st_mtime for path in files)
         end = max(path.stat().st_mtime for path in files)
-        yield parts[0], kind, parts[index + 1], (end - start) / 60
+        yield parts[0], kind, label, (end - start) / 60
 
 
 def table(root):
