@@ -7,12 +7,17 @@ clatune clkdrv bench
 .include spice/bias.sp
 
 * --------------------------------------------------------------------------
-* Logic phases through kit buffers, one track and one steer pulse a frame
+* Logic phases through kit buffers, two track and two steer pulses
 * --------------------------------------------------------------------------
+* The first window opens as the track ends, as the input and feedback
+* windows do at n = 15. The second opens mid-frame and ends as the next
+* track starts, as every other window does.
 VDD    vdd   0  {vdd}
 VDDD   vddd  0  {vddd}
-VTL    tl    0  PULSE(0 {vddd} 2n 100p 100p 3.025n 50n)
-VOL    ol    0  PULSE(0 {vddd} 5.125n 100p 100p 24.9n 50n)
+VTL    tl    0  PWL(0 0  2n 0  2.1n {vddd}  5.125n {vddd}  5.225n 0
++                  33.25n 0  33.35n {vddd}  36.375n {vddd}  36.475n 0)
+VOL    ol    0  PWL(0 0  5.125n 0  5.225n {vddd}  17.625n {vddd}  17.725n 0
++                  23.875n 0  23.975n {vddd}  33.25n {vddd}  33.35n 0)
 XBT    trk_l tl vddd 0 sg13g2_buf_4
 XBO    on_l  ol vddd 0 sg13g2_buf_1
 
@@ -56,12 +61,13 @@ meas tran trk_f   when v(trk)=vhalf  fall=1
 meas tran trkb_r  when v(trkb)=vhalf rise=1
 meas tran trk_r   when v(trk)=vhalf  rise=1
 meas tran trkb_f  when v(trkb)=vhalf fall=1
-meas tran on_r    when v(on)=vhalf   rise=1
-meas tran on_f    when v(on)=vhalf   fall=1
-meas tran onb_r   when v(onb)=vhalf  rise=1
-meas tran onb_f   when v(onb)=vhalf  fall=1
-meas tran onl_r   when v(on_l)=vhalf rise=1
-meas tran onl_f   when v(on_l)=vhalf fall=1
+meas tran on_first when v(on)=vhalf  rise=1
+meas tran on_r    when v(on)=vhalf   rise=2
+meas tran on_f    when v(on)=vhalf   fall=2
+meas tran onb_r   when v(onb)=vhalf  rise=2
+meas tran onb_f   when v(onb)=vhalf  fall=2
+meas tran onl_r   when v(on_l)=vhalf rise=2
+meas tran onl_f   when v(on_l)=vhalf fall=2
 meas tran trk_rise  trig v(trk)  val=vlow  rise=1 targ v(trk)  val=vhigh rise=1
 meas tran trk_fall  trig v(trk)  val=vhigh fall=1 targ v(trk)  val=vlow  fall=1
 meas tran trkb_rise trig v(trkb) val=vlow  rise=1 targ v(trkb) val=vhigh rise=1
@@ -73,6 +79,7 @@ let cross_ps = 1e12*max(abs(trk_f - trkb_r), abs(trk_r - trkb_f))
 let overlap_rise_ps = 1e12*(onb_f - on_r)
 let overlap_fall_ps = 1e12*(on_f - onb_r)
 let on_asym_ps = 1e12*abs((on_f - onl_f) - (on_r - onl_r))
+let trk_before_on_ps = 1e12*(on_first - trk_f)
 
 * switch order at the sample and at the start of track
 meas tran vt_gate find v(vtgate) at=1n
@@ -89,7 +96,7 @@ let gate_first_ps = 1e12*(far_open - gate_open)
 let vcm_after_ps  = 1e12*(vcm_on - max(gate_open, far_open))
 let vcm_off_ps    = 1e12*(far_close - vcm_off)
 
-print edge_ps cross_ps overlap_rise_ps overlap_fall_ps on_asym_ps
+print edge_ps cross_ps overlap_rise_ps overlap_fall_ps on_asym_ps trk_before_on_ps
 print gate_first_ps vcm_after_ps vcm_off_ps
 .endc
 .end
