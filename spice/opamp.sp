@@ -42,24 +42,26 @@ XM5C   cp     vcmd   vss    vss    sg13_lv_nmos w=25u l=2u ng=10 as=5.5p ad=4.75
 XM6C   cn     vcmd   vss    vss    sg13_lv_nmos w=25u l=2u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u                    ; gm/ID 7, 150 uA, low gm for noise
 
 * output stage
-XM7    outp   fp     vss    vss    sg13_lv_nmos w=48u l=0.6u ng=5 as=10.56p ad=10.56p ps=59.8u pd=59.8u                ; gm/ID 12, 0.25 mA, V_DSsat 0.17 V
-XM8    outn   fn     vss    vss    sg13_lv_nmos w=48u l=0.6u ng=5 as=10.56p ad=10.56p ps=59.8u pd=59.8u                ; gm/ID 12, 0.25 mA, V_DSsat 0.17 V
-XM9    outp   gp     vdd    vdd    sg13_lv_pmos w=200u l=0.5u ng=25 as=39.2p ad=39.2p ps=217.8u pd=217.8u              ; 25 x XMB, 0.25 mA
-XM10   outn   gn     vdd    vdd    sg13_lv_pmos w=200u l=0.5u ng=25 as=39.2p ad=39.2p ps=217.8u pd=217.8u              ; 25 x XMB, 0.25 mA
+XM7    outp   fp     vss    vss    sg13_lv_nmos w=120u l=0.6u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u            ; gm/ID 15, 0.31 mA, wide for the kick recovery
+XM8    outn   fn     vss    vss    sg13_lv_nmos w=120u l=0.6u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u            ; gm/ID 15, 0.31 mA, wide for the kick recovery
+XM9    outp   gp     vdd    vdd    sg13_lv_pmos w=248u l=0.5u ng=31 as=48.32p ad=48.32p ps=268.08u pd=268.08u          ; 31 x XMB, 0.31 mA
+XM10   outn   gn     vdd    vdd    sg13_lv_pmos w=248u l=0.5u ng=31 as=48.32p ad=48.32p ps=268.08u pd=268.08u          ; 31 x XMB, 0.31 mA
 
 * level shift to the output PMOS
 * The PMOS gates take their DC from ib through 50 kOhm. The coupling corner,
 * below 1 MHz, lies far under the loop gain crossover.
-XCLP   fp     gp     cap_cmim w=49u l=49u                                                                              ; 3.6 pF, 5 x the PMOS gate
-XCLN   fn     gn     cap_cmim w=49u l=49u                                                                              ; 3.6 pF, 5 x the PMOS gate
+XCLP   fp     gp     cap_cmim w=49u l=49u                                                                              ; 3.6 pF, 4.6 x the PMOS gate
+XCLN   fn     gn     cap_cmim w=49u l=49u                                                                              ; 3.6 pF, 4.6 x the PMOS gate
 XRBP   gp     ib     vss    rppd w=0.5u l=96u                                                                          ; 50 kOhm
 XRBN   gn     ib     vss    rppd w=0.5u l=96u                                                                          ; 50 kOhm
 
 * Miller compensation
-XRZP   fp     zp     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near the crossover
-XRZN   fn     zn     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near the crossover
-XCCP   zp     outp   cap_cmim w=73.03u l=73.03u                                                                        ; 8 pF, integrator loop lag 3.2 ns
-XCCN   zn     outn   cap_cmim w=73.03u l=73.03u                                                                        ; 8 pF, integrator loop lag 3.2 ns
+* The zero sits under the output pole that two tracking cells (16 pF a side)
+* leave, which shortens A1's recovery from their kick.
+XRZP   fp     zp     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near 30 MHz
+XRZN   fn     zn     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near 30 MHz
+XCCP   zp     outp   cap_cmim w=81.65u l=81.65u                                                                        ; 10 pF, integrator loop lag 2.5 ns
+XCCN   zn     outn   cap_cmim w=81.65u l=81.65u                                                                        ; 10 pF, integrator loop lag 2.5 ns
 
 * estimated wire loads
 CWFP   fp     vss    15f
