@@ -80,7 +80,8 @@ its charge row), and the four planted faults (`tests/faults/`) were caught.
 
 ## 2. Use
 
-The main job simulates the typical corner and writes the step-response plot:
+The main job simulates the step at n = 8 at the typical corner, a few minutes, and plots it in
+`build/step8_typ.png`:
 
     make sim
 
@@ -95,6 +96,7 @@ OPEN only. The other targets are listed below.
 
 | target | function |
 |--------|----------|
+| `make typical` | every bench of the specification's rows at typical, one after another, with the steps plotted in `build/step_typ.png` |
 | `make gen` | the generator's self-checking bench and reset test (`tb/run_gen.sh`) |
 | `make flow` | the stock OpenROAD flow of the generator (`flow/run.sh`) |
 | `make figures` | the model bench at typical, which keeps its block figures in `doc/block_figures_typ.txt` |
@@ -103,7 +105,7 @@ OPEN only. The other targets are listed below.
 | `make sweep` | steps of every code of both ranges on transistors at typical, outside CI (`doc/sweep_typ.csv` and plot) |
 | `make compare` | the model's steps against the transistors' at every code, from the last two sweeps |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/crossed/crossed.toml`, outside CI |
-| `make plots` | the datasheet's tracking, model-step and noise plots from the last `make signoff` |
+| `make plots` | the datasheet's step, tracking, model-step and noise plots from the last `make signoff` |
 | `make layout`, `make extract` | the drawn cell and its extraction with fingers merged |
 
 `signoff` is the project's sign-off and a tool that the project needs. Its last line is the
