@@ -7,8 +7,9 @@ clatune design failures
 
 Each failure met while the filter was built is kept below with its cause and its fix, block by
 block. Sections 1.1 to 1.6 come from the first cut, section 1.7 from the move to the common-sample
-timing and the corners, section 1.8 from the model and the generator's flow, and section 1.9 from
-the sampling edge and the block figures.
+timing and the corners, section 1.8 from the model and the generator's flow, section 1.9 from
+the sampling edge and the block figures, and section 1.10 from the CI budget and A1's recovery
+from the kick.
 
 1.1 Transconductor cell (dtgm)
 ------------------------------
@@ -270,3 +271,47 @@ step fits, which the rows judge, meet the target (two passes).
 not the 5.5 measured alone, and the stage 4 driver added 72 transistors to every filter run. The
 step benches now run at a relative tolerance of 2e-3 and every transient at looser abstol, vntol
 and trtol, which cut a run by about 35 % with fits unchanged to 0.05 %.
+
+1.10 CI budget and A1's recovery
+--------------------------------
+
+**A driver that cost less than expected to remove.** The profile of the n = 8 step put 176 of the
+filter's 396 transistors in the four drivers and showed 39 % fewer Newton iterations with the
+stage 3 driver. Its six-inverter delay line was replaced by gating the steering input with trkb,
+which also makes trk fall before on rises at every corner, but the driver went from 44 to only
+36 transistors and the step took 8 % fewer iterations. The rest of the stage 3 difference lies in
+the first nanosecond after each trk edge, where the non-overlapping chain switches seven stages
+one after another, against three at stage 3.
+
+**NAND pair of the first gated driver.** With 4 um NMOS in the on NAND, the rising and falling
+delays of on differed by 41 to 76 ps, because the fall went through two series NMOS into 75 fF and
+the gate now loaded on_l. NMOS of 6 um brought it to 8 to 13 ps.
+
+**Driver locked up without trk_l in the dn NOR.** At the start of track trkb falls only through
+dn, so a dn that waits on trkg, which waits on trkb, is a loop. dn keeps trk_l as an input.
+
+**Step cap of the cell bench.** The cell bench capped its step at 50 ps over 536 ns, which forced
+about 10,700 time points on 600 transistors, and each of its runs took about 10 CPU-minutes in
+CI. At 200 ps every residual moved by at most 0.04 point and the run took 57 % less CPU time.
+
+**Slow part of A1 after the kick.** The kick bench holds two cells' hold capacitors on A1 for one
+to three cycles. A stiff 1 uF on V_B, V_CM, A1's bias or the CMFB node left the slow part at 1.2
+to 2.2 % of the step with a time constant near 6 ns, and the schematic cell in place of the
+extracted one changed nothing. The charge sits on the Miller capacitor behind R_Z: the output
+stage supplies the hold capacitors' charge, which leaves on the Miller capacitor a charge that
+only the first stage can return, so the virtual ground carries a positive lobe about as large as
+its first dip (-43.6 and +40.5 pV s at typ, three cycles), drained through R_Z C_C. Halving R_Z
+drained it in about 2 ns but let the loop ring with two cells tracking (+14.1 % at three cycles)
+and cost phase margin (54.2 deg at fast_hot, 105 C). Draining it within a nanosecond needs the
+zero above the crossover, which took twice the output current (about 1.2 mW more at typ against
+0.41 mW left). The output stage was made stiffer instead (NMOS 48 to 120 um, 0.31 mA a side,
+Miller capacitors 10 pF), which shrank the first dip from 43.6 to 32.0 pV s and with it the lobe:
+A1's residual in the cell bench fell from 21.2 to 9.8 % at typ, and the slow part remains.
+
+**Cascode compensation not built.** A small-signal reading showed the output poles peaking by
+about gm1/gm3 = 3.4, because the CMFB sinks take 150 of the cascode's 220 uA, so the Miller
+capacitors taken to the cascode sources stay unstable without a new sizing of the first stage.
+
+**Output NMOS wider than 120 um.** At 144 and 192 um the first-stage output fell below the load
+NMOS's saturation voltage (0.225 against 0.255 V) and A0 at fast_hot, 105 C fell to 57 and 54 dB.
+

@@ -10,7 +10,9 @@ Findings 0 to 9 come from that review. The first cut was built on it with a stag
 and its results and a second reading of the plan gave findings 10 to 13. The frame timing was then
 changed to a common sample with a coupling-window table, findings 14 to 18 come from a review of
 that revision, and finding 19 from a trial of it on the first cut's circuit. Findings 20 to 25
-come from a review of the plan for the sampling edge, the block figures and the modes. Severity is high
+come from a review of the plan for the sampling edge, the block figures and the modes, and
+findings 26 to 31 from the waveforms and the CI run of the sampling-edge work and a review of the
+plan for settling and the CI budget. Severity is high
 where a binding row fails as first planned and medium where it fails at one corner or takes most
 of a margin. The findings, their fixes and the test or run that covers each are listed in the
 table below.
@@ -223,3 +225,52 @@ table below.
        of 2e-3, every transient at looser abstol, vntol and trtol, and the q15 row reads the
        tuning bench's own n = 15 step.
      - the CI wall and CPU time printed by ``.ci/run`` and recorded in the README.
+   * - 26
+     - The residual on A1 is A1 still moving at the sample: at typ with one track cycle the two
+       cells pull V1 41 % of the step toward the old sample, and V1 still moves at 15 mV/ns when
+       the gate plate opens. Wider switches cannot remove it.
+     - high
+     - A stiffer output stage in the op-amp (section 1.10 of the design failures) took A1's
+       residual from 21.2 to 9.8 % at typ and from 30.0 to 20.2 % at slow_cold. The coupling
+       cell's earlier track, which leaves A1 one cell in the last cycle, is not built yet.
+     - row track_residual of ``signoff/review.toml`` per position at every corner
+       (``benches/cell.sp``); the kick bench (``benches/kick.sp``).
+   * - 27
+     - A1 keeps a slow part after the kick (6.7 % of the step at slow_cold with two cycles), which
+       R_VG does not set.
+     - high
+     - The kick bench traced it to the Miller capacitor behind R_Z, whose charge only the first
+       stage can return. Removing it needs the compensation zero above the crossover, about
+       1.2 mW more at typ against 0.41 mW left, so it stays. The stiffer output stage shrank it
+       with the first dip; the held error at two and three cycles fell from 7.5 and 7.9 % to 5.8
+       and 1.5 % at typ.
+     - the kick bench at typ and slow_cold (``signoff sim signoff/review.toml kick``); opamp_pm
+       and opamp_cm_pm rows at every corner and temperature.
+   * - 28
+     - V_B is kicked by 11 mV at every track start and recovers over about 30 ns, so groups that
+       track at different times would sample different V_B.
+     - medium
+     - Not built yet (V_B held stiff, with the tracks per group).
+     - none yet
+   * - 29
+     - Tracks of all the free cycles open the damping and coupling windows as their tracks end in
+       the high range only, and move f0(15) by 1.3 to 2.2 % against the low range.
+     - high
+     - Not built yet (tracks fixed per group, equal in both ranges).
+     - none yet
+   * - 30
+     - A table placed over the three corners would centre the calculation, which overstates the
+       tracking, not the transistors, and put fast_hot near -6.9 %.
+     - high
+     - Not built yet. The table stays from the typical corner's block figures.
+     - none yet
+   * - 31
+     - CI took 263 and 361 CPU-minutes, which a 2-core machine does not finish within CI's 120
+       minutes.
+     - high
+     - The profile of the filter runs (README, section 4) led to a driver without the delay
+       line, a 200 ps step cap in the cell bench, and the filter's configuration on every core but
+       one with the others beside it, so that no run waits for a core. The budget of 150
+       CPU-minutes is not yet met (README, section 4).
+     - the CPU and wall time printed by ``.ci/run`` and the minutes of every run printed by
+       ``make signoff``.
