@@ -47,29 +47,35 @@ XT4P  trkb bpre  vdd  vdd  sg13_lv_pmos w=100u l=0.13u as=34p ad=34p ps=201u pd=
 * --------------------------------------------------------------------------
 * A NAND pair whose outputs are never low together, so on and onb overlap
 * by one NAND delay at both edges and the cell output never floats. The
-* pair takes on_l gated by trkb, so a window that opens as the track ends
-* waits until trkb has risen, which it does only after trk has fallen.
-* Either edge of on is two gate delays from on_l.
+* delay line holds the rise of on back to the fall of trk, which now comes
+* four stages after trk_l. Its stages alternate in size, so that both edges
+* see the same delay.
 
-* sb = NAND(on_l, trkb)
-XSAN  sb   on_l  sx   vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XSBN  sx   trkb  vss  vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XSAP  sb   on_l  vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XSBP  sb   trkb  vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* delay line
+XD1N  od1  on_l  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 233 ps at typical
+XD1P  od1  on_l  vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XD2N  od2  od1   vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD2P  od2  od1   vdd  vdd  sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XD3N  od3  od2   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD3P  od3  od2   vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XD4N  od4  od3   vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD4P  od4  od3   vdd  vdd  sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XD5N  od5  od4   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD5P  od5  od4   vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XD6N  ond  od5   vss  vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 12 um of NAND pair inputs
+XD6P  ond  od5   vdd  vdd  sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
-* on = NAND(sb, onb)
-XNAN  on   sb    nxa  vss  sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; matches the fall to the rise
-XNBN  nxa  onb   vss  vss  sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XNAP  on   sb    vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; drives 45 fF of switch gates
+* NAND pair
+XO0N  onl_b ond   vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; input inverter, matches the onb NAND
+XO0P  onl_b ond   vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNAN  on   onl_b nxa  vss  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on = NAND(not ond, onb)
+XNBN  nxa  onb   vss  vss  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNAP  on   onl_b vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; drives 45 fF of switch gates
 XNBP  on   onb   vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-
-* onb = NAND(on, trkb, on_l)
-XNCN  onb  on    nxb  vss  sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; last input next to the output
-XNDN  nxb  trkb  nxc  vss  sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XNEN  nxc  on_l  vss  vss  sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XNCP  onb  on    vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XNDP  onb  trkb  vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XNEP  onb  on_l  vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XNCN  onb  ond   nxb  vss  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; onb = NAND(ond, on)
+XNDN  nxb  on    vss  vss  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNCP  onb  ond   vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XNDP  onb  on    vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
