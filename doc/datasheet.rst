@@ -74,8 +74,9 @@ The blocks are listed in the next table. Each analog block is one hand-written S
        loads from a replica half-cell, NMOS steering to the integrator or to V_CM
    * - opamp
      - ``spice/opamp.sp``
-     - two-stage Miller op-amp with PMOS input, push-pull output through a capacitive level
-       shift, 8 pF Miller capacitors with rppd nulling resistors, SC-CMFB on cm1 and cm2
+     - two-stage Miller op-amp with PMOS input, push-pull output of 0.31 mA a side through a
+       capacitive level shift, 10 pF Miller capacitors with rppd nulling resistors, SC-CMFB on
+       cm1 and cm2
    * - integ
      - ``spice/integ.sp``
      - op-amp with C1 = 84 pF or C2 = 192 pF to the opposite output, 8 pF and 2 kΩ from each
@@ -332,8 +333,8 @@ cycle N − 1 of that frame.
 
 The analog part has no enable. The bias block has no feedback loop, so V_CM and V_B follow the
 supply and the reference current as soon as they are present. The power bench ramps the supply
-from zero with the filter running at n = 15. V_CM reached 216 mV after 1 µs and 296 mV after 2 µs
-at the typical corner (run C of section 4).
+from zero with the filter running at n = 15. V_CM reached 245 mV after 1 µs and 295 mV after 2 µs
+at the typical corner (run E of section 4).
 
 4. Electrical characteristics
 =============================
@@ -389,9 +390,14 @@ extracted runs. The runs that made the figures are listed below.
    * - run
      - made by
      - source
+   * - E
+     - ``.ci/run`` on a clean clone of commit 33e2d69 (``signoff run`` on
+       ``signoff/clatune.toml``, ``signoff/review.toml`` and ``signoff/dtgm.toml``), with the
+       op-amp's stiffer output stage
+     - extracted dtgm, other blocks schematic; model; logic
    * - C
-     - ``.ci/run`` on a clean clone of commit 6a31fee (``signoff run`` on
-       ``signoff/clatune.toml``, ``signoff/review.toml`` and ``signoff/dtgm.toml``)
+     - ``.ci/run`` on a clean clone of commit 6a31fee, before the op-amp's output stage was
+       made stiffer
      - extracted dtgm, other blocks schematic; model; logic
    * - A
      - ``.ci/run`` on a clean clone of commit 6db7403, before the gate plate got its own phase
@@ -412,7 +418,7 @@ extracted runs. The runs that made the figures are listed below.
 ----------------------
 
 The rows of the specification are listed below with their limit, the typical figure and the
-worst figure over the three corners, all from run C on the extracted cell unless the source says
+worst figure over the three corners, all from run E on the extracted cell unless the source says
 otherwise. ``signoff`` judges each at every corner, and every row is met.
 
 .. list-table::
@@ -427,68 +433,68 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - bench
    * - tuning error, fc(n)/fc(15) against n/15, worst of n = 4 and 8
      - ≤ 5 %
-     - 2.31 %
-     - 4.55 % (fast_hot)
+     - 1.06 %
+     - 4.68 % (slow_cold)
      - extracted
      - tuning
    * - range error, low over high fc at n = 15 against 1/8
      - ≤ 5 %
-     - 1.50 %
-     - 3.69 % (fast_hot)
+     - 0.32 %
+     - 2.51 % (fast_hot)
      - extracted
      - range
    * - Q at n = 8
      - 0.636 to 0.778
-     - 0.696
-     - 0.687 (fast_hot), 0.716 (slow_cold)
+     - 0.709
+     - 0.698 (fast_hot), 0.728 (slow_cold)
      - extracted
      - tuning
    * - fc at n = 8
      - 720 to 880 kHz, typ only
-     - 796 kHz
-     - 706 kHz (slow_cold), 848 kHz (fast_hot), no limit
+     - 794 kHz
+     - 706 kHz (slow_cold), 849 kHz (fast_hot), no limit
      - extracted
      - tuning
    * - DC gain at n = 8
      - −1 to +1 dB
-     - +0.03 dB
-     - +0.06 dB (slow_cold)
+     - −0.02 dB
+     - −0.04 dB (fast_hot)
      - extracted
      - tuning
    * - HD3, 300 mVppd at 500 kHz, n = 15
      - ≤ −45 dBc
-     - −50.0 dBc
-     - −46.2 dBc (fast_hot)
+     - −50.2 dBc
+     - −46.6 dBc (fast_hot)
      - extracted
      - hd3
    * - input noise at 200 kHz, n = 15, worst of −40, 27 and 105 °C (estimate)
      - ≤ 50 nV/√Hz
-     - 42.6 nV/√Hz
-     - 43.1 nV/√Hz (fast_hot)
+     - 43.5 nV/√Hz
+     - 43.8 nV/√Hz (fast_hot)
      - extracted
      - noise
    * - op-amp phase margin, worst of both loops and three temperatures
      - ≥ 55°
-     - 71.9°
-     - 70.2° (fast_hot)
+     - 62.3°
+     - 62.1° (slow_cold)
      - extracted
      - opamp
    * - op-amp common-mode phase margin, same
      - ≥ 55°
-     - 69.7°
-     - 67.6° (fast_hot)
+     - 77.7°
+     - 75.7° (fast_hot)
      - extracted
      - opamp
    * - analog power, generator excluded
      - ≤ 6 mW, typ only
-     - 5.59 mW
+     - 5.90 mW
      -
      - extracted
      - power
    * - model fc at n = 8 against the transistors at the same corner
      - ≤ 5 %
-     - 1.21 %
-     - 2.19 % (fast_hot)
+     - 1.10 %
+     - 1.96 % (slow_cold)
      - model and extracted
      - model
    * - generator's bench, mismatches
@@ -522,14 +528,19 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - routed layout
      - flow
 
-The two stretch rows are printed and gate nothing. HD3 misses −55 dBc at every corner (−46.2 to
-−50.0 dBc), and the noise misses 35 nV/√Hz except at −40 °C (34.9 nV/√Hz).
+The two stretch rows are printed and gate nothing. HD3 misses −55 dBc at every corner (−46.6 to
+−50.2 dBc), and the noise misses 35 nV/√Hz at every corner and temperature (36.2 to 43.8 nV/√Hz).
+The stiffer output stage of the op-amp moved the rows against run C as follows: tracking at typ
+from 2.31 to 1.06 %, at slow_cold from 2.22 to 4.68 % and at fast_hot from 4.55 to 2.29 %, the
+phase margin's worst case to −40 °C (crossover near 95 MHz), HD3 by 0.2 to 0.4 dB better, the
+noise by about 1 nV/√Hz higher, and the power by 0.31 mW. The flow rows come from run E's own flow
+run.
 
 4.3 Mismatch
 ------------
 
 The tuning bench was also run on five fixed-seed mismatch samples at the typical corner, each
-device with its own draw. The spread is given below (run C, extracted).
+device with its own draw. The spread is given below (run E, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -540,15 +551,15 @@ device with its own draw. The spread is given below (run C, extracted).
      - five samples
    * - tuning error
      - ≤ 5 %
-     - 1.91 to 2.61 %
+     - 0.79 to 1.94 %
    * - Q at n = 8
      - 0.636 to 0.778
-     - 0.691 to 0.707
+     - 0.701 to 0.719
 
 4.4 Fitted cutoffs
 ------------------
 
-The fitted cutoffs of the tuning bench at each corner are listed below (run C, extracted). The
+The fitted cutoffs of the tuning bench at each corner are listed below (run E, extracted). The
 absolute cutoff moves with Gm0/C over the corners, because it is untrimmed, while the ratios hold.
 
 .. list-table::
@@ -561,28 +572,29 @@ absolute cutoff moves with Gm0/C over the corners, because it is untrimmed, whil
      - Q, n = 15
      - tracking, n = 4 and 8
    * - typ
-     - 399.8 kHz
-     - 796.1 kHz
-     - 1528.1 kHz
-     - 0.685
-     - −1.89 and −2.31 %
+     - 403.6 kHz
+     - 794.4 kHz
+     - 1497.6 kHz
+     - 0.686
+     - +1.06 and −0.54 %
    * - slow_cold
-     - 356.9 kHz
-     - 705.8 kHz
-     - 1309.4 kHz
-     - 0.722
-     - +2.22 and +1.07 %
+     - 360.5 kHz
+     - 705.9 kHz
+     - 1291.4 kHz
+     - 0.724
+     - +4.68 and +2.50 %
    * - fast_hot
-     - 421.5 kHz
-     - 848.5 kHz
-     - 1656.2 kHz
-     - 0.680
-     - −4.55 and −3.94 %
+     - 426.8 kHz
+     - 849.2 kHz
+     - 1629.7 kHz
+     - 0.678
+     - −1.79 and −2.29 %
 
-Against run A, n = 15 reads about 2 % higher against n = 4 and 8, so fast_hot reads −4.55 %
-against −2.27 % there and slow_cold +2.22 % against +3.46 %. At the typical corner this traces to
-the new window table: with the gate-plate phase and the old table n = 15 fitted 1497 kHz, with
-the new table 1528 kHz.
+Against run C, n = 15 reads 2 to 3 % lower against n = 4 and 8 at every corner, so the tracking
+of every corner moved up by 2 to 3 points. The stiffer output stage shortened A2's sample lead at
+typ from 8.07 to 5.32 ns (section 4.5), and the window table is still the one made from the
+block figures before that change (section 10). The spread over the corners is about 7 points as
+before, so slow_cold now stands nearest its limit.
 
 4.5 Block figures
 -----------------
@@ -591,7 +603,7 @@ The frame bench (``benches/frame.sp``) runs inside the model bench at every corn
 stiff input steers into A1 and a second into A2 for windows of 2, 4, 8, 12 and 15 cycles, each
 ending where the track cycle starts, and the damping and coupling cells on A1, the feedback cell
 on A2 and an input cell on the 50 Ω source sample with the filter's timing. Its figures are listed
-below (run C, extracted). The charge line is the settled change of the integrator per volt held
+below (run E, extracted). The charge line is the settled change of the integrator per volt held
 and per cycle over widths 2 to 12, its intercept the window loss, and the window of 15 cycles,
 which opens as its cell's track ends, loses the start loss more. The sample lead is the ramp time
 by which an integrator stands past its settled level when the cells sample it right after a
@@ -607,47 +619,48 @@ previous sample as the share of a 30 to 60 mV step that is left.
      - slow_cold
      - fast_hot
    * - charge line into A1, per cycle (Gm0 3.125 ns / C1)
-     - 0.04146
-     - 0.03739
-     - 0.04416
+     - 0.04133
+     - 0.03729
+     - 0.04388
    * - charge line into A2, per cycle
-     - 0.01832
-     - 0.01651
-     - 0.01959
+     - 0.01831
+     - 0.01650
+     - 0.01952
    * - window loss into A1 and A2
-     - 0.13, 0.13 ns
-     - 0.21, 0.21 ns
-     - 0.14, 0.16 ns
+     - 0.12, 0.12 ns
+     - 0.20, 0.20 ns
+     - 0.09, 0.11 ns
    * - start loss of a window that opens as the track ends
      - 0.96 ns
      - 1.34 ns
      - 0.78 ns
    * - sample lead of A1 and A2
-     - 1.08, 8.07 ns
-     - −0.06, 4.67 ns
-     - 0.69, 10.11 ns
+     - 1.53, 5.32 ns
+     - 0.39, 1.91 ns
+     - 0.85, 7.38 ns
    * - held value per volt, A1's cells, feedback cell, input cell
-     - 0.986, 1.005, 0.998
-     - 0.986, 1.004, 0.997
-     - 0.980, 1.005, 0.998
+     - 0.996, 1.009, 0.998
+     - 0.994, 1.008, 0.997
+     - 0.992, 1.011, 0.998
    * - previous sample, A1's cells, feedback cell, input cell
-     - 14.6, 9.6, 3.2 %
-     - 21.9, 14.0, 9.5 %
-     - 12.8, 9.7, 2.2 %
+     - 14.9, 8.8, 3.2 %
+     - 23.4, 14.7, 9.5 %
+     - 13.0, 8.6, 2.2 %
    * - Gm0 of the reference cell, stiff input
      - 1.160 mS
      - 1.143 mS
-     - 1.124 mS
+     - 1.123 mS
    * - op-amp DC gain and lags of A1 and A2 at the corner's temperature
-     - 68.6 dB, 3.10 and 2.84 ns
-     - 70.3 dB, 2.81 and 2.60 ns
-     - 63.2 dB, 4.05 and 3.50 ns
+     - 69.4 dB, 3.60 and 3.39 ns
+     - 71.2 dB, 3.30 and 3.13 ns
+     - 59.2 dB, 4.72 and 4.17 ns
 
 The cell bench (``benches/cell.sp``) measures the track residual of every position as it runs in
 the filter, each with its own driver: a driver cell steps the node in a window that ends well
-before the track, so the op-amp's settling stays out of it. Its figures are listed below (run C,
-extracted), as previous sample plus the kick left at a steady level. The row reads the worst
-position and misses at every corner.
+before the track, so the op-amp's settling stays out of it. Its figures are listed below (run E,
+extracted, with run C's before the op-amp's output stage was made stiffer in brackets), as
+previous sample plus the kick left at a steady level. The row reads the worst position and misses
+at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -658,17 +671,17 @@ position and misses at every corner.
      - slow_cold
      - fast_hot
    * - input, 25 Ω a side
-     - 3.3 + 0.1 = 3.5 %
-     - 9.1 + 0.3 = 9.4 %
-     - 2.4 + 0.7 = 3.1 %
+     - 3.3 + 0.1 = 3.4 % (3.5)
+     - 9.1 + 0.4 = 9.5 % (9.4)
+     - 2.4 + 0.8 = 3.2 % (3.1)
    * - feedback, on A2
-     - 10.9 + 0.1 = 11.0 %
-     - 18.5 + 0.3 = 18.8 %
-     - 10.9 + 0.6 = 11.5 %
+     - 4.3 + 0.6 = 5.0 % (11.0)
+     - 13.3 + 0.3 = 13.6 % (18.8)
+     - 4.8 + 1.6 = 6.4 % (11.5)
    * - damping and coupling, on A1
-     - 19.8 + 1.4 = 21.2 %
-     - 28.2 + 1.7 = 30.0 %
-     - 19.8 + 1.0 = 20.8 %
+     - 9.7 + 0.0 = 9.8 % (21.2)
+     - 19.9 + 0.5 = 20.4 % (30.0)
+     - 10.5 + 0.7 = 11.2 % (20.8)
 
 The cause was measured before a lever was chosen, at slow_cold on the extracted cell before the
 gate plate got its own phase, by tracking for one, two and three cycles. The previous sample of
@@ -697,6 +710,53 @@ wider switches cannot remove it.
      - −4.52 %
      - −2.99 %
 
+The kick bench (``benches/kick.sp``, bench kick of ``signoff/review.toml``) holds A1 with its C1,
+C_VG, R_VG, CMFB and wire loads, steps it by about 48 mV with a driver cell, and lets two cells
+with their own drivers track it for one, two and three cycles. It prints the held error against
+A1's settled level, and the part of the step by which V1 is still off its level 10 ns after the
+track, with its time constant. Its figures before and after the op-amp's output stage was made
+stiffer are listed below (``signoff sim`` of the kick bench at commits ec158d7 and 02a6aea,
+extracted cell, op-amp schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 26 22
+
+   * - corner
+     - held error, 1 / 2 / 3 cycles
+     - slow part after the track
+     - time constant
+   * - typ, before
+     - −21.4 / +7.5 / +7.9 %
+     - 2.16 / 2.15 / 1.24 %
+     - 6.2 / 5.8 / 5.7 ns
+   * - typ, after
+     - −6.7 / +5.8 / +1.5 %
+     - 3.85 / 1.30 / 1.06 %
+     - 4.9 / 8.3 / 6.7 ns
+   * - slow_cold, before
+     - −31.7 / +3.1 / +7.2 %
+     - 2.08 / 2.56 / 1.75 %
+     - 7.7 / 6.8 / 6.6 ns
+   * - slow_cold, after
+     - −19.6 / +5.0 / +1.9 %
+     - 4.26 / 1.80 / 1.40 %
+     - 3.5 / 7.9 / 6.8 ns
+   * - fast_hot, after
+     - −2.6 / +5.8 / +1.6 %
+     - 2.62 / 1.09 / 0.77 %
+     - 5.4 / 7.5 / 6.7 ns
+
+A stiff 1 µF on V_B, V_CM, A1's bias or the CMFB node leaves the slow part unchanged. It is held
+on the Miller capacitors behind R_Z. The output stage delivers the hold capacitors' charge, which
+leaves on the Miller capacitors a charge that only the first stage can return, so the virtual
+ground carries a lobe about as large as its first dip and drains it through R_Z C_C (5 to 8 ns).
+Draining it within the track needs the compensation zero above the crossover, which took about
+1.2 mW more at typical in a trial, against 0.41 mW left. The output stage was made stiffer within
+the power instead (output NMOS 120 µm, 0.31 mA a side, Miller capacitors 10 pF), which shrinks the
+first dip and with it the lobe, so the held error at two and three cycles falls while the slow
+part stays.
+
 Three attempts then lowered the track resistance, on the schematic with the gate-plate phase
 (A1's residual at typ / slow_cold / fast_hot): far-plate switches of 80 µm and gate-plate
 switches of 40 µm (14.2 / 21.5 / 14.4 %), 120 µm and 60 µm (12.3 / 19.3 / 12.6 %, typical edge
@@ -705,7 +765,7 @@ typ). None reaches 5 %, and the drawn cell keeps the sizes of the gate-plate fix
 is drawn. A track per group over the cycles that each window leaves free, and a faster A1, are
 the remaining levers (section 10).
 
-The driver figures are listed below (run C, extracted load).
+The driver figures are listed below (run E, extracted load).
 
 .. list-table::
    :header-rows: 1
@@ -732,13 +792,17 @@ The driver figures are listed below (run C, extracted load).
      - 172 ps
      - 67 ps
    * - on and onb overlap, rise and fall (plan 20 to 100 ps)
-     - 116, 127 ps
+     - 116, 126 ps
      - 186, 197 ps
-     - 87, 97 ps
+     - 87, 96 ps
    * - on delay asymmetry (plan within 30 ps)
-     - 25 ps
-     - 21 ps
+     - 26 ps
+     - 23 ps
      - 16 ps
+   * - trk fall before on rise, window that opens as the track ends (plan at least 0)
+     - −21 ps
+     - −17 ps
+     - −11 ps
 
 4.6 Crossed corners
 -------------------
@@ -791,7 +855,7 @@ slow cold corner, where the fast passives raise fc by 43 % over slow_cold and V_
 5. Typical characteristics
 ==========================
 
-The step responses of the tuning bench at the typical corner are plotted below (run C,
+The step responses of the tuning bench at the typical corner are plotted below (run E,
 extracted, drawn by ``tools/plot_step.py``).
 
 .. image:: step_typ.png
@@ -811,7 +875,7 @@ read Q from 0.69 to 0.76 over the codes of both ranges.
 
 .. image:: tracking_typ.png
 
-The noise estimate is broken down below by its parts at each corner and temperature (run C,
+The noise estimate is broken down below by its parts at each corner and temperature (run E,
 extracted, drawn by ``tools/plot_datasheet.py``). The parts add in power.
 
 .. image:: noise_breakdown.png
@@ -867,7 +931,7 @@ The model bench (``benches/model.py``) takes every parameter from block simulati
 corner, through the sign-off netlist: the frame bench (section 4.5), A0 and the lags from the
 opamp bench, and C1 from the integrating networks at the corner's MIM, with C2 set by the charge
 line into A2. It runs the transistor step and the model's step at n = 8 and fits both with the
-same fitter. The figures are listed below (run C).
+same fitter. The figures are listed below (run E).
 
 .. list-table::
    :header-rows: 1
@@ -880,37 +944,38 @@ same fitter. The figures are listed below (run C).
      - Q transistors
      - error (≤ 3 %, project row)
    * - typ
-     - 805.8 kHz
-     - 796.1 kHz
-     - 1.21 %
-     - 0.730
-     - 0.696
-     - 4.85 %, missed
+     - 803.2 kHz
+     - 794.4 kHz
+     - 1.10 %
+     - 0.745
+     - 0.709
+     - 5.13 %, missed
    * - slow_cold
-     - 721.0 kHz
-     - 705.8 kHz
-     - 2.15 %
-     - 0.760
-     - 0.716
-     - 6.26 %, missed
+     - 719.8 kHz
+     - 705.9 kHz
+     - 1.96 %
+     - 0.779
+     - 0.728
+     - 7.08 %, missed
    * - fast_hot
-     - 867.1 kHz
-     - 848.5 kHz
-     - 2.19 %
-     - 0.724
-     - 0.686
-     - 5.50 %, missed
+     - 865.5 kHz
+     - 849.2 kHz
+     - 1.91 %
+     - 0.740
+     - 0.698
+     - 5.98 %, missed
 
 Before the frame bench the model read Q 13 to 15 % above the transistors. Most of that was the
 feedback cell's sample of A2, which stands about 8 ns of the coupling ramp past A2's level and
 carries a share of V1 into A1 as damping, and the kick that the old cell bench read from a
-disturbed start ("clatune design failures", section 1.9). What is left is 4.9 to 6.3 %. At the
-typical corner the per-cycle calculation, which the model follows within 1 %, reads Q at n = 8 of
+disturbed start ("clatune design failures", section 1.9). What was left in run C was 4.9 to
+6.3 %, and with the stiffer op-amp output stage it is 5.1 to 7.1 % (run E). In run C, at the
+typical corner, the per-cycle calculation, which the model follows within 1 %, reads Q at n = 8 of
 0.730 with the measured previous samples, 0.724 with A1's set to zero and 0.708 with every
 position's set to zero, against 0.696 on transistors. A probe of the filter's step at n = 8, made
 before the gate plate got its own phase, showed the held values following A1 with less memory
 than the frame bench's steps of 30 to 60 mV give. Neither that difference nor the last 1.7 % is yet traced to a block figure, so
-the model_q8 row stands open. The step at n = 8 of both is plotted below (run C, typical corner).
+the model_q8 row stands open. The step at n = 8 of both is plotted below (run E, typical corner).
 
 .. image:: model_step_typ.png
 
@@ -924,7 +989,7 @@ written from the frame schedule of section 3.1. Its cases are every code of both
 and 1, code and range changes at and around the frame start and inside the windows, reset in the
 middle of a frame in either range and clock phase, and a seeded random sequence. The reset test
 starts every flop unknown and asserts reset with the clock stopped low, stopped high and running.
-The figures are listed below (run C).
+The figures are listed below (run E).
 
 .. list-table::
    :header-rows: 1
@@ -932,7 +997,7 @@ The figures are listed below (run C).
 
    * - figure
      - limit
-     - run C
+     - run E
    * - mismatches of the self-checking bench (368 frames, 32904 half cycles)
      - 0
      - 0
@@ -952,8 +1017,8 @@ The figures are listed below (run C).
 Two planted faults guard the generator and the model. An off-by-one in the rising-edge part of
 every window (``tests/faults/window_off_by_one.patch``) must fail the bench's row, and two digits
 swapped in C2 (``tests/faults/cint2_digits.patch``) must fail main_typ on the transistors while
-the model, which reads C2 from the netlist, moves with them. In run C the bench counted 1686
-mismatches with the window fault, and main_typ read 943.2 kHz (limit 720 to 880 kHz) with the C2
+the model, which reads C2 from the netlist, moves with them. In run E the bench counted 1686
+mismatches with the window fault, and main_typ read 944.2 kHz (limit 720 to 880 kHz) with the C2
 fault. The model bench was run with the C2 fault at stage 3 (a copy of commit 6db7403), where it
 read C2 = 129.1 pF and put the model at 955.5 kHz against 946.4 kHz on the transistors, up from
 792.0 kHz. It was not repeated with the frame bench, which now sets the model's C2 from the
@@ -965,7 +1030,7 @@ charge line into A2.
 The transconductor cell is drawn in common centroid by ``layout/dtgm.py`` with the kit's PCells,
 and is 212.4 µm by 166.6 µm. ``signoff run signoff/dtgm.toml`` found it DRC clean and LVS matched,
 and its own row, the charge of an 8-cycle window against twice a 4-cycle one, lies within 0.39 %
-at every corner (limit 1 %, run C). The gate-plate switches take their own phase, trkg, on a lane
+at every corner (limit 1 %, run E). The gate-plate switches take their own phase, trkg, on a lane
 and port of their own. The filter benches simulate its extraction with the fingers
 merged back into multi-finger devices (``make extract``). A planted open in the degeneration
 resistor (``tests/faults/rs_open.patch``) fails LVS.
@@ -985,21 +1050,32 @@ failure notes.
    * - item
      - state
    * - track residual
-     - a project row, missed at every corner after three recorded attempts: the A1 position
-       reads 21.2, 30.0 and 20.8 % (section 4.5). A track per group over the cycles that each
-       window leaves free and a faster A1 are not built, and the third attempt's switch sizes
-       are not drawn.
+     - a project row, missed at every corner after four recorded attempts: the A1 position
+       reads 9.8, 20.4 and 11.2 % with the stiffer op-amp output stage (run E, section 4.5). A1's slow part after the kick stays, because draining it
+       within the track needs about 1.2 mW more. A track per group is not built, and the third
+       switch attempt's sizes are not drawn.
+   * - window table
+     - taken from the typical block figures of commit 21a4671, before the op-amp's output stage
+       was made stiffer. With the present op-amp the same figures at typical read A2's sample
+       lead 4.81 ns against 8.07 and the lags 3.60 and 3.39 ns against 3.10 and 2.84, and a
+       table made from them puts the damping window at n = 15 at 30 half cycles, where it opens
+       as its own track ends (design review finding 29). It is remade with the tracks per
+       group.
    * - model Q
-     - a project row, missed: the model reads Q at n = 8 4.9 to 6.3 % above the transistors
-       (section 7). Its Q and tracking against the transistors at every code are not yet
-       compared, because the transistor sweep with the present table was not finished.
+     - a project row, missed: the model reads Q at n = 8 above the transistors at every corner
+       (5.5 % at typical with the present op-amp, section 7). Its Q and tracking against the
+       transistors at every code are not yet compared, because the transistor sweep with the
+       present table was not finished.
    * - driver budgets
      - trk falls 11 to 21 ps after on rises, where the plan allows none, and the slow_cold edge
        (172 ps) and make-before-break overlap (186 to 197 ps) exceed the plan's budgets. They are
-       not rows of the specification.
+       not rows of the specification. A steering input gated by trkb, which makes trk fall first
+       at every corner, opened the n = 15 windows late and was not kept (design failures,
+       section 1.10).
    * - CI time
-     - the stage 4 driver and the frame and cell benches took the CI run beyond its 30-minute
-       aim (README, section 4)
+     - the specification's runs take well over the 150 CPU-minutes and 35 minutes aimed at,
+       because the filter costs about 2.2 CPU-minutes per simulated microsecond (README,
+       section 4)
    * - layout
      - only dtgm is drawn. Its wires are not matched beyond the devices, and no density or
        antenna check is run.

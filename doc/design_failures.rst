@@ -275,24 +275,32 @@ and trtol, which cut a run by about 35 % with fits unchanged to 0.05 %.
 1.10 CI budget and A1's recovery
 --------------------------------
 
-**A driver that cost less than expected to remove.** The profile of the n = 8 step put 176 of the
+**A leaner driver that moved the tracking.** The profile of the n = 8 step put 176 of the
 filter's 396 transistors in the four drivers and showed 39 % fewer Newton iterations with the
-stage 3 driver. Its six-inverter delay line was replaced by gating the steering input with trkb,
-which also makes trk fall before on rises at every corner, but the driver went from 44 to only
-36 transistors and the step took 8 % fewer iterations. The rest of the stage 3 difference lies in
-the first nanosecond after each trk edge, where the non-overlapping chain switches seven stages
-one after another, against three at stage 3.
+stage 3 driver. The six-inverter delay line was replaced by gating the steering input with trkb
+(sb = NAND(on_l, trkb), on = NAND(sb, onb), onb = NAND3(on, trkb, on_l)), which makes trk fall
+before on rises at every corner, but the driver went from 44 to only 36 transistors and the step
+took 8 % fewer iterations, because the rest of the stage 3 difference lies in the seven stages
+that the non-overlapping chain switches one after another after each trk edge. The input and
+feedback windows at n = 15, which open as the track ends, now waited for trkb and opened 342,
+593 and 248 ps after trk fell (typ, slow_cold, fast_hot), where the delay line lets them open
+11 to 21 ps before it falls, so fc(15) fell against the lower codes. The tuning row read 5.35 %
+at slow_cold in a clean-clone CI run of commit 7ae18da with the stiffer op-amp, stopped once the
+row had failed, against 4.68 % with the delay line. The delay line was kept. A gate
+that senses trk itself, one stage after it falls, was not tried. Two slips of the trial are kept
+below.
 
-**NAND pair of the first gated driver.** With 4 um NMOS in the on NAND, the rising and falling
-delays of on differed by 41 to 76 ps, because the fall went through two series NMOS into 75 fF and
-the gate now loaded on_l. NMOS of 6 um brought it to 8 to 13 ps.
+**NAND pair of the gated driver.** With 4 um NMOS in the on NAND, the rising and falling delays
+of on differed by 41 to 76 ps, because the fall went through two series NMOS into 75 fF and the
+gate now loaded on_l. NMOS of 6 um brought it to 8 to 13 ps.
 
 **Driver locked up without trk_l in the dn NOR.** At the start of track trkb falls only through
 dn, so a dn that waits on trkg, which waits on trkb, is a loop. dn keeps trk_l as an input.
 
 **Step cap of the cell bench.** The cell bench capped its step at 50 ps over 536 ns, which forced
-about 10,700 time points on 600 transistors, and each of its runs took about 10 CPU-minutes in
-CI. At 200 ps every residual moved by at most 0.04 point and the run took 57 % less CPU time.
+about 10,700 time points on 600 transistors, and each of its runs took about 10 minutes in a
+sign-off run with eleven runs at once. At 200 ps every residual moved by at most 0.04 point and
+the run took 57 % less CPU time (252 against 109 s at typ).
 
 **Slow part of A1 after the kick.** The kick bench holds two cells' hold capacitors on A1 for one
 to three cycles. A stiff 1 uF on V_B, V_CM, A1's bias or the CMFB node left the slow part at 1.2

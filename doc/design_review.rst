@@ -231,7 +231,7 @@ table below.
        the gate plate opens. Wider switches cannot remove it.
      - high
      - A stiffer output stage in the op-amp (section 1.10 of the design failures) took A1's
-       residual from 21.2 to 9.8 % at typ and from 30.0 to 20.2 % at slow_cold. The coupling
+       residual from 21.2 to 9.8 % at typ and from 30.0 to 20.4 % at slow_cold (run E). The coupling
        cell's earlier track, which leaves A1 one cell in the last cycle, is not built yet.
      - row track_residual of ``signoff/review.toml`` per position at every corner
        (``benches/cell.sp``); the kick bench (``benches/kick.sp``).
@@ -268,9 +268,10 @@ table below.
      - CI took 263 and 361 CPU-minutes, which a 2-core machine does not finish within CI's 120
        minutes.
      - high
-     - The profile of the filter runs (README, section 4) led to a driver without the delay
-       line, a 200 ps step cap in the cell bench, and the filter's configuration on every core but
-       one with the others beside it, so that no run waits for a core. The budget of 150
-       CPU-minutes is not yet met (README, section 4).
+     - The filter runs were profiled (README, section 4). The cell bench's step cap went from 50
+       to 200 ps, and the filter's configuration takes every core but one with the others beside
+       it, so that no run waits for a core. A leaner driver saved 8 % of a run and moved the
+       tracking, and no simulator setting that saves time keeps the fits within 0.1 %, so the
+       budget of 150 CPU-minutes is not met.
      - the CPU and wall time printed by ``.ci/run`` and the minutes of every run printed by
        ``make signoff``.

@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt
 from clatune_meas.fit import find_step
 from clatune_meas.waveform import read_waveform
 
+
 def step_curve(path):
     """Time after the step in us, and vout from its level before the step over the step height."""
     record = read_waveform(path)

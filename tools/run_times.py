@@ -8,15 +8,16 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# A run is a folder whose command line (run.log.cmd) is written as it starts,
-# and it ends with the newest file below it. Each run holds one core, so its
-# wall time stands for its CPU time while no more runs go at once than there
-# are cores.
+# A run is a folder whose command line (run.log.cmd for a deck, command.log.cmd
+# for a command bench) is written as it starts, and it ends with the newest
+# file below it. Each run holds one core, so its wall time stands for its CPU
+# time while no more runs go at once than there are cores.
+
+STARTS = ("run.log.cmd", "command.log.cmd")
 
 
 def runs(root):
-    for deck in sorted(root.rglob("run.log.cmd")):
-        folder = deck.parent
+    for folder in sorted({command.parent for name in STARTS for command in root.rglob(name)}):
         parts = folder.relative_to(root).parts
         # A fault's runs sit below its own folder and count under its name.
         for kind in ("faults", "spec"):
@@ -48,10 +49,10 @@ def main(argv=None):
     totals = table(root)
     if not totals:
         sys.exit(f"run_times: no sign-off runs under {root}")
-    print(f"{'configuration':<14} {'part':<6} {'bench':<10} {'runs':>4} {'minutes':>8}")
+    print(f"{'configuration':<14} {'part':<6} {'bench':<18} {'runs':>4} {'minutes':>8}")
     for (config, kind, bench), (count, minutes) in sorted(totals.items(), key=lambda item: -item[1][1]):
-        print(f"{config:<14} {kind:<6} {bench:<10} {count:>4} {minutes:>8.1f}")
-    print(f"{'all runs':<32} {sum(count for count, _ in totals.values()):>4} "
+        print(f"{config:<14} {kind:<6} {bench:<18} {count:>4} {minutes:>8.1f}")
+    print(f"{'all runs':<40} {sum(count for count, _ in totals.values()):>4} "
           f"{sum(minutes for _, minutes in totals.values()):>8.1f}")
 
 

@@ -37,7 +37,7 @@ and in mismatch, the real-number model, the generator's verification and flow, a
 
 The rows of the specification are listed below at the typical corner (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, slow passives) and fast_hot (ff, 1.32 V, 105 C, fast passives).
-Every figure comes from run C, `.ci/run` on a clean clone of commit 6a31fee, which runs
+Every figure comes from run E, `.ci/run` on a clean clone of commit 33e2d69, which runs
 `signoff run` on `signoff/clatune.toml`, `signoff/review.toml` and `signoff/dtgm.toml`. The
 analog figures are transistor-level simulations in ngspice with the drawn `dtgm` extracted and
 every other block as schematic with estimated wire loads, and the generator in Verilator through
@@ -45,38 +45,45 @@ d_cosim. signoff marks these rows as schematic in its own tables, because only `
 
 | row | limit | typ | slow_cold | fast_hot | source |
 |-----|-------|-----|-----------|----------|--------|
-| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 2.31 % | 2.22 % | 4.55 % | extracted |
-| tuning over five mismatch samples | at most 5 % | 1.91 to 2.61 % | | | extracted |
-| range, low over high fc at n = 15 against 1/8 | at most 5 % | 1.50 % | 2.59 % | 3.69 % | extracted |
-| Q at n = 8 | 0.636 to 0.778 | 0.696 | 0.716 | 0.687 | extracted |
-| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.691 to 0.707 | | | extracted |
-| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -50.0 dBc | -48.2 dBc | -46.2 dBc | extracted |
-| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 42.6 | 42.6 | 43.1 | extracted |
-| op-amp phase margin, worst temperature | at least 55 deg | 71.9 deg | 74.6 deg | 70.2 deg | extracted |
-| op-amp common-mode phase margin, worst temperature | at least 55 deg | 69.7 deg | 71.8 deg | 67.6 deg | extracted |
-| analog power, generator excluded | at most 6 mW | 5.59 mW | | | extracted |
-| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 796 kHz | 706 kHz, no limit | 848 kHz, no limit | extracted |
-| DC gain at n = 8 | -1 to +1 dB | +0.03 dB | +0.06 dB | +0.04 dB | extracted |
-| model fc at n = 8 against the transistors | at most 5 % | 1.21 % | 2.15 % | 2.19 % | model and extracted |
+| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 1.06 % | 4.68 % | 2.29 % | extracted |
+| tuning over five mismatch samples | at most 5 % | 0.79 to 1.94 % | | | extracted |
+| range, low over high fc at n = 15 against 1/8 | at most 5 % | 0.32 % | 1.37 % | 2.51 % | extracted |
+| Q at n = 8 | 0.636 to 0.778 | 0.709 | 0.728 | 0.698 | extracted |
+| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.701 to 0.719 | | | extracted |
+| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -50.2 dBc | -48.4 dBc | -46.6 dBc | extracted |
+| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 43.5 | 43.5 | 43.8 | extracted |
+| op-amp phase margin, worst temperature | at least 55 deg | 62.3 deg | 62.1 deg | 64.1 deg | extracted |
+| op-amp common-mode phase margin, worst temperature | at least 55 deg | 77.7 deg | 80.3 deg | 75.7 deg | extracted |
+| analog power, generator excluded | at most 6 mW | 5.90 mW | | | extracted |
+| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 794 kHz | 706 kHz, no limit | 849 kHz, no limit | extracted |
+| DC gain at n = 8 | -1 to +1 dB | -0.02 dB | +0.02 dB | -0.04 dB | extracted |
+| model fc at n = 8 against the transistors | at most 5 % | 1.10 % | 1.96 % | 1.91 % | model and extracted |
 | generator's self-checking bench, mismatches | 0 | 0 | | | logic |
 | reset test, outputs wrong or unknown after reset | 0 | 0 | | | logic |
 | generator setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.254 ns | | | routed layout |
 | generator hold slack, same | at least 0 ns | 0.076 ns | | | routed layout |
 | generator violations after detailed routing | 0 | 0 | | | routed layout |
-| Q at n = 15, project row | 0.636 to 0.778 | 0.685 | 0.722 | 0.680 | extracted |
+| Q at n = 15, project row | 0.636 to 0.778 | 0.686 | 0.724 | 0.678 | extracted |
 | gate plate open before the far plate, project row | at least 50 ps | 146 ps | 246 ps | 98 ps | extracted |
-| V_CM switch on after both plates open, project row | at least 1 ps | 158 ps | 320 ps | 98 ps | extracted |
-| model Q at n = 8 against the transistors, project row | at most 3 % | 4.85 %, missed | 6.26 %, missed | 5.50 %, missed | model and extracted |
-| track residual, worst position, project row | at most 5 % | 21.2 %, missed | 30.0 %, missed | 20.8 %, missed | extracted |
+| V_CM switch on after both plates open, project row | at least 1 ps | 158 ps | 320 ps | 97 ps | extracted |
+| model Q at n = 8 against the transistors, project row | at most 3 % | 5.13 %, missed | 7.08 %, missed | 5.98 %, missed | model and extracted |
+| track residual, worst position, project row | at most 5 % | 9.8 %, missed | 20.4 %, missed | 11.2 %, missed | extracted |
 
 Every row of the specification is met at every corner and in the mismatch run. The stretch rows
-gate nothing and miss: HD3 misses -55 dBc at every corner, and the noise misses 35 nV/rtHz except
-at -40 C (34.9 nV/rtHz). Two project rows are missed and stand in `signoff/pending`. The track
-residual is left by A1's recovery from the charge that its two sampling cells draw in the one
-track cycle (datasheet, section 4.5). The model's Q is 4.9 to 6.3 % above the transistors',
-because it takes the previous sample of A1's cells (13 to 22 %) more strongly than the circuit
-shows (datasheet, section 7). The drawn cell passes `signoff/dtgm.toml` (DRC clean, LVS matched,
-its charge row), and the four planted faults (`tests/faults/`) were caught.
+gate nothing and miss: HD3 misses -55 dBc at every corner, and the noise misses 35 nV/rtHz at every
+corner and temperature (36.2 nV/rtHz at best). Two project rows are missed and stand in
+`signoff/pending`. The track residual is left by A1 still moving at the sample after the charge
+that its two sampling cells draw in the one track cycle. The op-amp's output stage was made
+stiffer, which took A1's position from 21.2 to 9.8 % at typ, and the slow part that is left is
+held on the Miller capacitors (datasheet, section 4.5). The model's Q is 5.1 to 7.1 % above the
+transistors' (datasheet, section 7). The drawn cell passes `signoff/dtgm.toml` (DRC clean, LVS
+matched, its charge row), and the four planted faults (`tests/faults/`) were caught.
+
+Against run C of the stage before (commit 6a31fee), the stiffer output stage moved tracking at
+typ from 2.31 to 1.06 %, at slow_cold from 2.22 to 4.68 % and at fast_hot from 4.55 to 2.29 %,
+because n = 15 now reads 2 to 3 % lower against n = 4 and 8 with a window table that still comes
+from the block figures before the change (datasheet, sections 4.4 and 10). It raised the power
+from 5.59 to 5.90 mW and moved the worst phase margin to -40 C.
 
 ## 2. Use
 
@@ -145,17 +152,88 @@ The project is laid out as listed below.
 
 ## 4. CI time
 
-`.ci/run` on a clean clone of commit 6a31fee (run C) took 4135 s on 8 cores, against the
-30 minutes aimed at. Every test and every sign-off verdict of that run came out as in section 1,
-but the script then stopped on its own CPU-time line, a `read` that met the end of its input under
-`set -e`. With that line fixed, `.ci/run` on a clean clone of commit d0ac3a1 (run D, the same
-circuits and figures) passed in 4234 s with 360.9 CPU-minutes, against the 180 aimed at. The
-transient benches dominate. In run C the specification's rows of `signoff/clatune.toml` took
-2623 s and its three planted faults, run after them, 1242 s, most of it the C2 fault's tuning run.
-The eight tuning runs (three corners and five mismatch samples, 7.7 us of simulation each) took
-about 19 CPU-minutes each when all eight ran at once, against 5.5 at stage 3, because the stage 4
-driver adds 18 transistors to each of the four clkdrv and its delay line and sense stages add
-switching events to every filter run. The step benches now run at a relative tolerance of 2e-3
-and every transient at looser abstol, vntol and trtol, which cut a run by about a third, and the
-q15 row reads the tuning bench's own n = 15 step. The project's rows of `signoff/review.toml` took
-421 s and the drawn cell about 4 minutes. A machine with 2 cores was not tried.
+`.ci/run` on a clean clone of commit 33e2d69 (run E) passed in 4216 s with 325.8
+CPU-minutes on 8 cores, against the aim of 35 minutes and 150 CPU-minutes, which it misses. The
+transistor-level filter runs dominate: the eight tuning runs took 176 minutes and the C2 fault's
+tuning run 20 more, and the range and hd3 runs 67. The fault's run starts only after every row,
+so it adds about 20 minutes to the wall time. On a machine with 2 cores the same CPU time would
+take about 165 minutes, past CI's 120, so such a machine cannot land this design. The budget
+stands open in `signoff/pending`.
+
+### 4.1 Profile of a filter run
+
+The n = 8 step of the tuning bench at typical (2.22 us, 44 frames) was profiled with
+`.options acct`, one run at a time beside at most eight others on the 8 cores. The results are
+listed below. Device evaluation takes 85 % of the analysis time and the matrix factor 8 %, so the
+cost is the number of transistors times the Newton iterations. Each step bench saves five vectors.
+
+| run | transistors | accepted / rejected time points a frame | iterations a frame | CPU | fc, Q |
+|-----|-------------|------------------------------------------|--------------------|-----|-------|
+| stage 4 driver, kept (main at 5936056) | 396 | 318 / 88 | 1352 | 324 s | 796.15 kHz, 0.6964 |
+| the same without the 0.5 ns step cap | 396 | 290 / 91 | 1333 | 334 s | 796.35 kHz, 0.6961 |
+| the same with the stage 3 driver (no trkg phase) | 316 | 254 / 56 | 1008 | 197 s | 796.94 kHz, 0.6916 |
+| stage 3 as it was (10d963d, relative tolerance 1e-3) | 316 | | | 266 s | 797.41 kHz, 0.6918 |
+| steering gated by trkb in place of the delay line, not kept | 364 | 301 / 81 | 1246 | 305 to 352 s | 796.77 kHz, 0.6975 |
+
+The generator makes 12 output edges a frame. Each trk edge then switches seven stages one after
+another in each of the four drivers, and each window edge three, so the time points cluster in
+the nanosecond after each edge. d_cosim reported "XSPICE time is behind vtime" 38 times in the
+stage 4 step and 25 times with the gated steering, 79 to 86 times in a whole tuning run, each where
+the analog time fell back behind the generator after a rejected step. A whole tuning run (7.66 us)
+took 18.2 CPU-minutes at typical with four other runs beside it.
+
+Stage 3's own n = 8 step costs 266 s on this machine, so the rise to stage 4 was about a fifth,
+not the threefold that the earlier runs suggested. A driver without the delay line took 8 % of
+the iterations, but it opened the n = 15 windows late and moved the tracking at slow_cold to
+5.35 %, so it was not kept (section 1.10 of the design failures). The rest of the cost is the
+filter itself, about 2.2 CPU-minutes per simulated microsecond, and the specification's runs
+simulate about 114 us of the whole filter (three corners of tuning, range, hd3 and the model's
+step, five mismatch samples, the power run and the C2 fault's tuning run).
+
+Simulator settings were compared on the same steps against the bench's own settings. None that
+saves time keeps every fit within 0.1 %, so none is taken. The figures are listed below.
+
+| setting | iterations | fit against the bench's settings |
+|---------|------------|----------------------------------|
+| `method=gear` | +24 % (stage 3 driver) | not read |
+| `trtol=20` | unchanged | unchanged |
+| `chgtol=2e-14` | -13 % at n = 8, -15 % at n = 4 | fc within 0.04 % at n = 4 and 8, but 0.11 % low at n = 15 (high range) |
+| `chgtol=5e-14` | -26 % at n = 8, -29 % in the range bench, -31 % in hd3 | Q at n = 15 0.3 % high, range error 0.16 point, HD3 0.14 dB |
+| `chgtol=5e-14 reltol=3e-3` | -32 % at n = 8 | Q at n = 8 0.09 % high, not read at n = 15 |
+
+A 0.6 us step took 72 to 77 s of CPU time alone, 55 to 63 s with six others beside it and 74 to
+82 s with eight to ten others, so the load on the 8 cores raises a run's CPU time by a tenth at
+most. Stage 4's CI ran its
+three configurations at once with every core each, up to 24 runs. `make signoff` now gives the
+filter's configuration every core but one and runs the others one after another on that core.
+
+### 4.2 Minutes by bench
+
+The minutes of each run of run E, printed by `make signoff` (`tools/run_times.py`, the wall time
+of each run on its own core), are listed below by bench. They are the budget that the present
+design needs.
+
+| configuration | part | bench | runs | minutes |
+|---------------|------|-------|------|---------|
+| clatune | rows | tuning | 8 | 175.8 |
+| clatune | rows | range | 3 | 35.7 |
+| clatune | rows | hd3 | 3 | 31.1 |
+| clatune | rows | model (two simulations at once) | 3 | 22.0 |
+| clatune | fault | cint2_digits (tuning at typ) | 1 | 20.1 |
+| review | rows | cell | 3 | 11.3 |
+| clatune | rows | power | 1 | 11.1 |
+| dtgm | rows | dtgm | 3 | 8.3 |
+| clatune | rows | flow | 1 | 4.7 |
+| clatune | fault | miller_cap (opamp) | 9 | 3.6 |
+| clatune | rows | opamp | 9 | 3.6 |
+| clatune | rows | noise | 9 | 3.0 |
+| clatune | rows | clkdrv | 3 | 1.4 |
+| clatune | rows | gen | 1 | 0.9 |
+| clatune | fault | window_off_by_one (gen) | 1 | 0.7 |
+| all runs | | | 58 | 333.2 |
+
+The minutes are each run's wall time. They add to a little more than the CPU time that `.ci/run`
+prints, because the model bench runs two of its decks at once beside the other runs, which put up
+to ten simulations on the 8 cores at times, and they leave out pytest (about 4 minutes), the
+builds, DRC and LVS. Run E's own log printed this table without the command benches (model,
+flow, gen), which `tools/run_times.py` has counted since.
