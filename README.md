@@ -87,8 +87,8 @@ from 5.59 to 5.90 mW and moved the worst phase margin to -40 C.
 
 ## 2. Use
 
-The main job simulates the step at n = 8 at the typical corner, a few minutes, and plots it in
-`build/step8_typ.png`:
+The main job simulates the step at n = 8 at the typical corner and plots it in
+`build/step8_typ.png`. It took 5 minutes 38 s after run E (commit 3228693):
 
     make sim
 
