@@ -61,10 +61,10 @@ VK2N   k2n   vout 0
 * --------------------------------------------------------------------------
 * Driver
 * --------------------------------------------------------------------------
-* The driver samples its stiff -150 mV once, up to 3 ns, and holds it, so
-* its phases are ideal sources. Its held gate voltage over that input is the
-* cells' hold gain, so no reference cell is needed. One 8-cycle window from
-* 5 ns steps A1 by about -48 mV.
+* The driver's phases are bench sources, because it samples its stiff
+* -150 mV only once, up to 3 ns, and then holds it. Its held gate voltage
+* over that input is the cells' hold gain, so no reference cell is needed.
+* One 8-cycle window from 5 ns steps A1 by about -48 mV.
 VDP    dp    vcmd  -0.075
 VDN    dn    vcmd   0.075
 VTGD   trkgd 0  PWL(0 {vdd} 3n {vdd} 3.1n 0)

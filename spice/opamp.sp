@@ -60,8 +60,8 @@ XRBN   gn     ib     vss    rppd w=0.5u l=96u                                   
 * leave, which shortens A1's recovery from their kick.
 XRZP   fp     zp     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near 30 MHz
 XRZN   fn     zn     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near 30 MHz
-XCCP   zp     outp   cap_cmim w=81.65u l=81.65u                                                                        ; 10 pF, integrator loop lag 2.5 ns
-XCCN   zn     outn   cap_cmim w=81.65u l=81.65u                                                                        ; 10 pF, integrator loop lag 2.5 ns
+XCCP   zp     outp   cap_cmim w=81.65u l=81.65u                                                                        ; 10 pF, integrator loop lag 3.6 ns
+XCCN   zn     outn   cap_cmim w=81.65u l=81.65u                                                                        ; 10 pF, integrator loop lag 3.6 ns
 
 * estimated wire loads
 CWFP   fp     vss    15f
