@@ -1,6 +1,6 @@
 opamp stability bench
 * ==========================================================================
-* opamp.sp  Integrator loop gains and op-amp DC gain
+* opamp.sp  Integrator loop gains in each load state, op-amp DC gain
 * ==========================================================================
 .include spice/dtgm.sp
 .include spice/bias.sp
@@ -26,6 +26,16 @@ IB3    ib3    0      10u
 VCM1   cm1    0      0
 VCM2   cm2    0      {vdd}
 
+* Cell phases, set for each load state by the control section. Every cell
+* tracks in the same cycle, and every window ends before it. The gate
+* plates stay on vb in every state, because a held gate plate has no DC
+* path and neither loop sees it.
+VTRKG  ptrkg  0      {vdd}
+VTRK   ptrk   0      {vdd}
+VTRKB  ptrkb  0      0
+VON    pon    0      0
+VONB   ponb   0      {vdd}
+
 * ==========================================================================
 * Integrator 1 with C1
 * ==========================================================================
@@ -44,13 +54,20 @@ XN1    vgp1 vgn1 bp1 bn1 vcm 0 integ_net cint={cint1}
 RDP1   vgp1   bn1    200k
 RDN1   vgn1   bp1    200k
 
-* loads: three cell outputs steered onto each virtual ground, and two cells
-* tracking each output
-XL1A   vcm vcm vgp1 vgn1 vcm vb vddc vddc 0 vddc 0 ibl1 vddc 0 dtgm
-XL1B   vcm vcm vgp1 vgn1 vcm vb vddc vddc 0 vddc 0 ibl2 vddc 0 dtgm
-XL1C   vcm vcm vgp1 vgn1 vcm vb vddc vddc 0 vddc 0 ibl3 vddc 0 dtgm
-XS1A   bp1 bn1 vcm vcm   vcm vb vddc vddc 0 0 vddc ibl4 vddc 0 dtgm
-XS1B   bp1 bn1 vcm vcm   vcm vb vddc vddc 0 0 vddc ibl5 vddc 0 dtgm
+* input, damping and feedback cells on the virtual ground
+XL1A   vcm vcm vgp1 vgn1 vcm vb ptrkg ptrk ptrkb pon ponb ibl1 vddc 0 dtgm
+XL1B   vcm vcm vgp1 vgn1 vcm vb ptrkg ptrk ptrkb pon ponb ibl2 vddc 0 dtgm
+XL1C   vcm vcm vgp1 vgn1 vcm vb ptrkg ptrk ptrkb pon ponb ibl3 vddc 0 dtgm
+
+* damping and coupling cells sampling the output
+XS1A   bp1 bn1 vcm vcm   vcm vb ptrkg ptrk ptrkb 0 vddc ibl4 vddc 0 dtgm
+XS1B   bp1 bn1 vcm vcm   vcm vb ptrkg ptrk ptrkb 0 vddc ibl5 vddc 0 dtgm
+
+* wire loads of the filter
+CWG1P  vgp1   0      60f
+CWG1N  vgn1   0      60f
+CWV1P  bp1    0      80f
+CWV1N  bn1    0      80f
 
 * ==========================================================================
 * Integrator 2 with C2, broken the same way
@@ -67,12 +84,19 @@ XN2    vgp2 vgn2 bp2 bn2 vcm 0 integ_net cint={cint2}
 RDP2   vgp2   bn2    200k
 RDN2   vgn2   bp2    200k
 
-* loads: one cell steered onto each virtual ground, one cell tracking each
-* output and the next stage
-XL2A   vcm vcm vgp2 vgn2 vcm vb vddc vddc 0 vddc 0 ibl6 vddc 0 dtgm
-XS2A   bp2 bn2 vcm vcm   vcm vb vddc vddc 0 0 vddc ibl7 vddc 0 dtgm
+* coupling cell on the virtual ground
+XL2A   vcm vcm vgp2 vgn2 vcm vb ptrkg ptrk ptrkb pon ponb ibl6 vddc 0 dtgm
+
+* feedback cell and the next stage on the output
+XS2A   bp2 bn2 vcm vcm   vcm vb ptrkg ptrk ptrkb 0 vddc ibl7 vddc 0 dtgm
 CLP2   bp2    0      2p
 CLN2   bn2    0      2p
+
+* wire loads of the filter
+CWG2P  vgp2   0      30f
+CWG2N  vgn2   0      30f
+CWV2P  bp2    0      80f
+CWV2N  bn2    0      80f
 
 * ==========================================================================
 * Op-amp alone for the DC gain
@@ -93,127 +117,184 @@ EIN3   in3    vcm    vol='-0.5*v(ac3)+0.5*v(sv3)'
 
 .control
 set num_threads=1
-op
-let iop_ma = -i(VDD1)*1e3
+let high = @VDDC[dc]
 
 * op-amp DC gain
+op
+let iop_ma = -i(VDD1)*1e3
+set iop_ma = "$&iop_ma"
 ac dec 10 1 100
 let a3 = db(v(op3)-v(on3))
 meas ac a0_db find a3 at=10
+set a0_db = "$&a0_db"
 
-* differential loop: voltage injection, then current injection
-alter @VXP1[acmag]=0.5
-alter @VXN1[acmag]=0.5
-alter @VXN1[acphase]=180
-alter @VXP2[acmag]=0.5
-alter @VXN2[acmag]=0.5
-alter @VXN2[acphase]=180
-ac dec 40 1k 1g
-let tv1 = -(v(ap1)-v(an1))/(v(bp1)-v(bn1))
-let tv2 = -(v(ap2)-v(an2))/(v(bp2)-v(bn2))
+* --------------------------------------------------------------------------
+* Load states of the frame
+* --------------------------------------------------------------------------
+* 0  track cycle: every cell tracks, every window is off
+* 1  window: the virtual-ground cells steer, every cell holds
+* 2  dump: every cell holds, every window is off
+* Each state takes four sweeps, and each loop gain combines two of them.
+* Plot names change with every sweep, so the first sweep's plot is reached
+* through a variable and a suffix.
+set tv1_of = ".tv1"
+set tv2_of = ".tv2"
+foreach state 0 1 2
+  alter @VTRK[dc]  = high*($state eq 0)
+  alter @VTRKB[dc] = high*($state ne 0)
+  alter @VON[dc]   = high*($state eq 1)
+  alter @VONB[dc]  = high*($state ne 1)
 
-alter @VXP1[acmag]=0
-alter @VXN1[acmag]=0
-alter @VXP2[acmag]=0
-alter @VXN2[acmag]=0
-alter @IXP1[acmag]=0.5
-alter @IXN1[acmag]=0.5
-alter @IXN1[acphase]=180
-alter @IXP2[acmag]=0.5
-alter @IXN2[acmag]=0.5
-alter @IXN2[acphase]=180
-ac dec 40 1k 1g
-let ia1 = i(VXP1)-i(VXN1)
-let ia2 = i(VXP2)-i(VXN2)
-let ti1 = ia1/(1-ia1)
-let ti2 = ia2/(1-ia2)
-let tv1 = ac2.tv1
-let tv2 = ac2.tv2
+  * differential loop: voltage injection, then current injection
+  alter @VXP1[acmag]=0.5
+  alter @VXN1[acmag]=0.5
+  alter @VXN1[acphase]=180
+  alter @VXP2[acmag]=0.5
+  alter @VXN2[acmag]=0.5
+  alter @VXN2[acphase]=180
+  ac dec 40 1k 1g
+  let tv1 = -(v(ap1)-v(an1))/(v(bp1)-v(bn1))
+  let tv2 = -(v(ap2)-v(an2))/(v(bp2)-v(bn2))
+  set vplot = $curplot
 
-* Middlebrook's combination of the two injections
-let t1 = (tv1*ti1-1)/(tv1+ti1+2)
-let t2 = (tv2*ti2-1)/(tv2+ti2+2)
-let t1db = db(t1)
-let t2db = db(t2)
-let t1ph = 180+cph(t1)*180/pi
-let t2ph = 180+cph(t2)*180/pi
-meas ac fu1 when t1db=0 fall=1
-meas ac fu2 when t2db=0 fall=1
-meas ac pm1 find t1ph at=$&fu1
-meas ac pm2 find t2ph at=$&fu2
+  alter @VXP1[acmag]=0
+  alter @VXN1[acmag]=0
+  alter @VXP2[acmag]=0
+  alter @VXN2[acmag]=0
+  alter @IXP1[acmag]=0.5
+  alter @IXN1[acmag]=0.5
+  alter @IXN1[acphase]=180
+  alter @IXP2[acmag]=0.5
+  alter @IXN2[acmag]=0.5
+  alter @IXN2[acphase]=180
+  ac dec 40 1k 1g
+  let ia1 = i(VXP1)-i(VXN1)
+  let ia2 = i(VXP2)-i(VXN2)
+  let ti1 = ia1/(1-ia1)
+  let ti2 = ia2/(1-ia2)
+  let tv1 = $vplot$tv1_of
+  let tv2 = $vplot$tv2_of
 
-* Closed integrator loop T/(1+T): its group delay at 1 MHz is the lag
-* with which each integrator output follows its charge.
-let cl1 = t1/(1+t1)
-let cl2 = t2/(1+t2)
-let gd1 = -deriv(cph(cl1))/(2*pi)
-let gd2 = -deriv(cph(cl2))/(2*pi)
-meas ac gdelay1 find gd1 at=1e6
-meas ac gdelay2 find gd2 at=1e6
+  * Middlebrook's combination of the two injections
+  let t1 = (tv1*ti1-1)/(tv1+ti1+2)
+  let t2 = (tv2*ti2-1)/(tv2+ti2+2)
+  let t1db = db(t1)
+  let t2db = db(t2)
+  let t1ph = 180+cph(t1)*180/pi
+  let t2ph = 180+cph(t2)*180/pi
+  meas ac fu1 when t1db=0 fall=1
+  meas ac fu2 when t2db=0 fall=1
+  meas ac pm1 find t1ph at=$&fu1
+  meas ac pm2 find t2ph at=$&fu2
 
-* common-mode loop, same two injections with equal signs
-alter @IXP1[acmag]=0
-alter @IXN1[acmag]=0
-alter @IXP2[acmag]=0
-alter @IXN2[acmag]=0
-alter @VXP1[acmag]=0.5
-alter @VXN1[acmag]=0.5
-alter @VXN1[acphase]=0
-alter @VXP2[acmag]=0.5
-alter @VXN2[acmag]=0.5
-alter @VXN2[acphase]=0
-ac dec 40 1k 1g
-let tv1 = -(v(ap1)+v(an1))/(v(bp1)+v(bn1))
-let tv2 = -(v(ap2)+v(an2))/(v(bp2)+v(bn2))
+  * Closed integrator loop T/(1+T): its group delay at 1 MHz is the lag
+  * with which each integrator output follows its charge.
+  let cl1 = t1/(1+t1)
+  let cl2 = t2/(1+t2)
+  let gd1 = -deriv(cph(cl1))/(2*pi)
+  let gd2 = -deriv(cph(cl2))/(2*pi)
+  meas ac gdelay1 find gd1 at=1e6
+  meas ac gdelay2 find gd2 at=1e6
+  set pm1_$state = "$&pm1"
+  set pm2_$state = "$&pm2"
+  set fu1_$state = "$&fu1"
+  set fu2_$state = "$&fu2"
+  set gd1_$state = "$&gdelay1"
+  set gd2_$state = "$&gdelay2"
 
-alter @VXP1[acmag]=0
-alter @VXN1[acmag]=0
-alter @VXP2[acmag]=0
-alter @VXN2[acmag]=0
-alter @IXP1[acmag]=0.5
-alter @IXN1[acmag]=0.5
-alter @IXN1[acphase]=0
-alter @IXP2[acmag]=0.5
-alter @IXN2[acmag]=0.5
-alter @IXN2[acphase]=0
-ac dec 40 1k 1g
-let ia1 = i(VXP1)+i(VXN1)
-let ia2 = i(VXP2)+i(VXN2)
-let ti1 = ia1/(1-ia1)
-let ti2 = ia2/(1-ia2)
-let tv1 = ac4.tv1
-let tv2 = ac4.tv2
-let t1 = (tv1*ti1-1)/(tv1+ti1+2)
-let t2 = (tv2*ti2-1)/(tv2+ti2+2)
-let t1db = db(t1)
-let t2db = db(t2)
-let t1ph = 180+cph(t1)*180/pi
-let t2ph = 180+cph(t2)*180/pi
-meas ac cmfu1 when t1db=0 fall=1
-meas ac cmfu2 when t2db=0 fall=1
-meas ac cmpm1 find t1ph at=$&cmfu1
-meas ac cmpm2 find t2ph at=$&cmfu2
+  * common-mode loop, same two injections with equal signs
+  alter @IXP1[acmag]=0
+  alter @IXN1[acmag]=0
+  alter @IXP2[acmag]=0
+  alter @IXN2[acmag]=0
+  alter @VXP1[acmag]=0.5
+  alter @VXN1[acmag]=0.5
+  alter @VXN1[acphase]=0
+  alter @VXP2[acmag]=0.5
+  alter @VXN2[acmag]=0.5
+  alter @VXN2[acphase]=0
+  ac dec 40 1k 1g
+  let tv1 = -(v(ap1)+v(an1))/(v(bp1)+v(bn1))
+  let tv2 = -(v(ap2)+v(an2))/(v(bp2)+v(bn2))
+  set vplot = $curplot
 
-* figures
-let pm_deg = min(ac3.pm1, ac3.pm2)
-let cm_pm_deg = min(cmpm1, cmpm2)
-let lag_ns = 1e9/(2*pi*min(ac3.fu1, ac3.fu2))
-let lag1_ns = 1e9*ac3.gdelay1
-let lag2_ns = 1e9*ac3.gdelay2
-let fu1_mhz = ac3.fu1/1e6
-let fu2_mhz = ac3.fu2/1e6
-let cm_fu1_mhz = cmfu1/1e6
-let cm_fu2_mhz = cmfu2/1e6
-let a0_db = ac1.a0_db
-let iop_ma = op1.iop_ma
+  alter @VXP1[acmag]=0
+  alter @VXN1[acmag]=0
+  alter @VXP2[acmag]=0
+  alter @VXN2[acmag]=0
+  alter @IXP1[acmag]=0.5
+  alter @IXN1[acmag]=0.5
+  alter @IXN1[acphase]=0
+  alter @IXP2[acmag]=0.5
+  alter @IXN2[acmag]=0.5
+  alter @IXN2[acphase]=0
+  ac dec 40 1k 1g
+  let ia1 = i(VXP1)+i(VXN1)
+  let ia2 = i(VXP2)+i(VXN2)
+  let ti1 = ia1/(1-ia1)
+  let ti2 = ia2/(1-ia2)
+  let tv1 = $vplot$tv1_of
+  let tv2 = $vplot$tv2_of
+  let t1 = (tv1*ti1-1)/(tv1+ti1+2)
+  let t2 = (tv2*ti2-1)/(tv2+ti2+2)
+  let t1db = db(t1)
+  let t2db = db(t2)
+  let t1ph = 180+cph(t1)*180/pi
+  let t2ph = 180+cph(t2)*180/pi
+  meas ac cmfu1 when t1db=0 fall=1
+  meas ac cmfu2 when t2db=0 fall=1
+  meas ac cmpm1 find t1ph at=$&cmfu1
+  meas ac cmpm2 find t2ph at=$&cmfu2
+  set cmpm1_$state = "$&cmpm1"
+  set cmpm2_$state = "$&cmpm2"
+  set cmfu1_$state = "$&cmfu1"
+  set cmfu2_$state = "$&cmfu2"
+  alter @IXP1[acmag]=0
+  alter @IXN1[acmag]=0
+  alter @IXP2[acmag]=0
+  alter @IXN2[acmag]=0
+end
+
+* --------------------------------------------------------------------------
+* Figures
+* --------------------------------------------------------------------------
+* Each margin is the worst of both integrators in the three states. The lag
+* and crossover that the model takes are those of the window state, in which
+* the integrators take their charge.
+let pm_track_deg = min($pm1_0, $pm2_0)
+let pm_window_deg = min($pm1_1, $pm2_1)
+let pm_dump_deg = min($pm1_2, $pm2_2)
+let pm_deg = min(min(pm_track_deg, pm_window_deg), pm_dump_deg)
+let cm_pm_track_deg = min($cmpm1_0, $cmpm2_0)
+let cm_pm_window_deg = min($cmpm1_1, $cmpm2_1)
+let cm_pm_dump_deg = min($cmpm1_2, $cmpm2_2)
+let cm_pm_deg = min(min(cm_pm_track_deg, cm_pm_window_deg), cm_pm_dump_deg)
+let lag1_ns = 1e9*$gd1_1
+let lag2_ns = 1e9*$gd2_1
+let fu1_mhz = $fu1_1/1e6
+let fu2_mhz = $fu2_1/1e6
+let fu_max_mhz = max(max(max($fu1_0, $fu2_0), max($fu1_1, $fu2_1)), max($fu1_2, $fu2_2))/1e6
+let cm_fu1_mhz = $cmfu1_1/1e6
+let cm_fu2_mhz = $cmfu2_1/1e6
+let a0_db = $a0_db
+let iop_ma = $iop_ma
+echo "state pm1 pm2 cmpm1 cmpm2 fu1 fu2: track  $pm1_0 $pm2_0 $cmpm1_0 $cmpm2_0 $fu1_0 $fu2_0"
+echo "state pm1 pm2 cmpm1 cmpm2 fu1 fu2: window $pm1_1 $pm2_1 $cmpm1_1 $cmpm2_1 $fu1_1 $fu2_1"
+echo "state pm1 pm2 cmpm1 cmpm2 fu1 fu2: dump   $pm1_2 $pm2_2 $cmpm1_2 $cmpm2_2 $fu1_2 $fu2_2"
 print pm_deg
+print pm_track_deg
+print pm_window_deg
+print pm_dump_deg
 print cm_pm_deg
-print lag_ns
+print cm_pm_track_deg
+print cm_pm_window_deg
+print cm_pm_dump_deg
 print lag1_ns
 print lag2_ns
 print a0_db
 print fu1_mhz
 print fu2_mhz
+print fu_max_mhz
 print cm_fu1_mhz
 print cm_fu2_mhz
 print iop_ma

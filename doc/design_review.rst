@@ -12,7 +12,8 @@ changed to a common sample with a coupling-window table, findings 14 to 18 come 
 that revision, and finding 19 from a trial of it on the first cut's circuit. Findings 20 to 25
 come from a review of the plan for the sampling edge, the block figures and the modes, and
 findings 26 to 31 from the waveforms and the CI run of the sampling-edge work and a review of the
-plan for settling and the CI budget. Severity is high
+plan for settling and the CI budget. Finding 32 comes from the op-amps' loops probed in the
+filter in each load state. Severity is high
 where a binding row fails as first planned and medium where it fails at one corner or takes most
 of a margin. The findings, their fixes and the test or run that covers each are listed in the
 table below.
@@ -275,3 +276,9 @@ table below.
        budget of 150 CPU-minutes is not met.
      - the CPU and wall time printed by ``.ci/run`` and the minutes of every run printed by
        ``make signoff``.
+   * - 32
+     - With the cells holding, the loops cross near 210 MHz and the phase margin falls to 28
+       degrees at slow_cold, -40 C.
+     - high
+     - Not built yet.
+     - opamp_pm and opamp_pm_supply rows, three load states.
