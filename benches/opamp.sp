@@ -13,14 +13,15 @@ opamp stability bench
 VDD1   vdd1   0      {vdd}
 VDD2   vdd2   0      {vdd}
 VDD3   vdd3   0      {vdd}
-VCM    vcm    0      0.3
 VDDC   vddc   0      {vdd}
-IBIAS  vddc   ibias  20u
-XBIAS  ibias ibl1 ibl2 ibl3 ibl4 ibl5 ibl6 vcmb vb vddc 0 bias
-IBL7   ibl7   0      10u
-IB1    ib1    0      10u
-IB2    ib2    0      10u
-IB3    ib3    0      10u
+
+* Every bias current and V_CM come from bias blocks as in the filter. The
+* mirror outputs carry more current at the high supply, which raises the
+* crossover with it.
+IBIAS1 vddc   ibias1 20u
+IBIAS2 vddc   ibias2 20u
+XBIAS1 ibias1 ibl1 ibl2 ibl3 ibl4 ib1 ib2 vcm vb vddc 0 bias
+XBIAS2 ibias2 ibl5 ibl6 ibl7 ibl8 ib3 ib4 vcm2 vb2 vddc 0 bias
 
 * CMFB held in its connected phase
 VCM1   cm1    0      0

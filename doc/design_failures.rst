@@ -8,8 +8,8 @@ clatune design failures
 Each failure met while the filter was built is kept below with its cause and its fix, block by
 block. Sections 1.1 to 1.6 come from the first cut, section 1.7 from the move to the common-sample
 timing and the corners, section 1.8 from the model and the generator's flow, section 1.9 from
-the sampling edge and the block figures, and section 1.10 from the CI budget and A1's recovery
-from the kick.
+the sampling edge and the block figures, section 1.10 from the CI budget and A1's recovery
+from the kick, and section 1.11 from the op-amps' loops in each load state of the frame.
 
 1.1 Transconductor cell (dtgm)
 ------------------------------
@@ -323,3 +323,96 @@ capacitors taken to the cascode sources stay unstable without a new sizing of th
 **Output NMOS wider than 120 um.** At 144 and 192 um the first-stage output fell below the load
 NMOS's saturation voltage (0.225 against 0.255 V) and A0 at fast_hot, 105 C fell to 57 and 54 dB.
 
+1.11 Op-amp loops in each load state
+------------------------------------
+
+**Phase margin of 21 to 48 deg with the cells holding.** The opamp bench loaded each output with
+tracking cells and each virtual ground with steering cells at once, which the filter never does,
+because every window ends before the common track cycle. The 0.68 kOhm nulling resistors put the
+zero near 30 MHz, under the output pole that two tracking cells leave. Once the cells hold, that
+pole moves up, and above the zero the loop gain stays near gm1 R_Z gm_out / C_L, so it crossed
+0 dB at 150 to 230 MHz, where the higher poles had used up the phase. A scratch copy of the filter
+with static phases in place of the drivers and both loops broken at the op-amps' outputs read
+48.0 deg at typ, 27 C and 1.32 V, 26.3 deg at slow_cold, -40 C and 1.32 V, and 21.2 deg with fast
+transistors, slow passives, -40 C and 1.32 V, each on A1 with every cell holding and dumping. The
+common-mode loops held (79.7 deg or more). The bench now steps its cells through the track,
+window and dump states, at both supply ends.
+
+**Stability bench optimistic at the high supply.** The first bench with the three states fed the
+op-amps from ideal 10 uA sinks and read 66.8 deg with R_Z at 0.45 kOhm and fast transistors, slow
+passives, -40 C and 1.32 V, where the filter probe read 58.4 deg. The mirror outputs of the bias
+block carry more current at the high supply, which raises gm and the crossover. The bench now
+takes every bias current and V_CM from bias blocks as the filter does, and read 58.8 deg there.
+
+The attempts are listed below, each as the bench's worst over both loops, the three states, the
+three corners and temperatures and both supply ends (the crossed corners of
+``signoff/crossed/crossed.toml`` in brackets, where they were run), with A1's residual in the cell
+bench at typ and slow_cold. Each is a ``signoff sim`` of the opamp and cell benches on a scratch
+copy, with the extracted cell. The first six come from the bench with ideal bias sinks, which reads
+up to 8 deg high at 1.32 V. Every attempt but one keeps 10 pF Miller capacitors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - change, bench with ideal bias sinks
+     - phase margin
+     - common mode
+     - A1's residual
+   * - none, R_Z 0.68 kOhm
+     - 28.1 (25.9) deg
+     - 73.2 deg
+     - 9.8, 20.4 %
+   * - R_Z 0.55 kOhm
+     - 47.0 (44.1) deg
+     - 70.1 deg
+     - 12.5, 22.3 %
+   * - R_Z 0.49 kOhm
+     - 61.5 (58.1) deg
+     - 68.5 deg
+     - 14.1, 23.5 %
+   * - 8 or 12 pF across the outputs, R_Z 0.68 kOhm
+     - 56.6, 61.9 deg
+     - 74.1 deg
+     - 18.1 and 18.3 % at typ
+   * - Miller capacitors 8 pF, R_Z 0.49 or 0.42 kOhm
+     - 59.9, 63.8 deg
+     - 63.0, 61.1 deg
+     - 13.8, 23.4 % and 15.5, 24.7 %
+   * - R_Z switched by the cells' trkb, 0.42 kOhm and 0.19 kOhm in series, the second shorted in
+       hold by a 20 um NMOS
+     - 63.9 (62.1) deg
+     - 71.2 deg
+     - 11.3, 21.6 %
+
+The last three attempts come from the bench with bias blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - change, bench with bias blocks
+     - phase margin
+     - common mode
+     - A1's residual
+   * - R_Z 0.45 kOhm
+     - 67.3 (58.8) deg
+     - 68.0 deg
+     - 15.0, 24.2 %
+   * - R_Z 0.42 kOhm, kept
+     - 72.2 (68.3) deg
+     - 67.1 deg
+     - 15.9, 24.8 %
+   * - R_Z 0.39 kOhm
+     - 70.0 (68.8) deg
+     - 66.2 deg
+     - not run
+
+The kept resistor of 0.42 kOhm puts the zero near 50 MHz, about the crossover with every cell
+holding, so no state reaches the higher poles, and below it the track state at 105 C takes the
+phase. It slows A1's recovery from the kick, and A1's residual rose by about 6 points at typ.
+Capacitance across the outputs cut the load's swing but slowed the recovery more. The switched
+resistor kept most of the recovery, but it needs a switch in each compensation branch on the trkb
+of a cell driver, whose fall sets the start of the track, so it loads that node and adds
+transistors to every filter run, and its hold value rides on the switch's resistance at 1.08 V. It
+was not kept.

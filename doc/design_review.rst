@@ -277,8 +277,8 @@ table below.
      - the CPU and wall time printed by ``.ci/run`` and the minutes of every run printed by
        ``make signoff``.
    * - 32
-     - With the cells holding, the loops cross near 210 MHz and the phase margin falls to 28
-       degrees at slow_cold, -40 C.
+     - With the cells holding, the loops crossed near 210 MHz and the phase margin fell to 21
+       degrees at -40 C.
      - high
-     - Not built yet.
+     - Nulling resistors from 0.68 to 0.42 kOhm, zero near the light-load crossover.
      - opamp_pm and opamp_pm_supply rows, three load states.

@@ -56,10 +56,12 @@ XRBP   gp     ib     vss    rppd w=0.5u l=96u                                   
 XRBN   gn     ib     vss    rppd w=0.5u l=96u                                                                          ; 50 kOhm
 
 * Miller compensation
-* The zero sits under the output pole that two tracking cells (16 pF a side)
-* leave, which shortens A1's recovery from their kick.
-XRZP   fp     zp     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near 30 MHz
-XRZN   fn     zn     vss    rppd w=2u l=5u                                                                             ; 0.68 kOhm, zero near 30 MHz
+* The zero sits near the crossover of the lightest load, every cell holding.
+* A lower zero speeds the recovery from the hold capacitors' kick, but once
+* the cells hold it lifts the crossover toward 200 MHz and the margin below
+* 30 degrees at -40 C.
+XRZP   fp     zp     vss    rppd w=2u l=3u                                                                             ; 0.42 kOhm, zero near 50 MHz
+XRZN   fn     zn     vss    rppd w=2u l=3u                                                                             ; 0.42 kOhm, zero near 50 MHz
 XCCP   zp     outp   cap_cmim w=81.65u l=81.65u                                                                        ; 10 pF, integrator loop lag 3.6 ns
 XCCN   zn     outn   cap_cmim w=81.65u l=81.65u                                                                        ; 10 pF, integrator loop lag 3.6 ns
 
