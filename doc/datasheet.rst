@@ -75,8 +75,8 @@ The blocks are listed in the next table. Each analog block is one hand-written S
    * - opamp
      - ``spice/opamp.sp``
      - two-stage Miller op-amp with PMOS input, push-pull output of 0.31 mA a side through a
-       capacitive level shift, 10 pF Miller capacitors with rppd nulling resistors, SC-CMFB on
-       cm1 and cm2
+       capacitive level shift, 10 pF Miller capacitors with 0.42 kΩ rppd nulling resistors,
+       SC-CMFB on cm1 and cm2
    * - integ
      - ``spice/integ.sp``
      - op-amp with C1 = 84 pF or C2 = 192 pF to the opposite output, 8 pF and 2 kΩ from each
@@ -333,8 +333,8 @@ cycle N − 1 of that frame.
 
 The analog part has no enable. The bias block has no feedback loop, so V_CM and V_B follow the
 supply and the reference current as soon as they are present. The power bench ramps the supply
-from zero with the filter running at n = 15. V_CM reached 245 mV after 1 µs and 295 mV after 2 µs
-at the typical corner (run E of section 4).
+from zero with the filter running at n = 15. V_CM reached 254 mV after 1 µs and 295 mV after 2 µs
+at the typical corner (run F of section 4).
 
 4. Electrical characteristics
 =============================
@@ -390,10 +390,17 @@ extracted runs. The runs that made the figures are listed below.
    * - run
      - made by
      - source
+   * - F
+     - ``.ci/run`` on a clean clone of commit 4cb1cf1 (``signoff run`` on
+       ``signoff/clatune.toml``, ``signoff/review.toml`` and ``signoff/dtgm.toml``)
+     - extracted dtgm, other blocks schematic; model; logic
+   * - K
+     - ``signoff sim`` of the kick bench and of the opamp bench at the crossed corners, at
+       commit 4cb1cf1
+     - extracted dtgm, other blocks schematic
    * - E
-     - ``.ci/run`` on a clean clone of commit 33e2d69 (``signoff run`` on
-       ``signoff/clatune.toml``, ``signoff/review.toml`` and ``signoff/dtgm.toml``), with the
-       op-amp's stiffer output stage
+     - ``.ci/run`` on a clean clone of commit 33e2d69, with the op-amp's earlier 0.68 kΩ
+       nulling resistors
      - extracted dtgm, other blocks schematic; model; logic
    * - C
      - ``.ci/run`` on a clean clone of commit 6a31fee, before the op-amp's output stage was
@@ -418,7 +425,7 @@ extracted runs. The runs that made the figures are listed below.
 ----------------------
 
 The rows of the specification are listed below with their limit, the typical figure and the
-worst figure over the three corners, all from run E on the extracted cell unless the source says
+worst figure over the three corners, all from run F on the extracted cell unless the source says
 otherwise. ``signoff`` judges each at every corner, and every row is met.
 
 .. list-table::
@@ -433,56 +440,56 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - bench
    * - tuning error, fc(n)/fc(15) against n/15, worst of n = 4 and 8
      - ≤ 5 %
-     - 1.06 %
-     - 4.68 % (slow_cold)
+     - 1.33 %
+     - 3.38 % (slow_cold)
      - extracted
      - tuning
    * - range error, low over high fc at n = 15 against 1/8
      - ≤ 5 %
-     - 0.32 %
-     - 2.51 % (fast_hot)
+     - 1.21 %
+     - 3.34 % (fast_hot)
      - extracted
      - range
    * - Q at n = 8
      - 0.636 to 0.778
-     - 0.709
-     - 0.698 (fast_hot), 0.728 (slow_cold)
+     - 0.704
+     - 0.696 (fast_hot), 0.720 (slow_cold)
      - extracted
      - tuning
    * - fc at n = 8
      - 720 to 880 kHz, typ only
      - 794 kHz
-     - 706 kHz (slow_cold), 849 kHz (fast_hot), no limit
+     - 705 kHz (slow_cold), 847 kHz (fast_hot), no limit
      - extracted
      - tuning
    * - DC gain at n = 8
      - −1 to +1 dB
-     - −0.02 dB
-     - −0.04 dB (fast_hot)
+     - +0.02 dB
+     - +0.04 dB (slow_cold)
      - extracted
      - tuning
    * - HD3, 300 mVppd at 500 kHz, n = 15
      - ≤ −45 dBc
-     - −50.2 dBc
-     - −46.6 dBc (fast_hot)
+     - −50.1 dBc
+     - −46.4 dBc (fast_hot)
      - extracted
      - hd3
    * - input noise at 200 kHz, n = 15, worst of −40, 27 and 105 °C (estimate)
      - ≤ 50 nV/√Hz
-     - 43.5 nV/√Hz
-     - 43.8 nV/√Hz (fast_hot)
+     - 42.3 nV/√Hz
+     - 42.8 nV/√Hz (fast_hot)
      - extracted
      - noise
-   * - op-amp phase margin, worst of both loops and three temperatures
+   * - op-amp phase margin, worst of both loops, three load states and three temperatures
      - ≥ 55°
-     - 62.3°
-     - 62.1° (slow_cold)
+     - 75.4°
+     - 73.4° (fast_hot)
      - extracted
      - opamp
    * - op-amp common-mode phase margin, same
      - ≥ 55°
-     - 77.7°
-     - 75.7° (fast_hot)
+     - 69.2°
+     - 67.1° (fast_hot)
      - extracted
      - opamp
    * - analog power, generator excluded
@@ -493,8 +500,8 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - power
    * - model fc at n = 8 against the transistors at the same corner
      - ≤ 5 %
-     - 1.10 %
-     - 1.96 % (slow_cold)
+     - 1.18 %
+     - 1.98 % (fast_hot)
      - model and extracted
      - model
    * - generator's bench, mismatches
@@ -528,19 +535,53 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - routed layout
      - flow
 
-The two stretch rows are printed and gate nothing. HD3 misses −55 dBc at every corner (−46.6 to
-−50.2 dBc), and the noise misses 35 nV/√Hz at every corner and temperature (36.2 to 43.8 nV/√Hz).
-The stiffer output stage of the op-amp moved the rows against run C as follows: tracking at typ
-from 2.31 to 1.06 %, at slow_cold from 2.22 to 4.68 % and at fast_hot from 4.55 to 2.29 %, the
-phase margin's worst case to −40 °C (crossover near 95 MHz), HD3 by 0.2 to 0.4 dB better, the
-noise by about 1 nV/√Hz higher, and the power by 0.31 mW. The flow rows come from run E's own flow
-run.
+The two stretch rows are printed and gate nothing. HD3 misses −55 dBc at every corner (−46.4 to
+−50.1 dBc), and the noise misses 35 nV/√Hz at 27 and 105 °C (34.4 to 34.5 nV/√Hz at −40 °C). The
+flow rows come from run F's own flow run.
+
+The opamp bench breaks each integrator's differential and common-mode loops between the output
+stage and everything it drives, and reads them with the filter's loads in the three load states
+of the frame: the track cycle (the output cells track, every window is off), a window (the
+virtual-ground cells steer, every cell holds) and the dump (every cell holds, every window is
+off). Its bias currents and V_CM come from bias blocks, as in the filter. The worst state is
+listed below for each corner (run F). Two project rows read the same figures at 1.08 and 1.32 V
+with the three temperatures at every corner, and their worst is 72.2° (fast_hot, 1.08 V, 105 °C)
+for the differential loops and 67.1° (fast_hot, 1.32 V, −40 °C) for the common-mode loops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - worst of both integrators and three temperatures
+     - typ
+     - slow_cold
+     - fast_hot
+   * - track cycle
+     - 75.4°
+     - 78.9°
+     - 73.4°
+   * - window
+     - 82.9°
+     - 84.0°
+     - 82.7°
+   * - dump
+     - 82.2°
+     - 83.2°
+     - 82.1°
+   * - common-mode loop, worst state
+     - 69.2°
+     - 71.1°
+     - 67.1°
+   * - highest crossover
+     - 116 MHz
+     - 111 MHz
+     - 114 MHz
 
 4.3 Mismatch
 ------------
 
 The tuning bench was also run on five fixed-seed mismatch samples at the typical corner, each
-device with its own draw. The spread is given below (run E, extracted).
+device with its own draw. The spread is given below (run F, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -551,15 +592,15 @@ device with its own draw. The spread is given below (run E, extracted).
      - five samples
    * - tuning error
      - ≤ 5 %
-     - 0.79 to 1.94 %
+     - 0.86 to 1.74 %
    * - Q at n = 8
      - 0.636 to 0.778
-     - 0.701 to 0.719
+     - 0.696 to 0.714
 
 4.4 Fitted cutoffs
 ------------------
 
-The fitted cutoffs of the tuning bench at each corner are listed below (run E, extracted). The
+The fitted cutoffs of the tuning bench at each corner are listed below (run F, extracted). The
 absolute cutoff moves with Gm0/C over the corners, because it is untrimmed, while the ratios hold.
 
 .. list-table::
@@ -572,29 +613,27 @@ absolute cutoff moves with Gm0/C over the corners, because it is untrimmed, whil
      - Q, n = 15
      - tracking, n = 4 and 8
    * - typ
-     - 403.6 kHz
-     - 794.4 kHz
-     - 1497.6 kHz
+     - 400.9 kHz
+     - 793.7 kHz
+     - 1508.3 kHz
      - 0.686
-     - +1.06 and −0.54 %
+     - −0.32 and −1.33 %
    * - slow_cold
-     - 360.5 kHz
-     - 705.9 kHz
-     - 1291.4 kHz
-     - 0.724
-     - +4.68 and +2.50 %
+     - 358.1 kHz
+     - 704.7 kHz
+     - 1299.0 kHz
+     - 0.719
+     - +3.38 and +1.72 %
    * - fast_hot
-     - 426.8 kHz
-     - 849.2 kHz
-     - 1629.7 kHz
-     - 0.678
-     - −1.79 and −2.29 %
+     - 423.7 kHz
+     - 846.9 kHz
+     - 1633.8 kHz
+     - 0.682
+     - −2.75 and −2.81 %
 
-Against run C, n = 15 reads 2 to 3 % lower against n = 4 and 8 at every corner, so the tracking
-of every corner moved up by 2 to 3 points. The stiffer output stage shortened A2's sample lead at
-typ from 8.07 to 5.32 ns (section 4.5), and the window table is still the one made from the
-block figures before that change (section 10). The spread over the corners is about 7 points as
-before, so slow_cold now stands nearest its limit.
+The tracking spreads over about 6 points across the corners, because the widest windows leave
+the integrators the least time to settle, and the window table still comes from the block figures
+of an earlier op-amp (section 10).
 
 4.5 Block figures
 -----------------
@@ -603,7 +642,7 @@ The frame bench (``benches/frame.sp``) runs inside the model bench at every corn
 stiff input steers into A1 and a second into A2 for windows of 2, 4, 8, 12 and 15 cycles, each
 ending where the track cycle starts, and the damping and coupling cells on A1, the feedback cell
 on A2 and an input cell on the 50 Ω source sample with the filter's timing. Its figures are listed
-below (run E, extracted). The charge line is the settled change of the integrator per volt held
+below (run F, extracted). The charge line is the settled change of the integrator per volt held
 and per cycle over widths 2 to 12, its intercept the window loss, and the window of 15 cycles,
 which opens as its cell's track ends, loses the start loss more. The sample lead is the ramp time
 by which an integrator stands past its settled level when the cells sample it right after a
@@ -619,48 +658,47 @@ previous sample as the share of a 30 to 60 mV step that is left.
      - slow_cold
      - fast_hot
    * - charge line into A1, per cycle (Gm0 3.125 ns / C1)
-     - 0.04133
-     - 0.03729
-     - 0.04388
+     - 0.04132
+     - 0.03728
+     - 0.04387
    * - charge line into A2, per cycle
-     - 0.01831
-     - 0.01650
+     - 0.01830
+     - 0.01649
      - 0.01952
    * - window loss into A1 and A2
-     - 0.12, 0.12 ns
-     - 0.20, 0.20 ns
-     - 0.09, 0.11 ns
+     - 0.12, 0.13 ns
+     - 0.21, 0.21 ns
+     - 0.10, 0.13 ns
    * - start loss of a window that opens as the track ends
      - 0.96 ns
      - 1.34 ns
      - 0.78 ns
    * - sample lead of A1 and A2
-     - 1.53, 5.32 ns
-     - 0.39, 1.91 ns
-     - 0.85, 7.38 ns
+     - 0.87, 7.26 ns
+     - −0.12, 4.50 ns
+     - 0.46, 8.81 ns
    * - held value per volt, A1's cells, feedback cell, input cell
-     - 0.996, 1.009, 0.998
-     - 0.994, 1.008, 0.997
-     - 0.992, 1.011, 0.998
+     - 0.989, 1.006, 0.998
+     - 0.989, 1.006, 0.997
+     - 0.985, 1.007, 0.998
    * - previous sample, A1's cells, feedback cell, input cell
-     - 14.9, 8.8, 3.2 %
-     - 23.4, 14.7, 9.5 %
-     - 13.0, 8.6, 2.2 %
+     - 13.8, 9.3, 3.2 %
+     - 20.8, 14.1, 9.5 %
+     - 12.4, 9.3, 2.2 %
    * - Gm0 of the reference cell, stiff input
      - 1.160 mS
      - 1.143 mS
-     - 1.123 mS
+     - 1.124 mS
    * - op-amp DC gain and lags of A1 and A2 at the corner's temperature
-     - 69.4 dB, 3.60 and 3.39 ns
-     - 71.2 dB, 3.30 and 3.13 ns
-     - 59.2 dB, 4.72 and 4.17 ns
+     - 69.4 dB, 3.55 and 3.35 ns
+     - 71.4 dB, 3.42 and 3.25 ns
+     - 58.3 dB, 4.66 and 4.17 ns
 
 The cell bench (``benches/cell.sp``) measures the track residual of every position as it runs in
 the filter, each with its own driver: a driver cell steps the node in a window that ends well
-before the track, so the op-amp's settling stays out of it. Its figures are listed below (run E,
-extracted, with run C's before the op-amp's output stage was made stiffer in brackets), as
-previous sample plus the kick left at a steady level. The row reads the worst position and misses
-at every corner.
+before the track, so the op-amp's settling stays out of it. Its figures are listed below (run F,
+extracted), as previous sample plus the kick left at a steady level. The row reads the worst
+position and misses at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -671,17 +709,17 @@ at every corner.
      - slow_cold
      - fast_hot
    * - input, 25 Ω a side
-     - 3.3 + 0.1 = 3.4 % (3.5)
-     - 9.1 + 0.4 = 9.5 % (9.4)
-     - 2.4 + 0.8 = 3.2 % (3.1)
+     - 3.3 + 0.1 = 3.4 %
+     - 9.1 + 0.4 = 9.5 %
+     - 2.4 + 0.8 = 3.2 %
    * - feedback, on A2
-     - 4.3 + 0.6 = 5.0 % (11.0)
-     - 13.3 + 0.3 = 13.6 % (18.8)
-     - 4.8 + 1.6 = 6.4 % (11.5)
+     - 8.0 + 0.2 = 8.2 %
+     - 15.7 + 0.0 = 15.7 %
+     - 7.9 + 1.1 = 9.0 %
    * - damping and coupling, on A1
-     - 9.7 + 0.0 = 9.8 % (21.2)
-     - 19.9 + 0.5 = 20.4 % (30.0)
-     - 10.5 + 0.7 = 11.2 % (20.8)
+     - 15.1 + 0.7 = 15.9 %
+     - 23.8 + 1.1 = 24.8 %
+     - 15.0 + 0.0 = 15.0 %
 
 The cause was measured before a lever was chosen, at slow_cold on the extracted cell before the
 gate plate got its own phase, by tracking for one, two and three cycles. The previous sample of
@@ -714,9 +752,8 @@ The kick bench (``benches/kick.sp``, bench kick of ``signoff/review.toml``) hold
 C_VG, R_VG, CMFB and wire loads, steps it by about 48 mV with a driver cell, and lets two cells
 with their own drivers track it for one, two and three cycles. It prints the held error against
 A1's settled level, and the part of the step by which V1 is still off its level 10 ns after the
-track, with its time constant. Its figures before and after the op-amp's output stage was made
-stiffer are listed below (``signoff sim`` of the kick bench at commits ec158d7 and 02a6aea,
-extracted cell, op-amp schematic).
+track, with its time constant. Its figures are listed below (run K, extracted cell, op-amp
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -726,46 +763,38 @@ extracted cell, op-amp schematic).
      - held error, 1 / 2 / 3 cycles
      - slow part after the track
      - time constant
-   * - typ, before
-     - −21.4 / +7.5 / +7.9 %
-     - 2.16 / 2.15 / 1.24 %
-     - 6.2 / 5.8 / 5.7 ns
-   * - typ, after
-     - −6.7 / +5.8 / +1.5 %
-     - 3.85 / 1.30 / 1.06 %
-     - 4.9 / 8.3 / 6.7 ns
-   * - slow_cold, before
-     - −31.7 / +3.1 / +7.2 %
-     - 2.08 / 2.56 / 1.75 %
-     - 7.7 / 6.8 / 6.6 ns
-   * - slow_cold, after
-     - −19.6 / +5.0 / +1.9 %
-     - 4.26 / 1.80 / 1.40 %
-     - 3.5 / 7.9 / 6.8 ns
-   * - fast_hot, after
-     - −2.6 / +5.8 / +1.6 %
-     - 2.62 / 1.09 / 0.77 %
-     - 5.4 / 7.5 / 6.7 ns
+   * - typ
+     - −13.2 / +7.4 / +5.2 %
+     - 2.00 / 1.53 / 0.79 %
+     - 5.4 / 5.3 / 5.2 ns
+   * - slow_cold
+     - −24.2 / +4.4 / +5.5 %
+     - 2.06 / 1.96 / 1.21 %
+     - 6.1 / 6.0 / 5.9 ns
+   * - fast_hot
+     - −8.9 / +7.8 / +4.7 %
+     - 1.77 / 1.22 / 0.59 %
+     - 5.0 / 5.0 / 5.0 ns
 
 A stiff 1 µF on V_B, V_CM, A1's bias or the CMFB node leaves the slow part unchanged. It is held
 on the Miller capacitors behind R_Z. The output stage delivers the hold capacitors' charge, which
 leaves on the Miller capacitors a charge that only the first stage can return, so the virtual
-ground carries a lobe about as large as its first dip and drains it through R_Z C_C (5 to 8 ns).
-Draining it within the track needs the compensation zero above the crossover, which took about
-1.2 mW more at typical in a trial, against 0.41 mW left. The output stage was made stiffer within
-the power instead (output NMOS 120 µm, 0.31 mA a side, Miller capacitors 10 pF), which shrinks the
-first dip and with it the lobe, so the held error at two and three cycles falls while the slow
-part stays.
+ground carries a lobe about as large as its first dip and drains it through R_Z C_C (5 to 6 ns).
+Draining it within the track needs the compensation zero above the crossover with the cells
+tracking, which took about 1.2 mW more at typical in a trial, against 0.41 mW left. The zero sits
+instead near the crossover with every cell holding (0.42 kΩ, near 50 MHz), because a zero placed
+for the tracking load lifts the crossover toward 200 MHz once the cells hold and leaves the loops
+at 21 to 48° (design failures, section 1.11). The recovery from the kick is slower for it.
 
-Three attempts then lowered the track resistance, on the schematic with the gate-plate phase
-(A1's residual at typ / slow_cold / fast_hot): far-plate switches of 80 µm and gate-plate
+Three attempts then lowered the track resistance, on the schematic with the gate-plate phase and
+an earlier op-amp (A1's residual at typ / slow_cold / fast_hot): far-plate switches of 80 µm and gate-plate
 switches of 40 µm (14.2 / 21.5 / 14.4 %), 120 µm and 60 µm (12.3 / 19.3 / 12.6 %, typical edge
 139 ps), and 80 µm and 60 µm with V_CM switches of 16 µm (12.7 / 18.9 / 12.8 %, HD3 −50.5 dBc at
 typ). None reaches 5 %, and the drawn cell keeps the sizes of the gate-plate fix until the third
 is drawn. A track per group over the cycles that each window leaves free, and a faster A1, are
 the remaining levers (section 10).
 
-The driver figures are listed below (run E, extracted load).
+The driver figures are listed below (run F, extracted load).
 
 .. list-table::
    :header-rows: 1
@@ -782,7 +811,7 @@ The driver figures are listed below (run E, extracted load).
    * - V_CM switch on after both plates open (above 0)
      - 158 ps
      - 320 ps
-     - 98 ps
+     - 97 ps
    * - V_CM switch off before the far plate closes
      - 163 ps
      - 330 ps
@@ -809,7 +838,8 @@ The driver figures are listed below (run E, extracted load).
 
 Each block's shortest bench was run once at three crossings that the specification's ranges allow
 beyond its three corners (run X). That run predates the gate-plate phase and the table from block
-figures and was not repeated. Its figures are listed below.
+figures and was not repeated. The op-amp's row comes from the opamp bench with the present
+compensation and load states (run K). The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -827,10 +857,10 @@ figures and was not repeated. Its figures are listed below.
      - 1866 kHz
      - 1124 kHz
      - 1404 kHz
-   * - op-amp PM, CM PM, lag
-     - 74.0°, 68.3°, 2.48 ns
-     - 79.8°, 73.0°, 4.76 ns
-     - 68.8°, 77.5°, 2.21 ns
+   * - op-amp PM, CM PM, lag (run K)
+     - 78.6°, 69.9°, 2.90 ns
+     - 79.7°, 70.8°, 5.11 ns
+     - 68.3°, 69.8°, 3.06 ns
    * - Gm0, track residual
      - 1.234 mS, 9.3 %
      - 1.014 mS, 11.1 %
@@ -855,7 +885,7 @@ slow cold corner, where the fast passives raise fc by 43 % over slow_cold and V_
 5. Typical characteristics
 ==========================
 
-The step responses of the tuning bench at the typical corner are plotted below (run E,
+The step responses of the tuning bench at the typical corner are plotted below (run F,
 extracted, drawn by ``tools/plot_step.py``).
 
 .. image:: step_typ.png
@@ -875,7 +905,7 @@ read Q from 0.69 to 0.76 over the codes of both ranges.
 
 .. image:: tracking_typ.png
 
-The noise estimate is broken down below by its parts at each corner and temperature (run E,
+The noise estimate is broken down below by its parts at each corner and temperature (run F,
 extracted, drawn by ``tools/plot_datasheet.py``). The parts add in power.
 
 .. image:: noise_breakdown.png
@@ -931,7 +961,7 @@ The model bench (``benches/model.py``) takes every parameter from block simulati
 corner, through the sign-off netlist: the frame bench (section 4.5), A0 and the lags from the
 opamp bench, and C1 from the integrating networks at the corner's MIM, with C2 set by the charge
 line into A2. It runs the transistor step and the model's step at n = 8 and fits both with the
-same fitter. The figures are listed below (run E).
+same fitter. The figures are listed below (run F).
 
 .. list-table::
    :header-rows: 1
@@ -944,38 +974,38 @@ same fitter. The figures are listed below (run E).
      - Q transistors
      - error (≤ 3 %, project row)
    * - typ
-     - 803.2 kHz
-     - 794.4 kHz
-     - 1.10 %
-     - 0.745
-     - 0.709
-     - 5.13 %, missed
+     - 803.1 kHz
+     - 793.7 kHz
+     - 1.18 %
+     - 0.735
+     - 0.704
+     - 4.46 %, missed
    * - slow_cold
-     - 719.8 kHz
-     - 705.9 kHz
-     - 1.96 %
-     - 0.779
-     - 0.728
-     - 7.08 %, missed
+     - 718.7 kHz
+     - 704.7 kHz
+     - 1.98 %
+     - 0.761
+     - 0.720
+     - 5.70 %, missed
    * - fast_hot
-     - 865.5 kHz
-     - 849.2 kHz
-     - 1.91 %
-     - 0.740
-     - 0.698
-     - 5.98 %, missed
+     - 863.6 kHz
+     - 846.9 kHz
+     - 1.98 %
+     - 0.733
+     - 0.696
+     - 5.33 %, missed
 
 Before the frame bench the model read Q 13 to 15 % above the transistors. Most of that was the
 feedback cell's sample of A2, which stands about 8 ns of the coupling ramp past A2's level and
 carries a share of V1 into A1 as damping, and the kick that the old cell bench read from a
 disturbed start ("clatune design failures", section 1.9). What was left in run C was 4.9 to
-6.3 %, and with the stiffer op-amp output stage it is 5.1 to 7.1 % (run E). In run C, at the
+6.3 %, and with the present op-amp it is 4.5 to 5.7 % (run F). In run C, at the
 typical corner, the per-cycle calculation, which the model follows within 1 %, reads Q at n = 8 of
 0.730 with the measured previous samples, 0.724 with A1's set to zero and 0.708 with every
 position's set to zero, against 0.696 on transistors. A probe of the filter's step at n = 8, made
 before the gate plate got its own phase, showed the held values following A1 with less memory
 than the frame bench's steps of 30 to 60 mV give. Neither that difference nor the last 1.7 % is yet traced to a block figure, so
-the model_q8 row stands open. The step at n = 8 of both is plotted below (run E, typical corner).
+the model_q8 row stands open. The step at n = 8 of both is plotted below (run F, typical corner).
 
 .. image:: model_step_typ.png
 
@@ -989,7 +1019,7 @@ written from the frame schedule of section 3.1. Its cases are every code of both
 and 1, code and range changes at and around the frame start and inside the windows, reset in the
 middle of a frame in either range and clock phase, and a seeded random sequence. The reset test
 starts every flop unknown and asserts reset with the clock stopped low, stopped high and running.
-The figures are listed below (run E).
+The figures are listed below (run F).
 
 .. list-table::
    :header-rows: 1
@@ -997,7 +1027,7 @@ The figures are listed below (run E).
 
    * - figure
      - limit
-     - run E
+     - run F
    * - mismatches of the self-checking bench (368 frames, 32904 half cycles)
      - 0
      - 0
@@ -1017,8 +1047,8 @@ The figures are listed below (run E).
 Two planted faults guard the generator and the model. An off-by-one in the rising-edge part of
 every window (``tests/faults/window_off_by_one.patch``) must fail the bench's row, and two digits
 swapped in C2 (``tests/faults/cint2_digits.patch``) must fail main_typ on the transistors while
-the model, which reads C2 from the netlist, moves with them. In run E the bench counted 1686
-mismatches with the window fault, and main_typ read 944.2 kHz (limit 720 to 880 kHz) with the C2
+the model, which reads C2 from the netlist, moves with them. In run F the bench counted 1686
+mismatches with the window fault, and main_typ read 941.5 kHz (limit 720 to 880 kHz) with the C2
 fault. The model bench was run with the C2 fault at stage 3 (a copy of commit 6db7403), where it
 read C2 = 129.1 pF and put the model at 955.5 kHz against 946.4 kHz on the transistors, up from
 792.0 kHz. It was not repeated with the frame bench, which now sets the model's C2 from the
@@ -1030,7 +1060,7 @@ charge line into A2.
 The transconductor cell is drawn in common centroid by ``layout/dtgm.py`` with the kit's PCells,
 and is 212.4 µm by 166.6 µm. ``signoff run signoff/dtgm.toml`` found it DRC clean and LVS matched,
 and its own row, the charge of an 8-cycle window against twice a 4-cycle one, lies within 0.39 %
-at every corner (limit 1 %, run E). The gate-plate switches take their own phase, trkg, on a lane
+at every corner (limit 1 %, run F). The gate-plate switches take their own phase, trkg, on a lane
 and port of their own. The filter benches simulate its extraction with the fingers
 merged back into multi-finger devices (``make extract``). A planted open in the degeneration
 resistor (``tests/faults/rs_open.patch``) fails LVS.
@@ -1051,19 +1081,22 @@ failure notes.
      - state
    * - track residual
      - a project row, missed at every corner after four recorded attempts: the A1 position
-       reads 9.8, 20.4 and 11.2 % with the stiffer op-amp output stage (run E, section 4.5). A1's slow part after the kick stays, because draining it
-       within the track needs about 1.2 mW more. A track per group is not built, and the third
-       switch attempt's sizes are not drawn.
+       reads 15.9, 24.8 and 15.0 % (run F, section 4.5). Its best figures, 9.8, 20.4 and 11.2 %
+       (run E), came with a compensation zero that left the op-amp loops at 21 to 48° once the
+       cells held. A1's slow part after the kick stays, because draining it within the track
+       needs about 1.2 mW more. A track per group is not built, and the third switch attempt's
+       sizes are not drawn.
    * - window table
      - taken from the typical block figures of commit 21a4671, before the op-amp's output stage
-       was made stiffer. With the present op-amp the same figures at typical read A2's sample
-       lead 4.81 ns against 8.07 and the lags 3.60 and 3.39 ns against 3.10 and 2.84, and a
-       table made from them puts the damping window at n = 15 at 30 half cycles, where it opens
-       as its own track ends (design review finding 29). It is remade with the tracks per
-       group.
+       was made stiffer and its nulling resistors lowered. With the present op-amp the same
+       figures at typical read A2's sample lead 7.26 ns against 8.07 and the lags 3.55 and
+       3.35 ns against 3.10 and 2.84 (run F). A table made from the block figures of the stiffer
+       output stage put the damping window at n = 15 at 30 half cycles, where it opens as its
+       own track ends (design review finding 29), and none was made from the present ones. It
+       is remade with the tracks per group.
    * - model Q
      - a project row, missed: the model reads Q at n = 8 above the transistors at every corner
-       (5.5 % at typical with the present op-amp, section 7). Its Q and tracking against the
+       (4.5 to 5.7 %, run F, section 7). Its Q and tracking against the
        transistors at every code are not yet compared, because the transistor sweep with the
        present table was not finished.
    * - driver budgets
@@ -1073,9 +1106,9 @@ failure notes.
        at every corner, opened the n = 15 windows late and was not kept (design failures,
        section 1.10).
    * - CI time
-     - the specification's runs take well over the 150 CPU-minutes and 35 minutes aimed at,
-       because the filter costs about 2.2 CPU-minutes per simulated microsecond (README,
-       section 4)
+     - run F met the aim of 150 CPU-minutes and 35 minutes (126.0 CPU-minutes, 1445 s on 8
+       cores) on a machine about 2.7 times as fast as run E's, which needed 325.8 CPU-minutes
+       for the same runs (README, section 4)
    * - layout
      - only dtgm is drawn. Its wires are not matched beyond the devices, and no density or
        antenna check is run.

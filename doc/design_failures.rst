@@ -348,8 +348,8 @@ The attempts are listed below, each as the bench's worst over both loops, the th
 three corners and temperatures and both supply ends (the crossed corners of
 ``signoff/crossed/crossed.toml`` in brackets, where they were run), with A1's residual in the cell
 bench at typ and slow_cold. Each is a ``signoff sim`` of the opamp and cell benches on a scratch
-copy, with the extracted cell. The first six come from the bench with ideal bias sinks, which reads
-up to 8 deg high at 1.32 V. Every attempt but one keeps 10 pF Miller capacitors.
+copy, with the extracted cell. The first table comes from the bench with ideal bias sinks, which
+reads up to 8 deg high at 1.32 V. Every attempt but one keeps 10 pF Miller capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -385,7 +385,7 @@ up to 8 deg high at 1.32 V. Every attempt but one keeps 10 pF Miller capacitors.
      - 71.2 deg
      - 11.3, 21.6 %
 
-The last three attempts come from the bench with bias blocks.
+The second table comes from the bench with bias blocks.
 
 .. list-table::
    :header-rows: 1

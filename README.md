@@ -37,7 +37,7 @@ and in mismatch, the real-number model, the generator's verification and flow, a
 
 The rows of the specification are listed below at the typical corner (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, slow passives) and fast_hot (ff, 1.32 V, 105 C, fast passives).
-Every figure comes from run E, `.ci/run` on a clean clone of commit 33e2d69, which runs
+Every figure comes from run F, `.ci/run` on a clean clone of commit 4cb1cf1, which runs
 `signoff run` on `signoff/clatune.toml`, `signoff/review.toml` and `signoff/dtgm.toml`. The
 analog figures are transistor-level simulations in ngspice with the drawn `dtgm` extracted and
 every other block as schematic with estimated wire loads, and the generator in Verilator through
@@ -45,50 +45,49 @@ d_cosim. signoff marks these rows as schematic in its own tables, because only `
 
 | row | limit | typ | slow_cold | fast_hot | source |
 |-----|-------|-----|-----------|----------|--------|
-| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 1.06 % | 4.68 % | 2.29 % | extracted |
-| tuning over five mismatch samples | at most 5 % | 0.79 to 1.94 % | | | extracted |
-| range, low over high fc at n = 15 against 1/8 | at most 5 % | 0.32 % | 1.37 % | 2.51 % | extracted |
-| Q at n = 8 | 0.636 to 0.778 | 0.709 | 0.728 | 0.698 | extracted |
-| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.701 to 0.719 | | | extracted |
-| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -50.2 dBc | -48.4 dBc | -46.6 dBc | extracted |
-| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 43.5 | 43.5 | 43.8 | extracted |
-| op-amp phase margin, worst temperature | at least 55 deg | 62.3 deg | 62.1 deg | 64.1 deg | extracted |
-| op-amp common-mode phase margin, worst temperature | at least 55 deg | 77.7 deg | 80.3 deg | 75.7 deg | extracted |
+| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 1.33 % | 3.38 % | 2.81 % | extracted |
+| tuning over five mismatch samples | at most 5 % | 0.86 to 1.74 % | | | extracted |
+| range, low over high fc at n = 15 against 1/8 | at most 5 % | 1.21 % | 2.23 % | 3.34 % | extracted |
+| Q at n = 8 | 0.636 to 0.778 | 0.704 | 0.720 | 0.696 | extracted |
+| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.696 to 0.714 | | | extracted |
+| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -50.1 dBc | -48.5 dBc | -46.4 dBc | extracted |
+| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 42.3 | 42.3 | 42.8 | extracted |
+| op-amp phase margin, worst of three load states and three temperatures | at least 55 deg | 75.4 deg | 78.9 deg | 73.4 deg | extracted |
+| op-amp common-mode phase margin, same | at least 55 deg | 69.2 deg | 71.1 deg | 67.1 deg | extracted |
 | analog power, generator excluded | at most 6 mW | 5.90 mW | | | extracted |
-| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 794 kHz | 706 kHz, no limit | 849 kHz, no limit | extracted |
-| DC gain at n = 8 | -1 to +1 dB | -0.02 dB | +0.02 dB | -0.04 dB | extracted |
-| model fc at n = 8 against the transistors | at most 5 % | 1.10 % | 1.96 % | 1.91 % | model and extracted |
+| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 794 kHz | 705 kHz, no limit | 847 kHz, no limit | extracted |
+| DC gain at n = 8 | -1 to +1 dB | +0.02 dB | +0.04 dB | -0.00 dB | extracted |
+| model fc at n = 8 against the transistors | at most 5 % | 1.18 % | 1.98 % | 1.98 % | model and extracted |
 | generator's self-checking bench, mismatches | 0 | 0 | | | logic |
 | reset test, outputs wrong or unknown after reset | 0 | 0 | | | logic |
 | generator setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.254 ns | | | routed layout |
 | generator hold slack, same | at least 0 ns | 0.076 ns | | | routed layout |
 | generator violations after detailed routing | 0 | 0 | | | routed layout |
-| Q at n = 15, project row | 0.636 to 0.778 | 0.686 | 0.724 | 0.678 | extracted |
+| op-amp phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 75.3 deg | 76.0 deg | 72.2 deg | extracted |
+| op-amp common-mode phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 68.9 deg | 70.6 deg | 67.1 deg | extracted |
+| Q at n = 15, project row | 0.636 to 0.778 | 0.686 | 0.719 | 0.682 | extracted |
 | gate plate open before the far plate, project row | at least 50 ps | 146 ps | 246 ps | 98 ps | extracted |
 | V_CM switch on after both plates open, project row | at least 1 ps | 158 ps | 320 ps | 97 ps | extracted |
-| model Q at n = 8 against the transistors, project row | at most 3 % | 5.13 %, missed | 7.08 %, missed | 5.98 %, missed | model and extracted |
-| track residual, worst position, project row | at most 5 % | 9.8 %, missed | 20.4 %, missed | 11.2 %, missed | extracted |
+| model Q at n = 8 against the transistors, project row | at most 3 % | 4.46 %, missed | 5.70 %, missed | 5.33 %, missed | model and extracted |
+| track residual, worst position, project row | at most 5 % | 15.9 %, missed | 24.8 %, missed | 15.0 %, missed | extracted |
 
 Every row of the specification is met at every corner and in the mismatch run. The stretch rows
-gate nothing and miss: HD3 misses -55 dBc at every corner, and the noise misses 35 nV/rtHz at every
-corner and temperature (36.2 nV/rtHz at best). Two project rows are missed and stand in
+gate nothing and miss: HD3 misses -55 dBc at every corner, and the noise misses 35 nV/rtHz at 27
+and 105 C (34.4 to 34.5 nV/rtHz at -40 C). The op-amp rows take the worst of both integrators in
+the three load states of the frame (track cycle, window and dump), and the project's rows read
+them again at both ends of the supply. Two project rows are missed and stand in
 `signoff/pending`. The track residual is left by A1 still moving at the sample after the charge
-that its two sampling cells draw in the one track cycle. The op-amp's output stage was made
-stiffer, which took A1's position from 21.2 to 9.8 % at typ, and the slow part that is left is
-held on the Miller capacitors (datasheet, section 4.5). The model's Q is 5.1 to 7.1 % above the
-transistors' (datasheet, section 7). The drawn cell passes `signoff/dtgm.toml` (DRC clean, LVS
-matched, its charge row), and the four planted faults (`tests/faults/`) were caught.
-
-Against run C of the stage before (commit 6a31fee), the stiffer output stage moved tracking at
-typ from 2.31 to 1.06 %, at slow_cold from 2.22 to 4.68 % and at fast_hot from 4.55 to 2.29 %,
-because n = 15 now reads 2 to 3 % lower against n = 4 and 8 with a window table that still comes
-from the block figures before the change (datasheet, sections 4.4 and 10). It raised the power
-from 5.59 to 5.90 mW and moved the worst phase margin to -40 C.
+that its two sampling cells draw in the one track cycle. The op-amp's compensation zero sits near
+the crossover with every cell holding, so that no load state loses its margin, and A1 recovers
+from the kick more slowly than a lower zero would allow (datasheet, section 4.5). The model's Q is
+4.5 to 5.7 % above the transistors' (datasheet, section 7). The drawn cell passes
+`signoff/dtgm.toml` (DRC clean, LVS matched, its charge row), and the four planted faults
+(`tests/faults/`) were caught.
 
 ## 2. Use
 
 The main job simulates the step at n = 8 at the typical corner and plots it in
-`build/step8_typ.png`. It took 5 minutes 38 s after run E (commit 3228693):
+`build/step8_typ.png`. Its simulation took 109 to 124 s of CPU time at commit 4cb1cf1:
 
     make sim
 
@@ -152,18 +151,21 @@ The project is laid out as listed below.
 
 ## 4. CI time
 
-`.ci/run` on a clean clone of commit 33e2d69 (run E) passed in 4216 s with 325.8
-CPU-minutes on 8 cores, against the aim of 35 minutes and 150 CPU-minutes, which it misses. The
-transistor-level filter runs dominate: the eight tuning runs took 176 minutes and the C2 fault's
-tuning run 20 more, and the range and hd3 runs 67. The fault's run starts only after every row,
-so it adds about 20 minutes to the wall time. On a machine with 2 cores the same CPU time would
-take about 165 minutes, past CI's 120, so such a machine cannot land this design. The budget
-stands open in `signoff/pending`.
+`.ci/run` on a clean clone of commit 4cb1cf1 (run F) passed in 1445 s with 126.0 CPU-minutes on
+8 cores, within the aim of 35 minutes and 150 CPU-minutes. The transistor-level filter runs
+dominate: the eight tuning runs took 56 minutes, the range and hd3 runs 23 and the C2 fault's
+tuning run 7. The margin comes from the machine, not the design. The n = 8 step at typical took
+109 to 124 s of CPU time on run F's machine, against 324 s for the same step in the profile
+below, which was taken on the machine of run E (4216 s and 325.8 CPU-minutes), and the step took
+the same time with the op-amp's earlier 0.68 kOhm nulling resistors (111 to 114 s, 14,108 against
+14,116 accepted time points). A machine as slow as run E's would need about 2.7 times the CPU time
+and would miss the aim again.
 
 ### 4.1 Profile of a filter run
 
 The n = 8 step of the tuning bench at typical (2.22 us, 44 frames) was profiled with
-`.options acct`, one run at a time beside at most eight others on the 8 cores. The results are
+`.options acct` on the machine of run E, one run at a time beside at most eight others on the 8
+cores. The results are
 listed below. Device evaluation takes 85 % of the analysis time and the matrix factor 8 %, so the
 cost is the number of transistors times the Newton iterations. Each step bench saves five vectors.
 
@@ -182,7 +184,7 @@ stage 4 step and 25 times with the gated steering, 79 to 86 times in a whole tun
 the analog time fell back behind the generator after a rejected step. A whole tuning run (7.66 us)
 took 18.2 CPU-minutes at typical with four other runs beside it.
 
-Stage 3's own n = 8 step costs 266 s on this machine, so the rise to stage 4 was about a fifth,
+Stage 3's own n = 8 step cost 266 s on that machine, so the rise to stage 4 was about a fifth,
 not the threefold that the earlier runs suggested. A driver without the delay line took 8 % of
 the iterations, but it opened the n = 15 windows late and moved the tracking at slow_cold to
 5.35 %, so it was not kept (section 1.10 of the design failures). The rest of the cost is the
@@ -209,31 +211,28 @@ filter's configuration every core but one and runs the others one after another 
 
 ### 4.2 Minutes by bench
 
-The minutes of each run of run E, printed by `make signoff` (`tools/run_times.py`, the wall time
-of each run on its own core), are listed below by bench. They are the budget that the present
-design needs.
+The minutes of each run of run F, printed by `make signoff` (`tools/run_times.py`, the wall time
+of each run on its own core), are listed below by bench.
 
 | configuration | part | bench | runs | minutes |
 |---------------|------|-------|------|---------|
-| clatune | rows | tuning | 8 | 175.8 |
-| clatune | rows | range | 3 | 35.7 |
-| clatune | rows | hd3 | 3 | 31.1 |
-| clatune | rows | model (two simulations at once) | 3 | 22.0 |
-| clatune | fault | cint2_digits (tuning at typ) | 1 | 20.1 |
-| review | rows | cell | 3 | 11.3 |
-| clatune | rows | power | 1 | 11.1 |
-| dtgm | rows | dtgm | 3 | 8.3 |
-| clatune | rows | flow | 1 | 4.7 |
-| clatune | fault | miller_cap (opamp) | 9 | 3.6 |
-| clatune | rows | opamp | 9 | 3.6 |
-| clatune | rows | noise | 9 | 3.0 |
-| clatune | rows | clkdrv | 3 | 1.4 |
-| clatune | rows | gen | 1 | 0.9 |
-| clatune | fault | window_off_by_one (gen) | 1 | 0.7 |
-| all runs | | | 58 | 333.2 |
+| clatune | rows | tuning | 8 | 55.8 |
+| clatune | rows | range | 3 | 12.2 |
+| clatune | rows | hd3 | 3 | 10.8 |
+| clatune | rows | opamp | 27 | 10.0 |
+| clatune | rows | model (two simulations at once) | 3 | 9.2 |
+| clatune | fault | cint2_digits (tuning at typ) | 1 | 6.9 |
+| clatune | rows | power | 1 | 4.1 |
+| review | rows | cell | 3 | 3.5 |
+| clatune | fault | miller_cap (opamp) | 9 | 2.8 |
+| dtgm | rows | dtgm | 3 | 2.3 |
+| clatune | rows | flow | 1 | 1.9 |
+| clatune | rows | noise | 9 | 1.3 |
+| clatune | rows | clkdrv | 3 | 0.5 |
+| clatune | rows | gen | 1 | 0.4 |
+| clatune | fault | window_off_by_one (gen) | 1 | 0.3 |
+| all runs | | | 76 | 122.0 |
 
-The minutes are each run's wall time. They add to a little more than the CPU time that `.ci/run`
-prints, because the model bench runs two of its decks at once beside the other runs, which put up
-to ten simulations on the 8 cores at times, and they leave out pytest (about 4 minutes), the
-builds, DRC and LVS. Run E's own log printed this table without the command benches (model,
-flow, gen), which `tools/run_times.py` has counted since.
+The minutes are each run's wall time. They leave out pytest (about 1.5 minutes), the builds, DRC
+and LVS. The opamp bench runs 27 times, nine for the specification's rows at each corner's own
+supply and eighteen for the project's rows at 1.08 and 1.32 V.
