@@ -270,6 +270,7 @@ let cm_pm_track_deg = min($cmpm1_0, $cmpm2_0)
 let cm_pm_window_deg = min($cmpm1_1, $cmpm2_1)
 let cm_pm_dump_deg = min($cmpm1_2, $cmpm2_2)
 let cm_pm_deg = min(min(cm_pm_track_deg, cm_pm_window_deg), cm_pm_dump_deg)
+let lag_ns = 1e9/(2*pi*min($fu1_1, $fu2_1))
 let lag1_ns = 1e9*$gd1_1
 let lag2_ns = 1e9*$gd2_1
 let fu1_mhz = $fu1_1/1e6
@@ -290,6 +291,7 @@ print cm_pm_deg
 print cm_pm_track_deg
 print cm_pm_window_deg
 print cm_pm_dump_deg
+print lag_ns
 print lag1_ns
 print lag2_ns
 print a0_db

@@ -58,8 +58,8 @@ XRBN   gn     ib     vss    rppd w=0.5u l=96u                                   
 * Miller compensation
 * The zero sits near the crossover of the lightest load, every cell holding.
 * A lower zero speeds the recovery from the hold capacitors' kick, but once
-* the cells hold it lifts the crossover toward 200 MHz and the margin below
-* 30 degrees at -40 C.
+* the cells hold it lifts the crossover toward 200 MHz and leaves 21 to 48
+* degrees of margin.
 XRZP   fp     zp     vss    rppd w=2u l=3u                                                                             ; 0.42 kOhm, zero near 50 MHz
 XRZN   fn     zn     vss    rppd w=2u l=3u                                                                             ; 0.42 kOhm, zero near 50 MHz
 XCCP   zp     outp   cap_cmim w=81.65u l=81.65u                                                                        ; 10 pF, integrator loop lag 3.6 ns
