@@ -544,7 +544,7 @@ stage and everything it drives, and reads them with the filter's loads in the th
 of the frame: the track cycle (the output cells track, every window is off), a window (the
 virtual-ground cells steer, every cell holds) and the dump (every cell holds, every window is
 off). Its bias currents and V_CM come from bias blocks, as in the filter. The worst state is
-listed below for each corner (run F). Two project rows read the same figures at 1.08 and 1.32 V
+listed below for each corner (run F, extracted cell, op-amp schematic). Two project rows read the same figures at 1.08 and 1.32 V
 with the three temperatures at every corner, and their worst is 72.2° (fast_hot, 1.08 V, 105 °C)
 for the differential loops and 67.1° (fast_hot, 1.32 V, −40 °C) for the common-mode loops.
 

@@ -338,6 +338,11 @@ transistors, slow passives, -40 C and 1.32 V, each on A1 with every cell holding
 common-mode loops held (79.7 deg or more). The bench now steps its cells through the track,
 window and dump states, at both supply ends.
 
+**Operating point lost in the hold states.** The first run of the three states switched the gate
+plates with the far plates. A held gate plate has no DC path, so the operating point failed,
+ngspice fell back to a transient one, and each run took 70 s of CPU time instead of 20. The gate
+plates now stay on V_B in every state, which no loop sees, and every operating point converges.
+
 **Stability bench optimistic at the high supply.** The first bench with the three states fed the
 op-amps from ideal 10 uA sinks and read 66.8 deg with R_Z at 0.45 kOhm and fast transistors, slow
 passives, -40 C and 1.32 V, where the filter probe read 58.4 deg. The mirror outputs of the bias

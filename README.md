@@ -159,7 +159,10 @@ tuning run 7. The margin comes from the machine, not the design. The n = 8 step 
 below, which was taken on the machine of run E (4216 s and 325.8 CPU-minutes), and the step took
 the same time with the op-amp's earlier 0.68 kOhm nulling resistors (111 to 114 s, 14,108 against
 14,116 accepted time points). A machine as slow as run E's would need about 2.7 times the CPU time
-and would miss the aim again.
+and would miss the aim again. The last commit that changed the benches, 4a4b9b5, passed
+`.ci/run` on a clean clone in 1530 s with 132.0 CPU-minutes on 8 cores (run H), with every row's
+figure equal to run F's. On 2 cores the same CPU time would take at least 66 minutes, within
+CI's 120.
 
 ### 4.1 Profile of a filter run
 
