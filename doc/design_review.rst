@@ -13,7 +13,8 @@ that revision, and finding 19 from a trial of it on the first cut's circuit. Fin
 come from a review of the plan for the sampling edge, the block figures and the modes, and
 findings 26 to 31 from the waveforms and the CI run of the sampling-edge work and a review of the
 plan for settling and the CI budget. Finding 32 comes from the op-amps' loops probed in the
-filter in each load state. Severity is high
+filter in each load state, and finding 33 from HD3 at a crossing of the supply and temperature
+ranges. Severity is high
 where a binding row fails as first planned and medium where it fails at one corner or takes most
 of a margin. The findings, their fixes and the test or run that covers each are listed in the
 table below.
@@ -282,3 +283,9 @@ table below.
      - high
      - Nulling resistors from 0.68 to 0.42 kOhm, zero near the light-load crossover.
      - opamp_pm and opamp_pm_supply rows, three load states.
+   * - 33
+     - HD3 read −43.8 dBc with fast transistors and passives, both supplies at 1.08 V and 105 °C, a
+       crossing that no corner ran.
+     - medium
+     - none yet
+     - hd3_fast_lowv row.
