@@ -99,7 +99,7 @@ compare: deps
 # Crossed corners, outside CI
 # ----------------------------------------------------------------------------
 CROSSED_CORNERS := ss_cold_fastrc ff_hot_lowv_slowrc ff_cold_slowrc
-CROSSED_BENCHES := clkdrv opamp cell step15
+CROSSED_BENCHES := clkdrv opamp cell hd3 step15
 
 # One corner a process, each running its benches in turn.
 crossed: cosim deps extract

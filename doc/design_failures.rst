@@ -9,7 +9,8 @@ Each failure met while the filter was built is kept below with its cause and its
 block. Sections 1.1 to 1.6 come from the first cut, section 1.7 from the move to the common-sample
 timing and the corners, section 1.8 from the model and the generator's flow, section 1.9 from
 the sampling edge and the block figures, section 1.10 from the CI budget and A1's recovery
-from the kick, and section 1.11 from the op-amps' loops in each load state of the frame.
+from the kick, section 1.11 from the op-amps' loops in each load state of the frame, and section
+1.12 from HD3 with fast transistors at the low supply.
 
 1.1 Transconductor cell (dtgm)
 ------------------------------
@@ -421,3 +422,63 @@ resistor kept most of the recovery, but it needs a switch in each compensation b
 of a cell driver, whose fall sets the start of the track, so it loads that node and adds
 transistors to every filter run, and its hold value rides on the switch's resistance at 1.08 V. It
 was not kept.
+
+1.12 HD3 with fast transistors at the low supply
+------------------------------------------------
+
+**HD3 of -43.8 dBc at ff, 1.08 V and 105 C.** The corners pair fast transistors with 1.32 V, and
+no bench ran them at 1.08 V. With fast passives, both supplies at 1.08 V and 105 C, the hd3 bench
+read -43.8 dBc (extracted cell) against at most -45 dBc, where fast_hot read -46.4 dBc. Scratch
+copies with groups of the four drivers' PMOS moved onto a 1.32 V supply, every other block at
+1.08 V, read -45.3 dBc with all of them, -44.7 with the NAND pairs that drive on and onb, -44.2
+with trkg, -44.0 with trk and -44.0 with trkb. The logic supply at 1.32 V gave -44.0 dBc, and
+output stages twice as wide at 1.08 V, which sharpen the edges, gave -43.8 to -43.9 dBc. So the
+gate level that the drivers give the switches costs the decibels, not their edges, and most of it
+through the steering switches.
+
+A scratch deck that held -200 to +200 mV on one cell at that crossing and read its output current
+showed how. At 1.08 V, 105 C and a V_CM of 276 mV, 8 um steering switches let dp swing by 17 mV
+at 100 uA, the pair's and the load's output conductance take a part of the signal current that
+depends on that swing (Gm0 1.038 mS against 1.076 mS with switches ten times wider), and the
+cell's own transfer read -43.9 dBc at 150 mV peak, -45.9 dBc with switches three times wider and
+-46.5 dBc with ten times. The drivers cannot raise the gate above the supply, so the switches
+were widened and the drivers' steering path with them.
+
+The attempts are listed below, each as the hd3 bench at that crossing on a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 18 30
+
+   * - change
+     - HD3
+     - result
+   * - none
+     - -43.8 dBc, -43.6 dBc on the schematic
+     - the fault
+   * - far-plate and V_CM switches 60 um
+     - -43.8 dBc, schematic
+     - no effect
+   * - steering switches 12 and 16 um
+     - -44.4 and -44.8 dBc, schematic
+     - short of the limit
+   * - steering switches 24 um, NAND pairs twice as wide
+     - -45.1 dBc, schematic
+     - on rose 65 ps after trk fell at typ, against 23 ps before; not kept
+   * - steering switches 32 um, steering path four times as wide
+     - -45.2 dBc, schematic
+     - on rose 19 ps after trk fell at typ, and the on edges' delays differed by 28.6 ps at
+       slow_cold against at most 30; not kept
+   * - steering switches 24 um in three fingers, the drivers' delay line, input inverter and NAND
+       pair three times as wide, kept
+     - -45.3 dBc, -45.1 dBc on the schematic
+     - on still rises 14 ps before trk falls at typ on the schematic
+
+With the kept change, A1's track residual read 15.9, 24.9 and 15.1 % (typ, slow_cold, fast_hot,
+cell bench, extracted cell; 15.9, 24.8 and 15.0 % before), and the model's Q at n = 8 read 4.46,
+5.57 and 4.83 % above the transistors (4.46, 5.70 and 5.33 % before). The hd3 bench over ff and ss,
+fast and slow passives, 1.08 and 1.32 V and -40 and 105 C read -45.3 dBc at worst, at this
+crossing, and -46.1 dBc next, with slow transistors, fast passives, 1.08 V and -40 C. Before the
+change only this crossing missed (-45.8 dBc next). Those 16 runs were a scratch configuration
+beside ``signoff/crossed/crossed.toml`` and are not committed; ``make crossed`` runs the hd3
+bench at three of them.

@@ -284,8 +284,8 @@ table below.
      - Nulling resistors from 0.68 to 0.42 kOhm, zero near the light-load crossover.
      - opamp_pm and opamp_pm_supply rows, three load states.
    * - 33
-     - HD3 read −43.8 dBc with fast transistors and passives, both supplies at 1.08 V and 105 °C, a
-       crossing that no corner ran.
+     - HD3 read −43.8 dBc at ff, fast passives, 1.08 V on both supplies and 105 °C, which no corner
+       ran.
      - medium
-     - none yet
-     - hd3_fast_lowv row.
+     - Steering switches 8 to 24 µm; the drivers' steering path three times wider.
+     - hd3_fast_lowv row; ``make crossed``.

@@ -248,10 +248,10 @@ for k in range(4):
               diffs, gates, {"vss": 0.5, "dp": 1.5, "dn": 2.5})
     load_rows.append(row)
 
-xonp = Mos("nmos", -62.0, 0.0, 8.0, 0.13, ["dp", "ioutp"], ["on"], {"dp": 2, "ioutp": 4})
-xofp = Mos("nmos", -56.0, 0.0, 8.0, 0.13, ["dp", "vcm"], ["onb"], {"dp": 2, "vcm": 6})
-xofn = Mos("nmos", 55.19, 0.0, 8.0, 0.13, ["dn", "vcm"], ["onb"], {"dn": 2, "vcm": 6})
-xonn = Mos("nmos", 61.19, 0.0, 8.0, 0.13, ["dn", "ioutn"], ["on"], {"dn": 2, "ioutn": 4})
+xonp = Mos("nmos", -62.0, 0.0, 8.0, 0.13, ["dp", "ioutp"] * 2, ["on"] * 3, {"dp": 2, "ioutp": 4})
+xofp = Mos("nmos", -56.0, 0.0, 8.0, 0.13, ["dp", "vcm"] * 2, ["onb"] * 3, {"dp": 2, "vcm": 6})
+xofn = Mos("nmos", 54.17, 0.0, 8.0, 0.13, ["dn", "vcm"] * 2, ["onb"] * 3, {"dn": 2, "vcm": 6})
+xonn = Mos("nmos", 60.17, 0.0, 8.0, 0.13, ["dn", "ioutn"] * 2, ["on"] * 3, {"dn": 2, "ioutn": 4})
 xrl = Mos("nmos", -8.91, 0.0, 3.0, 4.0, ["vss", "bx", "vss", "bx", "vss"], ["bn"] * 4,
           {"vss": 0.5, "bx": 1.5})
 

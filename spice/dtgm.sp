@@ -49,10 +49,10 @@ XLN   dn   bn   vss  vss   sg13_lv_nmos w=120u l=4u ng=40 as=23.7p ad=22.8p ps=1
 * Output steering
 * --------------------------------------------------------------------------
 * Both dump switches meet at vcm, so the signal currents cancel there.
-XONP  dp   on   ioutp vss  sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 20 mV at 80 uA
-XONN  dn   on   ioutn vss  sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; matched to XONP
-XOFP  dp   onb  vcm  vss   sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; dump to vcm
-XOFN  dn   onb  vcm  vss   sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; dump to vcm
+XONP  dp   on   ioutp vss  sg13_lv_nmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.4u pd=33.4u ; 4 mV at 80 uA, dp swing sets HD3 at 1.08 V
+XONN  dn   on   ioutn vss  sg13_lv_nmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.4u pd=33.4u ; matched to XONP
+XOFP  dp   onb  vcm  vss   sg13_lv_nmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.4u pd=33.4u ; dump to vcm
+XOFN  dn   onb  vcm  vss   sg13_lv_nmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.4u pd=33.4u ; dump to vcm
 
 * --------------------------------------------------------------------------
 * Bias and replica half-cell

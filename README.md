@@ -110,7 +110,7 @@ OPEN only. The other targets are listed below.
 | `make model-sweep` | stepped sines and steps of every code of both ranges on the model, outside CI (`doc/model_sweep.csv` and plots) |
 | `make sweep` | steps of every code of both ranges on transistors at typical, outside CI (`doc/sweep_typ.csv` and plot) |
 | `make compare` | the model's steps against the transistors' at every code, from the last two sweeps |
-| `make crossed` | each block's shortest bench at the crossed corners of `signoff/crossed/crossed.toml`, outside CI |
+| `make crossed` | each block's shortest bench and the HD3 bench at the crossed corners of `signoff/crossed/crossed.toml`, outside CI |
 | `make plots` | the datasheet's step, tracking, model-step and noise plots from the last `make signoff` |
 | `make layout`, `make extract` | the drawn cell and its extraction with fingers merged |
 
