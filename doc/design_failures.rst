@@ -442,7 +442,7 @@ at 100 uA, the pair's and the load's output conductance take a part of the signa
 depends on that swing (Gm0 1.038 mS against 1.076 mS with switches ten times wider), and the
 cell's own transfer read -43.9 dBc at 150 mV peak, -45.9 dBc with switches three times wider and
 -46.5 dBc with ten times. The drivers cannot raise the gate above the supply, so the switches
-were widened and the drivers' steering path with them.
+were widened and the drivers' NAND pairs with them.
 
 The attempts are listed below, each as the hd3 bench at that crossing on a scratch copy.
 
@@ -464,21 +464,34 @@ The attempts are listed below, each as the hd3 bench at that crossing on a scrat
      - short of the limit
    * - steering switches 24 um, NAND pairs twice as wide
      - -45.1 dBc, schematic
-     - on rose 65 ps after trk fell at typ, against 23 ps before; not kept
+     - on and onb overlapped by 168 ps at their fall at typ, against 107 ps before; not kept
    * - steering switches 32 um, steering path four times as wide
      - -45.2 dBc, schematic
-     - on rose 19 ps after trk fell at typ, and the on edges' delays differed by 28.6 ps at
-       slow_cold against at most 30; not kept
+     - the on edges' delays differed by 28.6 ps at slow_cold against at most 30; not kept
    * - steering switches 24 um in three fingers, the drivers' delay line, input inverter and NAND
-       pair three times as wide, kept
+       pair three times as wide
      - -45.3 dBc, -45.1 dBc on the schematic
-     - on still rises 14 ps before trk falls at typ on the schematic
+     - on rose 14 ps before trk fell at typ on the schematic; CI took 153.4 CPU-minutes against
+       150; not kept
+   * - steering switches 24 um in three fingers, the input inverter and NAND pair three times as
+       wide, the delay line as it was, kept
+     - -45.3 dBc
+     - on rises 7, 21 and 9 ps after trk falls (typ, slow_cold, fast_hot, schematic)
+
+**CI over its budget with the wider delay line.** The first kept change also made the delay line
+three times as wide, to keep its delay. ``.ci/run`` then took 153.4 CPU-minutes, and the n = 8
+step at typ counted 67,207 Newton iterations against 59,370 before (20,773 against 18,250 time
+points). The steering switches alone counted 60,020 and the NAND pairs with their input
+inverters 61,509, so the delay line was put back as it was. Its last stage now drives three times
+the NAND-pair inputs, and on rises after trk falls, as the plan asks, where it rose 13 to 23 ps
+before.
 
 With the kept change, A1's track residual read 15.9, 24.9 and 15.1 % (typ, slow_cold, fast_hot,
-cell bench, extracted cell; 15.9, 24.8 and 15.0 % before), and the model's Q at n = 8 read 4.46,
-5.57 and 4.83 % above the transistors (4.46, 5.70 and 5.33 % before). The hd3 bench over ff and ss,
-fast and slow passives, 1.08 and 1.32 V and -40 and 105 C read -45.3 dBc at worst, at this
-crossing, and -46.1 dBc next, with slow transistors, fast passives, 1.08 V and -40 C. Before the
-change only this crossing missed (-45.8 dBc next). Those 16 runs were a scratch configuration
+cell bench, extracted cell; 15.9, 24.8 and 15.0 % before), and the model's Q at n = 8 read 4.44,
+5.50 and 4.76 % above the transistors (4.46, 5.70 and 5.33 % before). The hd3 bench over ff and ss,
+fast and slow passives, 1.08 and 1.32 V and -40 and 105 C, run with the wider delay line, which
+reads the same at this crossing within 0.01 dB, gave -45.3 dBc at worst, at this crossing, and
+-46.1 dBc next, with slow transistors, fast passives, 1.08 V and -40 C. Before the change only
+this crossing missed (-45.8 dBc next). Those 16 runs were a scratch configuration
 beside ``signoff/crossed/crossed.toml`` and are not committed; ``make crossed`` runs the hd3
 bench at three of them.

@@ -287,5 +287,5 @@ table below.
      - HD3 read −43.8 dBc at ff, fast passives, 1.08 V on both supplies and 105 °C, which no corner
        ran.
      - medium
-     - Steering switches 8 to 24 µm; the drivers' steering path three times wider.
+     - Steering switches 8 to 24 µm; the drivers' NAND pairs three times wider.
      - hd3_fast_lowv row; ``make crossed``.

@@ -52,18 +52,18 @@ XT4P  trkb bpre  vdd  vdd  sg13_lv_pmos w=100u l=0.13u as=34p ad=34p ps=201u pd=
 * see the same delay.
 
 * delay line
-XD1N  od1  on_l  vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 233 ps at typical
-XD1P  od1  on_l  vdd  vdd  sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
-XD2N  od2  od1   vss  vss  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XD2P  od2  od1   vdd  vdd  sg13_lv_pmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XD3N  od3  od2   vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XD3P  od3  od2   vdd  vdd  sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
-XD4N  od4  od3   vss  vss  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XD4P  od4  od3   vdd  vdd  sg13_lv_pmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XD5N  od5  od4   vss  vss  sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XD5P  od5  od4   vdd  vdd  sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
-XD6N  ond  od5   vss  vss  sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 35 um of NAND pair inputs
-XD6P  ond  od5   vdd  vdd  sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XD1N  od1  on_l  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 233 ps at typical
+XD1P  od1  on_l  vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XD2N  od2  od1   vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD2P  od2  od1   vdd  vdd  sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XD3N  od3  od2   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD3P  od3  od2   vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XD4N  od4  od3   vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD4P  od4  od3   vdd  vdd  sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XD5N  od5  od4   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD5P  od5  od4   vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XD6N  ond  od5   vss  vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 35 um of NAND pair inputs, on rises after trk falls
+XD6P  ond  od5   vdd  vdd  sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
 * NAND pair
 XO0N  onl_b ond   vss  vss  sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; input inverter, matches the onb NAND
