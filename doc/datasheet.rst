@@ -32,7 +32,7 @@ The main features are listed below.
    * - supply and temperature
      - 1.08 to 1.32 V, −40 to 105 °C
    * - analog power
-     - 5.53 mW at the typical corner, generator excluded
+     - 5.93 mW at the typical corner, generator excluded (run J)
    * - common mode
      - 0.30 V at the input and the output
    * - process
@@ -333,8 +333,8 @@ cycle N − 1 of that frame.
 
 The analog part has no enable. The bias block has no feedback loop, so V_CM and V_B follow the
 supply and the reference current as soon as they are present. The power bench ramps the supply
-from zero with the filter running at n = 15. V_CM reached 254 mV after 1 µs and 295 mV after 2 µs
-at the typical corner (run F of section 4).
+from zero with the filter running at n = 15. V_CM reached 248 mV after 1 µs and 296 mV after 2 µs
+at the typical corner (run J of section 4).
 
 4. Electrical characteristics
 =============================
@@ -390,14 +390,16 @@ extracted runs. The runs that made the figures are listed below.
    * - run
      - made by
      - source
-   * - F
-     - ``.ci/run`` on a clean clone of commit 4cb1cf1 (``signoff run`` on
+   * - J
+     - ``.ci/run`` on a clean clone of commit 23f2d89 (``signoff run`` on
        ``signoff/clatune.toml``, ``signoff/review.toml`` and ``signoff/dtgm.toml``)
      - extracted dtgm, other blocks schematic; model; logic
-   * - K
-     - ``signoff sim`` of the kick bench and of the opamp bench at the crossed corners, at
-       commit 4cb1cf1
+   * - L
+     - ``signoff sim`` of the kick bench at the three corners, at commit 23f2d89
      - extracted dtgm, other blocks schematic
+   * - Y
+     - ``make crossed`` at commit 23f2d89
+     - extracted dtgm, other blocks schematic, crossed corners
    * - E
      - ``.ci/run`` on a clean clone of commit 33e2d69, with the op-amp's earlier 0.68 kΩ
        nulling resistors
@@ -417,15 +419,12 @@ extracted runs. The runs that made the figures are listed below.
      - ``make model-sweep`` at commit 6a31fee (``doc/model_sweep.csv``), with the block figures of
        ``doc/block_figures_typ.txt``
      - model, every code
-   * - X
-     - ``make crossed`` at commit 67b2cab
-     - extracted dtgm, crossed corners
 
 4.2 Specification rows
 ----------------------
 
 The rows of the specification are listed below with their limit, the typical figure and the
-worst figure over the three corners, all from run F on the extracted cell unless the source says
+worst figure over the three corners, all from run J on the extracted cell unless the source says
 otherwise. ``signoff`` judges each at every corner, and every row is met.
 
 .. list-table::
@@ -440,26 +439,26 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - bench
    * - tuning error, fc(n)/fc(15) against n/15, worst of n = 4 and 8
      - ≤ 5 %
-     - 1.33 %
-     - 3.38 % (slow_cold)
+     - 1.46 %
+     - 3.32 % (slow_cold)
      - extracted
      - tuning
    * - range error, low over high fc at n = 15 against 1/8
      - ≤ 5 %
-     - 1.21 %
-     - 3.34 % (fast_hot)
+     - 1.20 %
+     - 3.19 % (fast_hot)
      - extracted
      - range
    * - Q at n = 8
      - 0.636 to 0.778
-     - 0.704
-     - 0.696 (fast_hot), 0.720 (slow_cold)
+     - 0.705
+     - 0.700 (fast_hot), 0.723 (slow_cold)
      - extracted
      - tuning
    * - fc at n = 8
      - 720 to 880 kHz, typ only
-     - 794 kHz
-     - 705 kHz (slow_cold), 847 kHz (fast_hot), no limit
+     - 803 kHz
+     - 721 kHz (slow_cold), 859 kHz (fast_hot), no limit
      - extracted
      - tuning
    * - DC gain at n = 8
@@ -470,14 +469,14 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - tuning
    * - HD3, 300 mVppd at 500 kHz, n = 15
      - ≤ −45 dBc
-     - −50.1 dBc
-     - −46.4 dBc (fast_hot)
+     - −50.2 dBc
+     - −47.2 dBc (fast_hot)
      - extracted
      - hd3
    * - input noise at 200 kHz, n = 15, worst of −40, 27 and 105 °C (estimate)
      - ≤ 50 nV/√Hz
-     - 42.3 nV/√Hz
-     - 42.8 nV/√Hz (fast_hot)
+     - 42.2 nV/√Hz
+     - 42.7 nV/√Hz (fast_hot)
      - extracted
      - noise
    * - op-amp phase margin, worst of both loops, three load states and three temperatures
@@ -488,20 +487,20 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - opamp
    * - op-amp common-mode phase margin, same
      - ≥ 55°
-     - 69.2°
-     - 67.1° (fast_hot)
+     - 69.3°
+     - 67.3° (fast_hot)
      - extracted
      - opamp
    * - analog power, generator excluded
      - ≤ 6 mW, typ only
-     - 5.90 mW
+     - 5.93 mW
      -
      - extracted
      - power
    * - model fc at n = 8 against the transistors at the same corner
      - ≤ 5 %
-     - 1.18 %
-     - 1.98 % (fast_hot)
+     - 1.22 %
+     - 1.89 % (fast_hot)
      - model and extracted
      - model
    * - generator's bench, mismatches
@@ -535,18 +534,25 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - routed layout
      - flow
 
-The two stretch rows are printed and gate nothing. HD3 misses −55 dBc at every corner (−46.4 to
-−50.1 dBc), and the noise misses 35 nV/√Hz at 27 and 105 °C (34.4 to 34.5 nV/√Hz at −40 °C). The
-flow rows come from run F's own flow run.
+The two stretch rows are printed and gate nothing. HD3 misses −55 dBc at every corner (−47.2 to
+−50.2 dBc), and the noise misses 35 nV/√Hz at 27 and 105 °C (34.4 nV/√Hz at −40 °C). The flow
+rows come from run J's own flow run.
+
+Of sixteen crossings of process, passives, supply and temperature run on a scratch copy (design
+failures, section 1.12), the five with the least HD3 margin have fast passives, and the least of all
+is fast transistors with both supplies at 1.08 V and 105 °C, where the project row hd3_fast_lowv
+reads −45.3 dBc against at most −45 dBc (run J, extracted). The cells' steering switches are 24 µm
+wide, because at that crossing their gate drive sets the swing of the cell's output node, and the
+cell's output conductance turns that swing into distortion (design failures, section 1.12).
 
 The opamp bench breaks each integrator's differential and common-mode loops between the output
 stage and everything it drives, and reads them with the filter's loads in the three load states
 of the frame: the track cycle (the output cells track, every window is off), a window (the
 virtual-ground cells steer, every cell holds) and the dump (every cell holds, every window is
 off). Its bias currents and V_CM come from bias blocks, as in the filter. The worst state is
-listed below for each corner (run F, extracted cell, op-amp schematic). Two project rows read the same figures at 1.08 and 1.32 V
-with the three temperatures at every corner, and their worst is 72.2° (fast_hot, 1.08 V, 105 °C)
-for the differential loops and 67.1° (fast_hot, 1.32 V, −40 °C) for the common-mode loops.
+listed below for each corner (run J, extracted cell, op-amp schematic). Two project rows read the same figures at 1.08 and 1.32 V
+with the three temperatures at every corner, and their worst is 72.1° (fast_hot, 1.08 V, 105 °C)
+for the differential loops and 67.3° (fast_hot, 1.32 V, −40 °C) for the common-mode loops.
 
 .. list-table::
    :header-rows: 1
@@ -558,7 +564,7 @@ for the differential loops and 67.1° (fast_hot, 1.32 V, −40 °C) for the comm
      - fast_hot
    * - track cycle
      - 75.4°
-     - 78.9°
+     - 78.8°
      - 73.4°
    * - window
      - 82.9°
@@ -569,9 +575,9 @@ for the differential loops and 67.1° (fast_hot, 1.32 V, −40 °C) for the comm
      - 83.2°
      - 82.1°
    * - common-mode loop, worst state
-     - 69.2°
-     - 71.1°
-     - 67.1°
+     - 69.3°
+     - 71.2°
+     - 67.3°
    * - highest crossover
      - 116 MHz
      - 111 MHz
@@ -581,7 +587,7 @@ for the differential loops and 67.1° (fast_hot, 1.32 V, −40 °C) for the comm
 ------------
 
 The tuning bench was also run on five fixed-seed mismatch samples at the typical corner, each
-device with its own draw. The spread is given below (run F, extracted).
+device with its own draw. The spread is given below (run J, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -592,15 +598,15 @@ device with its own draw. The spread is given below (run F, extracted).
      - five samples
    * - tuning error
      - ≤ 5 %
-     - 0.86 to 1.74 %
+     - 1.10 to 1.94 %
    * - Q at n = 8
      - 0.636 to 0.778
-     - 0.696 to 0.714
+     - 0.697 to 0.716
 
 4.4 Fitted cutoffs
 ------------------
 
-The fitted cutoffs of the tuning bench at each corner are listed below (run F, extracted). The
+The fitted cutoffs of the tuning bench at each corner are listed below (run J, extracted). The
 absolute cutoff moves with Gm0/C over the corners, because it is untrimmed, while the ratios hold.
 
 .. list-table::
@@ -613,23 +619,23 @@ absolute cutoff moves with Gm0/C over the corners, because it is untrimmed, whil
      - Q, n = 15
      - tracking, n = 4 and 8
    * - typ
-     - 400.9 kHz
-     - 793.7 kHz
-     - 1508.3 kHz
-     - 0.686
-     - −0.32 and −1.33 %
+     - 405.5 kHz
+     - 802.9 kHz
+     - 1527.7 kHz
+     - 0.689
+     - −0.46 and −1.46 %
    * - slow_cold
-     - 358.1 kHz
-     - 704.7 kHz
-     - 1299.0 kHz
-     - 0.719
-     - +3.38 and +1.72 %
+     - 366.2 kHz
+     - 720.9 kHz
+     - 1329.0 kHz
+     - 0.725
+     - +3.32 and +1.70 %
    * - fast_hot
-     - 423.7 kHz
-     - 846.9 kHz
-     - 1633.8 kHz
-     - 0.682
-     - −2.75 and −2.81 %
+     - 429.9 kHz
+     - 859.4 kHz
+     - 1662.5 kHz
+     - 0.687
+     - −3.03 and −3.08 %
 
 The tracking spreads over about 6 points across the corners, because the widest windows leave
 the integrators the least time to settle, and the window table still comes from the block figures
@@ -642,7 +648,7 @@ The frame bench (``benches/frame.sp``) runs inside the model bench at every corn
 stiff input steers into A1 and a second into A2 for windows of 2, 4, 8, 12 and 15 cycles, each
 ending where the track cycle starts, and the damping and coupling cells on A1, the feedback cell
 on A2 and an input cell on the 50 Ω source sample with the filter's timing. Its figures are listed
-below (run F, extracted). The charge line is the settled change of the integrator per volt held
+below (run J, extracted). The charge line is the settled change of the integrator per volt held
 and per cycle over widths 2 to 12, its intercept the window loss, and the window of 15 cycles,
 which opens as its cell's track ends, loses the start loss more. The sample lead is the ramp time
 by which an integrator stands past its settled level when the cells sample it right after a
@@ -658,45 +664,45 @@ previous sample as the share of a 30 to 60 mV step that is left.
      - slow_cold
      - fast_hot
    * - charge line into A1, per cycle (Gm0 3.125 ns / C1)
-     - 0.04132
-     - 0.03728
-     - 0.04387
+     - 0.04170
+     - 0.03792
+     - 0.04441
    * - charge line into A2, per cycle
-     - 0.01830
-     - 0.01649
-     - 0.01952
+     - 0.01847
+     - 0.01677
+     - 0.01977
    * - window loss into A1 and A2
-     - 0.12, 0.13 ns
-     - 0.21, 0.21 ns
-     - 0.10, 0.13 ns
+     - 0.11, 0.12 ns
+     - 0.16, 0.17 ns
+     - 0.10, 0.12 ns
    * - start loss of a window that opens as the track ends
-     - 0.96 ns
+     - 0.93 ns
      - 1.34 ns
-     - 0.78 ns
+     - 0.76 ns
    * - sample lead of A1 and A2
-     - 0.87, 7.26 ns
-     - −0.12, 4.50 ns
-     - 0.46, 8.81 ns
+     - 0.79, 7.25 ns
+     - −0.13, 4.53 ns
+     - 0.43, 8.79 ns
    * - held value per volt, A1's cells, feedback cell, input cell
-     - 0.989, 1.006, 0.998
-     - 0.989, 1.006, 0.997
-     - 0.985, 1.007, 0.998
+     - 0.989, 1.005, 0.998
+     - 0.989, 1.005, 0.997
+     - 0.985, 1.006, 0.998
    * - previous sample, A1's cells, feedback cell, input cell
-     - 13.8, 9.3, 3.2 %
+     - 13.9, 9.3, 3.2 %
      - 20.8, 14.1, 9.5 %
-     - 12.4, 9.3, 2.2 %
+     - 12.3, 9.3, 2.2 %
    * - Gm0 of the reference cell, stiff input
-     - 1.160 mS
-     - 1.143 mS
-     - 1.124 mS
+     - 1.171 mS
+     - 1.163 mS
+     - 1.138 mS
    * - op-amp DC gain and lags of A1 and A2 at the corner's temperature
      - 69.4 dB, 3.55 and 3.35 ns
-     - 71.4 dB, 3.42 and 3.25 ns
-     - 58.3 dB, 4.66 and 4.17 ns
+     - 71.4 dB, 3.43 and 3.25 ns
+     - 58.3 dB, 4.67 and 4.17 ns
 
 The cell bench (``benches/cell.sp``) measures the track residual of every position as it runs in
 the filter, each with its own driver: a driver cell steps the node in a window that ends well
-before the track, so the op-amp's settling stays out of it. Its figures are listed below (run F,
+before the track, so the op-amp's settling stays out of it. Its figures are listed below (run J,
 extracted), as previous sample plus the kick left at a steady level. The row reads the worst
 position and misses at every corner.
 
@@ -709,17 +715,17 @@ position and misses at every corner.
      - slow_cold
      - fast_hot
    * - input, 25 Ω a side
-     - 3.3 + 0.1 = 3.4 %
-     - 9.1 + 0.4 = 9.5 %
-     - 2.4 + 0.8 = 3.2 %
+     - 3.32 + 0.12 = 3.44 %
+     - 9.12 + 0.36 = 9.48 %
+     - 2.43 + 0.70 = 3.13 %
    * - feedback, on A2
-     - 8.0 + 0.2 = 8.2 %
-     - 15.7 + 0.0 = 15.7 %
-     - 7.9 + 1.1 = 9.0 %
+     - 7.96 + 0.15 = 8.11 %
+     - 15.65 + 0.08 = 15.73 %
+     - 7.83 + 0.95 = 8.78 %
    * - damping and coupling, on A1
-     - 15.1 + 0.7 = 15.9 %
-     - 23.8 + 1.1 = 24.8 %
-     - 15.0 + 0.0 = 15.0 %
+     - 15.14 + 0.77 = 15.91 %
+     - 23.76 + 1.13 = 24.89 %
+     - 14.93 + 0.19 = 15.12 %
 
 The cause was measured before a lever was chosen, at slow_cold on the extracted cell before the
 gate plate got its own phase, by tracking for one, two and three cycles. The previous sample of
@@ -752,7 +758,7 @@ The kick bench (``benches/kick.sp``, bench kick of ``signoff/review.toml``) hold
 C_VG, R_VG, CMFB and wire loads, steps it by about 48 mV with a driver cell, and lets two cells
 with their own drivers track it for one, two and three cycles. It prints the held error against
 A1's settled level, and the part of the step by which V1 is still off its level 10 ns after the
-track, with its time constant. Its figures are listed below (run K, extracted cell, op-amp
+track, with its time constant. Its figures are listed below (run L, extracted cell, op-amp
 schematic).
 
 .. list-table::
@@ -768,7 +774,7 @@ schematic).
      - 2.00 / 1.53 / 0.79 %
      - 5.4 / 5.3 / 5.2 ns
    * - slow_cold
-     - −24.2 / +4.4 / +5.5 %
+     - −24.1 / +4.5 / +5.5 %
      - 2.06 / 1.96 / 1.21 %
      - 6.1 / 6.0 / 5.9 ns
    * - fast_hot
@@ -794,7 +800,7 @@ typ). None reaches 5 %, and the drawn cell keeps the sizes of the gate-plate fix
 is drawn. A track per group over the cycles that each window leaves free, and a faster A1, are
 the remaining levers (section 10).
 
-The driver figures are listed below (run F, extracted load).
+The driver figures are listed below (run J, extracted load).
 
 .. list-table::
    :header-rows: 1
@@ -811,7 +817,7 @@ The driver figures are listed below (run F, extracted load).
    * - V_CM switch on after both plates open (above 0)
      - 158 ps
      - 320 ps
-     - 97 ps
+     - 98 ps
    * - V_CM switch off before the far plate closes
      - 163 ps
      - 330 ps
@@ -821,25 +827,24 @@ The driver figures are listed below (run F, extracted load).
      - 172 ps
      - 67 ps
    * - on and onb overlap, rise and fall (plan 20 to 100 ps)
-     - 116, 126 ps
-     - 186, 197 ps
-     - 87, 96 ps
+     - 79, 100 ps
+     - 125, 149 ps
+     - 60, 78 ps
    * - on delay asymmetry (plan within 30 ps)
-     - 26 ps
-     - 23 ps
-     - 16 ps
+     - 19 ps
+     - 13 ps
+     - 13 ps
    * - trk fall before on rise, window that opens as the track ends (plan at least 0)
-     - −21 ps
-     - −17 ps
-     - −11 ps
+     - 2 ps
+     - 13 ps
+     - 6 ps
 
 4.6 Crossed corners
 -------------------
 
-Each block's shortest bench was run once at three crossings that the specification's ranges allow
-beyond its three corners (run X). That run predates the gate-plate phase and the table from block
-figures and was not repeated. The op-amp's row comes from the opamp bench with the present
-compensation and load states (run K). The figures are listed below.
+Each block's shortest bench and the hd3 bench were run once at three crossings that the
+specification's ranges allow beyond its three corners (run Y, ``make crossed`` at commit 23f2d89,
+extracted cell, every other block schematic). The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -850,42 +855,45 @@ compensation and load states (run K). The figures are listed below.
      - ff, 1.08 V, 105 °C, slow passives
      - ff, 1.32 V, −40 °C, slow passives
    * - Q at n = 15 (limit 0.636 to 0.778)
-     - 0.777
-     - 0.713
-     - 0.705
+     - 0.751
+     - 0.682
+     - 0.673
    * - fc at n = 15
-     - 1866 kHz
-     - 1124 kHz
-     - 1404 kHz
-   * - op-amp PM, CM PM, lag (run K)
-     - 78.6°, 69.9°, 2.90 ns
-     - 79.7°, 70.8°, 5.11 ns
-     - 68.3°, 69.8°, 3.06 ns
+     - 1899 kHz
+     - 1152 kHz
+     - 1418 kHz
+   * - HD3, 300 mVppd at 500 kHz, n = 15 (limit −45 dBc)
+     - −46.1 dBc
+     - −54.0 dBc
+     - −53.4 dBc
+   * - op-amp PM, CM PM, A1's lag
+     - 78.6°, 70.0°, 2.90 ns
+     - 79.7°, 70.9°, 5.12 ns
+     - 68.3°, 69.9°, 3.06 ns
    * - Gm0, track residual
-     - 1.234 mS, 9.3 %
-     - 1.014 mS, 11.1 %
-     - 1.197 mS, 4.6 %
+     - 1.274 mS, 16.3 %
+     - 1.037 mS, 25.4 %
+     - 1.218 mS, 7.2 %
    * - V_CM, V_B
-     - 239 mV, 99 mV
-     - 328 mV, 135 mV
-     - 345 mV, 142 mV
+     - 246 mV, 99 mV
+     - 330 mV, 135 mV
+     - 346 mV, 142 mV
    * - cell tail V_SD, pair V_SD, load V_DS
-     - 522, 239, 319 mV
-     - 545, 227, 308 mV
-     - 697, 318, 305 mV
+     - 522, 252, 306 mV
+     - 550, 228, 303 mV
+     - 705, 313, 302 mV
    * - driver edges, crossing, overlap
-     - 206, 82, 200-204 ps
-     - 108, 32, 128-137 ps
-     - 67, 13, 83-89 ps
+     - 174, 282, 126-150 ps
+     - 89, 167, 83-106 ps
+     - 55, 105, 54-70 ps
 
-No block stopped working. Q at n = 15 comes within 0.001 of its limit with fast passives at the
-slow cold corner, where the fast passives raise fc by 43 % over slow_cold and V_CM falls to
-239 mV, because V_CM and V_B are a bench current times an rppd.
+No block stopped working. V_CM falls to 246 mV with fast passives, because V_CM and V_B are a
+bench current times an rppd.
 
 5. Typical characteristics
 ==========================
 
-The step responses of the tuning bench at the typical corner are plotted below (run F,
+The step responses of the tuning bench at the typical corner are plotted below (run J,
 extracted, drawn by ``tools/plot_step.py``).
 
 .. image:: step_typ.png
@@ -905,7 +913,7 @@ read Q from 0.69 to 0.76 over the codes of both ranges.
 
 .. image:: tracking_typ.png
 
-The noise estimate is broken down below by its parts at each corner and temperature (run F,
+The noise estimate is broken down below by its parts at each corner and temperature (run J,
 extracted, drawn by ``tools/plot_datasheet.py``). The parts add in power.
 
 .. image:: noise_breakdown.png
@@ -961,7 +969,7 @@ The model bench (``benches/model.py``) takes every parameter from block simulati
 corner, through the sign-off netlist: the frame bench (section 4.5), A0 and the lags from the
 opamp bench, and C1 from the integrating networks at the corner's MIM, with C2 set by the charge
 line into A2. It runs the transistor step and the model's step at n = 8 and fits both with the
-same fitter. The figures are listed below (run F).
+same fitter. The figures are listed below (run J).
 
 .. list-table::
    :header-rows: 1
@@ -974,38 +982,38 @@ same fitter. The figures are listed below (run F).
      - Q transistors
      - error (≤ 3 %, project row)
    * - typ
-     - 803.1 kHz
-     - 793.7 kHz
-     - 1.18 %
-     - 0.735
+     - 812.6 kHz
+     - 802.9 kHz
+     - 1.22 %
+     - 0.736
      - 0.704
-     - 4.46 %, missed
+     - 4.44 %, missed
    * - slow_cold
-     - 718.7 kHz
-     - 704.7 kHz
-     - 1.98 %
-     - 0.761
-     - 0.720
-     - 5.70 %, missed
+     - 733.8 kHz
+     - 720.9 kHz
+     - 1.79 %
+     - 0.762
+     - 0.723
+     - 5.50 %, missed
    * - fast_hot
-     - 863.6 kHz
-     - 846.9 kHz
-     - 1.98 %
+     - 875.6 kHz
+     - 859.4 kHz
+     - 1.89 %
      - 0.733
-     - 0.696
-     - 5.33 %, missed
+     - 0.700
+     - 4.76 %, missed
 
 Before the frame bench the model read Q 13 to 15 % above the transistors. Most of that was the
 feedback cell's sample of A2, which stands about 8 ns of the coupling ramp past A2's level and
 carries a share of V1 into A1 as damping, and the kick that the old cell bench read from a
 disturbed start ("clatune design failures", section 1.9). What was left in run C was 4.9 to
-6.3 %, and with the present op-amp it is 4.5 to 5.7 % (run F). In run C, at the
+6.3 %, and with the present op-amp and steering switches it is 4.4 to 5.5 % (run J). In run C, at the
 typical corner, the per-cycle calculation, which the model follows within 1 %, reads Q at n = 8 of
 0.730 with the measured previous samples, 0.724 with A1's set to zero and 0.708 with every
 position's set to zero, against 0.696 on transistors. A probe of the filter's step at n = 8, made
 before the gate plate got its own phase, showed the held values following A1 with less memory
 than the frame bench's steps of 30 to 60 mV give. Neither that difference nor the last 1.7 % is yet traced to a block figure, so
-the model_q8 row stands open. The step at n = 8 of both is plotted below (run F, typical corner).
+the model_q8 row stands open. The step at n = 8 of both is plotted below (run J, typical corner).
 
 .. image:: model_step_typ.png
 
@@ -1019,7 +1027,7 @@ written from the frame schedule of section 3.1. Its cases are every code of both
 and 1, code and range changes at and around the frame start and inside the windows, reset in the
 middle of a frame in either range and clock phase, and a seeded random sequence. The reset test
 starts every flop unknown and asserts reset with the clock stopped low, stopped high and running.
-The figures are listed below (run F).
+The figures are listed below (run J).
 
 .. list-table::
    :header-rows: 1
@@ -1027,7 +1035,7 @@ The figures are listed below (run F).
 
    * - figure
      - limit
-     - run F
+     - run J
    * - mismatches of the self-checking bench (368 frames, 32904 half cycles)
      - 0
      - 0
@@ -1047,8 +1055,8 @@ The figures are listed below (run F).
 Two planted faults guard the generator and the model. An off-by-one in the rising-edge part of
 every window (``tests/faults/window_off_by_one.patch``) must fail the bench's row, and two digits
 swapped in C2 (``tests/faults/cint2_digits.patch``) must fail main_typ on the transistors while
-the model, which reads C2 from the netlist, moves with them. In run F the bench counted 1686
-mismatches with the window fault, and main_typ read 941.5 kHz (limit 720 to 880 kHz) with the C2
+the model, which reads C2 from the netlist, moves with them. In run J the bench counted 1686
+mismatches with the window fault, and main_typ read 952.0 kHz (limit 720 to 880 kHz) with the C2
 fault. The model bench was run with the C2 fault at stage 3 (a copy of commit 6db7403), where it
 read C2 = 129.1 pF and put the model at 955.5 kHz against 946.4 kHz on the transistors, up from
 792.0 kHz. It was not repeated with the frame bench, which now sets the model's C2 from the
@@ -1059,8 +1067,8 @@ charge line into A2.
 
 The transconductor cell is drawn in common centroid by ``layout/dtgm.py`` with the kit's PCells,
 and is 212.4 µm by 166.6 µm. ``signoff run signoff/dtgm.toml`` found it DRC clean and LVS matched,
-and its own row, the charge of an 8-cycle window against twice a 4-cycle one, lies within 0.39 %
-at every corner (limit 1 %, run F). The gate-plate switches take their own phase, trkg, on a lane
+and its own row, the charge of an 8-cycle window against twice a 4-cycle one, lies within 0.40 %
+at every corner (limit 1 %, run J). The gate-plate switches take their own phase, trkg, on a lane
 and port of their own. The filter benches simulate its extraction with the fingers
 merged back into multi-finger devices (``make extract``). A planted open in the degeneration
 resistor (``tests/faults/rs_open.patch``) fails LVS.
@@ -1081,7 +1089,7 @@ failure notes.
      - state
    * - track residual
      - a project row, missed at every corner after four recorded attempts: the A1 position
-       reads 15.9, 24.8 and 15.0 % (run F, section 4.5). Its best figures, 9.8, 20.4 and 11.2 %
+       reads 15.9, 24.9 and 15.1 % (run J, section 4.5). Its best figures, 9.8, 20.4 and 11.2 %
        (run E), came with a compensation zero that left the op-amp loops at 21 to 48° once the
        cells held. A1's slow part after the kick stays, because draining it within the track
        needs about 1.2 mW more. A track per group is not built, and the third switch attempt's
@@ -1089,26 +1097,25 @@ failure notes.
    * - window table
      - taken from the typical block figures of commit 21a4671, before the op-amp's output stage
        was made stiffer and its nulling resistors lowered. With the present op-amp the same
-       figures at typical read A2's sample lead 7.26 ns against 8.07 and the lags 3.55 and
-       3.35 ns against 3.10 and 2.84 (run F). A table made from the block figures of the stiffer
+       figures at typical read A2's sample lead 7.25 ns against 8.07 and the lags 3.55 and
+       3.35 ns against 3.10 and 2.84 (run J). A table made from the block figures of the stiffer
        output stage put the damping window at n = 15 at 30 half cycles, where it opens as its
        own track ends (design review finding 29), and none was made from the present ones. It
        is remade with the tracks per group.
    * - model Q
      - a project row, missed: the model reads Q at n = 8 above the transistors at every corner
-       (4.5 to 5.7 %, run F, section 7). Its Q and tracking against the
+       (4.4 to 5.5 %, run J, section 7). Its Q and tracking against the
        transistors at every code are not yet compared, because the transistor sweep with the
        present table was not finished.
    * - driver budgets
-     - trk falls 11 to 21 ps after on rises, where the plan allows none, and the slow_cold edge
-       (172 ps) and make-before-break overlap (186 to 197 ps) exceed the plan's budgets. They are
-       not rows of the specification. A steering input gated by trkb, which makes trk fall first
-       at every corner, opened the n = 15 windows late and was not kept (design failures,
-       section 1.10).
+     - the slow_cold edge (172 ps) and the make-before-break overlap (100 ps at typ, 125 to
+       149 ps at slow_cold) exceed the plan's budgets. They are not rows of the specification.
+       trk falls 2 to 13 ps before on rises (run J), as the plan asks.
    * - CI time
-     - run F met the aim of 150 CPU-minutes and 35 minutes (126.0 CPU-minutes, 1445 s on 8
-       cores) on a machine about 2.7 times as fast as run E's, which needed 325.8 CPU-minutes
-       for the same runs (README, section 4)
+     - a pending item: run J took 160.0 CPU-minutes against the aim of 150, in 1921 s on 8 cores
+       (aim 35 minutes). The wider steering switches and NAND pairs raised the n = 8 step's
+       Newton iterations by 3.6 %, the hd3_fast_lowv row adds an hd3 run, and the machine's speed
+       drifted by a quarter within the hour (README, section 4)
    * - layout
      - only dtgm is drawn. Its wires are not matched beyond the devices, and no density or
        antenna check is run.

@@ -37,7 +37,7 @@ and in mismatch, the real-number model, the generator's verification and flow, a
 
 The rows of the specification are listed below at the typical corner (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, slow passives) and fast_hot (ff, 1.32 V, 105 C, fast passives).
-Every figure comes from run F, `.ci/run` on a clean clone of commit 4cb1cf1, which runs
+Every figure comes from run J, `.ci/run` on a clean clone of commit 23f2d89, which runs
 `signoff run` on `signoff/clatune.toml`, `signoff/review.toml` and `signoff/dtgm.toml`. The
 analog figures are transistor-level simulations in ngspice with the drawn `dtgm` extracted and
 every other block as schematic with estimated wire loads, and the generator in Verilator through
@@ -45,49 +45,53 @@ d_cosim. signoff marks these rows as schematic in its own tables, because only `
 
 | row | limit | typ | slow_cold | fast_hot | source |
 |-----|-------|-----|-----------|----------|--------|
-| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 1.33 % | 3.38 % | 2.81 % | extracted |
-| tuning over five mismatch samples | at most 5 % | 0.86 to 1.74 % | | | extracted |
-| range, low over high fc at n = 15 against 1/8 | at most 5 % | 1.21 % | 2.23 % | 3.34 % | extracted |
-| Q at n = 8 | 0.636 to 0.778 | 0.704 | 0.720 | 0.696 | extracted |
-| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.696 to 0.714 | | | extracted |
-| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -50.1 dBc | -48.5 dBc | -46.4 dBc | extracted |
-| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 42.3 | 42.3 | 42.8 | extracted |
-| op-amp phase margin, worst of three load states and three temperatures | at least 55 deg | 75.4 deg | 78.9 deg | 73.4 deg | extracted |
-| op-amp common-mode phase margin, same | at least 55 deg | 69.2 deg | 71.1 deg | 67.1 deg | extracted |
-| analog power, generator excluded | at most 6 mW | 5.90 mW | | | extracted |
-| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 794 kHz | 705 kHz, no limit | 847 kHz, no limit | extracted |
+| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 1.46 % | 3.32 % | 3.08 % | extracted |
+| tuning over five mismatch samples | at most 5 % | 1.10 to 1.94 % | | | extracted |
+| range, low over high fc at n = 15 against 1/8 | at most 5 % | 1.20 % | 2.31 % | 3.19 % | extracted |
+| Q at n = 8 | 0.636 to 0.778 | 0.705 | 0.723 | 0.700 | extracted |
+| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.697 to 0.716 | | | extracted |
+| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -50.2 dBc | -48.9 dBc | -47.2 dBc | extracted |
+| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 42.2 | 42.2 | 42.7 | extracted |
+| op-amp phase margin, worst of three load states and three temperatures | at least 55 deg | 75.4 deg | 78.8 deg | 73.4 deg | extracted |
+| op-amp common-mode phase margin, same | at least 55 deg | 69.3 deg | 71.2 deg | 67.3 deg | extracted |
+| analog power, generator excluded | at most 6 mW | 5.93 mW | | | extracted |
+| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 803 kHz | 721 kHz, no limit | 859 kHz, no limit | extracted |
 | DC gain at n = 8 | -1 to +1 dB | +0.02 dB | +0.04 dB | -0.00 dB | extracted |
-| model fc at n = 8 against the transistors | at most 5 % | 1.18 % | 1.98 % | 1.98 % | model and extracted |
+| model fc at n = 8 against the transistors | at most 5 % | 1.22 % | 1.79 % | 1.89 % | model and extracted |
 | generator's self-checking bench, mismatches | 0 | 0 | | | logic |
 | reset test, outputs wrong or unknown after reset | 0 | 0 | | | logic |
 | generator setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.254 ns | | | routed layout |
 | generator hold slack, same | at least 0 ns | 0.076 ns | | | routed layout |
 | generator violations after detailed routing | 0 | 0 | | | routed layout |
-| op-amp phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 75.3 deg | 76.0 deg | 72.2 deg | extracted |
-| op-amp common-mode phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 68.9 deg | 70.6 deg | 67.1 deg | extracted |
-| Q at n = 15, project row | 0.636 to 0.778 | 0.686 | 0.719 | 0.682 | extracted |
+| op-amp phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 75.3 deg | 76.0 deg | 72.1 deg | extracted |
+| op-amp common-mode phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 69.0 deg | 70.7 deg | 67.3 deg | extracted |
+| HD3 with fast passives, both supplies at 1.08 V, 105 C, project row | at most -45 dBc | | | -45.3 dBc | extracted |
+| Q at n = 15, project row | 0.636 to 0.778 | 0.689 | 0.725 | 0.687 | extracted |
 | gate plate open before the far plate, project row | at least 50 ps | 146 ps | 246 ps | 98 ps | extracted |
-| V_CM switch on after both plates open, project row | at least 1 ps | 158 ps | 320 ps | 97 ps | extracted |
-| model Q at n = 8 against the transistors, project row | at most 3 % | 4.46 %, missed | 5.70 %, missed | 5.33 %, missed | model and extracted |
-| track residual, worst position, project row | at most 5 % | 15.9 %, missed | 24.8 %, missed | 15.0 %, missed | extracted |
+| V_CM switch on after both plates open, project row | at least 1 ps | 158 ps | 320 ps | 98 ps | extracted |
+| model Q at n = 8 against the transistors, project row | at most 3 % | 4.44 %, missed | 5.50 %, missed | 4.76 %, missed | model and extracted |
+| track residual, worst position, project row | at most 5 % | 15.9 %, missed | 24.9 %, missed | 15.1 %, missed | extracted |
 
 Every row of the specification is met at every corner and in the mismatch run. The stretch rows
 gate nothing and miss: HD3 misses -55 dBc at every corner, and the noise misses 35 nV/rtHz at 27
 and 105 C (34.4 to 34.5 nV/rtHz at -40 C). The op-amp rows take the worst of both integrators in
 the three load states of the frame (track cycle, window and dump), and the project's rows read
-them again at both ends of the supply. Two project rows are missed and stand in
+them again at both ends of the supply. HD3 keeps least margin with fast transistors and
+passives, both supplies at 1.08 V and 105 C, and a project row reads it there (-45.3 dBc against
+-45 dBc). Two project rows are missed and stand in
 `signoff/pending`. The track residual is left by A1 still moving at the sample after the charge
 that its two sampling cells draw in the one track cycle. The op-amp's compensation zero sits near
 the crossover with every cell holding, so that no load state loses its margin, and A1 recovers
 from the kick more slowly than a lower zero would allow (datasheet, section 4.5). The model's Q is
-4.5 to 5.7 % above the transistors' (datasheet, section 7). The drawn cell passes
+4.4 to 5.5 % above the transistors' (datasheet, section 7). The drawn cell passes
 `signoff/dtgm.toml` (DRC clean, LVS matched, its charge row), and the four planted faults
 (`tests/faults/`) were caught.
 
 ## 2. Use
 
 The main job simulates the step at n = 8 at the typical corner and plots it in
-`build/step8_typ.png`. Its simulation took 109 to 124 s of CPU time at commit 4cb1cf1:
+`build/step8_typ.png`. Its simulation took 120 to 123 s of CPU time at commit 23f2d89, three
+runs beside three others:
 
     make sim
 
@@ -151,18 +155,19 @@ The project is laid out as listed below.
 
 ## 4. CI time
 
-`.ci/run` on a clean clone of commit 4cb1cf1 (run F) passed in 1445 s with 126.0 CPU-minutes on
-8 cores, within the aim of 35 minutes and 150 CPU-minutes. The transistor-level filter runs
-dominate: the eight tuning runs took 56 minutes, the range and hd3 runs 23 and the C2 fault's
-tuning run 7. The margin comes from the machine, not the design. The n = 8 step at typical took
-109 to 124 s of CPU time on run F's machine, against 324 s for the same step in the profile
-below, which was taken on the machine of run E (4216 s and 325.8 CPU-minutes), and the step took
-the same time with the op-amp's earlier 0.68 kOhm nulling resistors (111 to 114 s, 14,108 against
-14,116 accepted time points). A machine as slow as run E's would need about 2.7 times the CPU time
-and would miss the aim again. The last commit that changed the benches, 4a4b9b5, passed
-`.ci/run` on a clean clone in 1530 s with 132.0 CPU-minutes on 8 cores (run H), with every row's
-figure equal to run F's. On 2 cores the same CPU time would take at least 66 minutes, within
-CI's 120.
+`.ci/run` on a clean clone of commit 23f2d89 (run J) passed in 1921 s with 160.0 CPU-minutes on
+8 cores, within the aim of 35 minutes but over the aim of 150 CPU-minutes, which stands in
+`signoff/pending`. The transistor-level filter runs dominate: the eight tuning runs took 76
+minutes, the four hd3 runs 17 and the range runs 15. Part of the rise is the design: the wider
+steering switches and NAND pairs that HD3 needs at 1.08 V (design failures, section 1.12) raised
+the Newton iterations of the n = 8 step at typical by 3.6 % (61,509 against 59,370), and the
+project row at that crossing adds a fourth hd3 run. The rest is the machine, whose speed drifted
+within the hour: the n = 8 step of commit 460a510 took 141 to 152 s of CPU time in one set of six
+runs at once and 112 to 117 s in another, and that of commit 23f2d89 120 to 123 s beside it. Run F
+and run H, on one design, took 126.0 and 132.0 CPU-minutes, and commit 68cbf3f, whose driver had
+its delay line three times as wide, took 153.4 CPU-minutes (run I, 1939 s). The n = 8 step took
+324 s of CPU time in the profile below, on the machine of run E (4216 s and 325.8 CPU-minutes).
+On 2 cores 160 CPU-minutes would take at least 80 minutes, within CI's 120.
 
 ### 4.1 Profile of a filter run
 
@@ -214,28 +219,28 @@ filter's configuration every core but one and runs the others one after another 
 
 ### 4.2 Minutes by bench
 
-The minutes of each run of run F, printed by `make signoff` (`tools/run_times.py`, the wall time
+The minutes of each run of run J, printed by `make signoff` (`tools/run_times.py`, the wall time
 of each run on its own core), are listed below by bench.
 
 | configuration | part | bench | runs | minutes |
 |---------------|------|-------|------|---------|
-| clatune | rows | tuning | 8 | 55.8 |
-| clatune | rows | range | 3 | 12.2 |
-| clatune | rows | hd3 | 3 | 10.8 |
-| clatune | rows | opamp | 27 | 10.0 |
-| clatune | rows | model (two simulations at once) | 3 | 9.2 |
-| clatune | fault | cint2_digits (tuning at typ) | 1 | 6.9 |
-| clatune | rows | power | 1 | 4.1 |
-| review | rows | cell | 3 | 3.5 |
-| clatune | fault | miller_cap (opamp) | 9 | 2.8 |
-| dtgm | rows | dtgm | 3 | 2.3 |
-| clatune | rows | flow | 1 | 1.9 |
-| clatune | rows | noise | 9 | 1.3 |
+| clatune | rows | tuning | 8 | 75.8 |
+| clatune | rows | hd3 | 4 | 16.6 |
+| clatune | rows | range | 3 | 14.6 |
+| clatune | rows | model (two simulations at once) | 3 | 10.6 |
+| clatune | rows | opamp | 27 | 10.1 |
+| clatune | fault | cint2_digits (tuning at typ) | 1 | 7.3 |
+| review | rows | cell | 3 | 5.1 |
+| clatune | rows | power | 1 | 4.8 |
+| clatune | fault | miller_cap (opamp) | 9 | 3.2 |
+| dtgm | rows | dtgm | 3 | 2.7 |
+| clatune | rows | flow | 1 | 2.3 |
+| clatune | rows | noise | 9 | 1.1 |
+| clatune | rows | gen | 1 | 0.5 |
 | clatune | rows | clkdrv | 3 | 0.5 |
-| clatune | rows | gen | 1 | 0.4 |
 | clatune | fault | window_off_by_one (gen) | 1 | 0.3 |
-| all runs | | | 76 | 122.0 |
+| all runs | | | 77 | 155.6 |
 
-The minutes are each run's wall time. They leave out pytest (about 1.5 minutes), the builds, DRC
+The minutes are each run's wall time. They leave out pytest (about 2 minutes), the builds, DRC
 and LVS. The opamp bench runs 27 times, nine for the specification's rows at each corner's own
 supply and eighteen for the project's rows at 1.08 and 1.32 V.
