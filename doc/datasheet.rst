@@ -392,7 +392,8 @@ extracted runs. The runs that made the figures are listed below.
      - source
    * - J
      - ``.ci/run`` on a clean clone of commit 23f2d89 (``signoff run`` on
-       ``signoff/clatune.toml``, ``signoff/review.toml`` and ``signoff/dtgm.toml``)
+       ``signoff/clatune.toml``, ``signoff/review.toml`` and ``signoff/dtgm.toml``); run N, the
+       same on commit 314e334, read every figure the same
      - extracted dtgm, other blocks schematic; model; logic
    * - L
      - ``signoff sim`` of the kick bench at the three corners, at commit 23f2d89
@@ -1112,10 +1113,11 @@ failure notes.
        149 ps at slow_cold) exceed the plan's budgets. They are not rows of the specification.
        trk falls 2 to 13 ps before on rises (run J), as the plan asks.
    * - CI time
-     - a pending item: run J took 160.0 CPU-minutes against the aim of 150, in 1921 s on 8 cores
-       (aim 35 minutes). The wider steering switches and NAND pairs raised the n = 8 step's
-       Newton iterations by 3.6 %, the hd3_fast_lowv row adds an hd3 run, and the machine's speed
-       drifted by a quarter within the hour (README, section 4)
+     - a pending item: run N took 138.5 CPU-minutes and 1739 s on 8 cores, within the aims of
+       150 CPU-minutes and 35 minutes, but run J took 160.0 CPU-minutes with the same circuits.
+       The wider steering switches and NAND pairs raised the n = 8 step's Newton iterations by
+       3.6 %, the hd3_fast_lowv row adds an hd3 run, and the machine's speed drifted by a quarter
+       within the hour (README, section 4)
    * - layout
      - only dtgm is drawn. Its wires are not matched beyond the devices, and no density or
        antenna check is run.

@@ -155,19 +155,21 @@ The project is laid out as listed below.
 
 ## 4. CI time
 
-`.ci/run` on a clean clone of commit 23f2d89 (run J) passed in 1921 s with 160.0 CPU-minutes on
-8 cores, within the aim of 35 minutes but over the aim of 150 CPU-minutes, which stands in
-`signoff/pending`. The transistor-level filter runs dominate: the eight tuning runs took 76
-minutes, the four hd3 runs 17 and the range runs 15. Part of the rise is the design: the wider
-steering switches and NAND pairs that HD3 needs at 1.08 V (design failures, section 1.12) raised
-the Newton iterations of the n = 8 step at typical by 3.6 % (61,509 against 59,370), and the
-project row at that crossing adds a fourth hd3 run. The rest is the machine, whose speed drifted
-within the hour: the n = 8 step of commit 460a510 took 141 to 152 s of CPU time in one set of six
-runs at once and 112 to 117 s in another, and that of commit 23f2d89 120 to 123 s beside it. Run F
-and run H, on one design, took 126.0 and 132.0 CPU-minutes, and commit 68cbf3f, whose driver had
-its delay line three times as wide, took 153.4 CPU-minutes (run I, 1939 s). The n = 8 step took
-324 s of CPU time in the profile below, on the machine of run E (4216 s and 325.8 CPU-minutes).
-On 2 cores 160 CPU-minutes would take at least 80 minutes, within CI's 120.
+`.ci/run` on a clean clone of commit 314e334 (run N) passed in 1739 s with 138.5 CPU-minutes on
+8 cores, within the aims of 35 minutes and 150 CPU-minutes, with every row's figure equal to run
+J's. Run J, on commit 23f2d89 with the same circuits, took 1921 s and 160.0 CPU-minutes, and run
+I, on commit 68cbf3f, whose driver had its delay line three times as wide, 1939 s and 153.4
+CPU-minutes. The aim of 150 CPU-minutes is therefore not held on every run, and it stands in
+`signoff/pending`. The transistor-level filter runs dominate: in run J the eight tuning runs took
+76 minutes, the four hd3 runs 17 and the range runs 15. Part of the rise over run F (126.0
+CPU-minutes) and run H (132.0), both on the earlier design, is the design: the wider steering
+switches and NAND pairs that HD3 needs at 1.08 V (design failures, section 1.12) raised the
+Newton iterations of the n = 8 step at typical by 3.6 % (61,509 against 59,370), and the project
+row at that crossing adds a fourth hd3 run. The rest is the machine, whose speed drifted within
+the hour: the n = 8 step of commit 460a510 took 141 to 152 s of CPU time in one set of six runs
+at once and 112 to 117 s in another, and that of commit 23f2d89 120 to 123 s beside it. The n = 8
+step took 324 s of CPU time in the profile below, on the machine of run E (4216 s and 325.8
+CPU-minutes). On 2 cores 160 CPU-minutes would take at least 80 minutes, within CI's 120.
 
 ### 4.1 Profile of a filter run
 
