@@ -250,8 +250,11 @@ for k in range(4):
 
 xonp = Mos("nmos", -62.0, 0.0, 8.0, 0.13, ["dp", "ioutp"] * 2, ["on"] * 3, {"dp": 2, "ioutp": 4})
 xofp = Mos("nmos", -56.0, 0.0, 8.0, 0.13, ["dp", "vcm"] * 2, ["onb"] * 3, {"dp": 2, "vcm": 6})
-xofn = Mos("nmos", 54.17, 0.0, 8.0, 0.13, ["dn", "vcm"] * 2, ["onb"] * 3, {"dn": 2, "vcm": 6})
-xonn = Mos("nmos", 60.17, 0.0, 8.0, 0.13, ["dn", "ioutn"] * 2, ["on"] * 3, {"dn": 2, "ioutn": 4})
+# the n side mirrors the p side about x = 0
+xofn = Mos("nmos", snap(-xofp.right), 0.0, 8.0, 0.13, ["dn", "vcm"] * 2, ["onb"] * 3,
+           {"dn": 2, "vcm": 6})
+xonn = Mos("nmos", snap(-xonp.right), 0.0, 8.0, 0.13, ["dn", "ioutn"] * 2, ["on"] * 3,
+           {"dn": 2, "ioutn": 4})
 xrl = Mos("nmos", -8.91, 0.0, 3.0, 4.0, ["vss", "bx", "vss", "bx", "vss"], ["bn"] * 4,
           {"vss": 0.5, "bx": 1.5})
 
