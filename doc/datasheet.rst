@@ -1113,8 +1113,9 @@ failure notes.
        149 ps at slow_cold) exceed the plan's budgets. They are not rows of the specification.
        trk falls 2 to 13 ps before on rises (run J), as the plan asks.
    * - CI time
-     - a pending item: run N took 138.5 CPU-minutes and 1739 s on 8 cores, within the aims of
-       150 CPU-minutes and 35 minutes, but run J took 160.0 CPU-minutes with the same circuits.
+     - a pending item: runs N and P took 138.5 and 139.8 CPU-minutes on 8 cores, within the aim
+       of 150, but runs J and Q took 160.0 and 161.9 with the same circuits, all within 35
+       minutes.
        The wider steering switches and NAND pairs raised the n = 8 step's Newton iterations by
        3.6 %, the hd3_fast_lowv row adds an hd3 run, and the machine's speed drifted by a quarter
        within the hour (README, section 4)

@@ -155,10 +155,12 @@ The project is laid out as listed below.
 
 ## 4. CI time
 
-`.ci/run` on a clean clone of commit 314e334 (run N) passed in 1739 s with 138.5 CPU-minutes on
-8 cores, within the aims of 35 minutes and 150 CPU-minutes, with every row's figure equal to run
-J's. Run J, on commit 23f2d89 with the same circuits, took 1921 s and 160.0 CPU-minutes, and run
-I, on commit 68cbf3f, whose driver had its delay line three times as wide, 1939 s and 153.4
+`.ci/run` on a clean clone of commit aee4e65 (run Q), the last commit before this record, passed
+in 2020 s with 161.9 CPU-minutes on 8 cores: within the aim of 35 minutes, over the aim of 150
+CPU-minutes. Every row's figure equals run J's. The same circuits passed within both aims in
+run N (commit 314e334, 1739 s, 138.5 CPU-minutes) and run P (commit 8f2f929, 1755 s, 139.8
+CPU-minutes), and missed the CPU aim in run J (commit 23f2d89, 1921 s, 160.0 CPU-minutes). Run
+I, on commit 68cbf3f, whose driver had its delay line three times as wide, took 1939 s and 153.4
 CPU-minutes. The aim of 150 CPU-minutes is therefore not held on every run, and it stands in
 `signoff/pending`. The transistor-level filter runs dominate: in run J the eight tuning runs took
 76 minutes, the four hd3 runs 17 and the range runs 15. Part of the rise over run F (126.0
@@ -169,7 +171,7 @@ row at that crossing adds a fourth hd3 run. The rest is the machine, whose speed
 the hour: the n = 8 step of commit 460a510 took 141 to 152 s of CPU time in one set of six runs
 at once and 112 to 117 s in another, and that of commit 23f2d89 120 to 123 s beside it. The n = 8
 step took 324 s of CPU time in the profile below, on the machine of run E (4216 s and 325.8
-CPU-minutes). On 2 cores 160 CPU-minutes would take at least 80 minutes, within CI's 120.
+CPU-minutes). On 2 cores 162 CPU-minutes would take at least 81 minutes, within CI's 120.
 
 ### 4.1 Profile of a filter run
 
