@@ -28,7 +28,8 @@ The main features are listed below.
    * - low range
      - fc = n × 12.5 kHz, n = 2 to 15 (25 to 187.5 kHz), frame of 128 cycles (400 ns)
    * - tuning
-     - duty cycle of the cells only, fc(n)/fc(15) within 5 % of n/15
+     - duty cycle of the cells only, fc(n)/fc(15) within 5 % of n/15 at the three corners; missed
+       at ff, fast passives, 1.32 V and −40 °C (6.5 % at n = 8, 9.2 % at n = 6)
    * - supply and temperature
      - 1.08 to 1.32 V, −40 to 105 °C
    * - analog power

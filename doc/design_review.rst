@@ -13,8 +13,8 @@ that revision, and finding 19 from a trial of it on the first cut's circuit. Fin
 come from a review of the plan for the sampling edge, the block figures and the modes, and
 findings 26 to 31 from the waveforms and the CI run of the sampling-edge work and a review of the
 plan for settling and the CI budget. Finding 32 comes from the op-amps' loops probed in the
-filter in each load state, and finding 33 from HD3 at a crossing of the supply and temperature
-ranges. Severity is high
+filter in each load state, and findings 33 and 34 from HD3 and the tuning at crossings of the
+supply and temperature ranges. Severity is high
 where a binding row fails as first planned and medium where it fails at one corner or takes most
 of a margin. The findings, their fixes and the test or run that covers each are listed in the
 table below.
@@ -289,3 +289,9 @@ table below.
      - medium
      - Steering switches 8 to 24 µm; the drivers' NAND pairs three times wider.
      - hd3_fast_lowv row; ``make crossed``.
+   * - 34
+     - Tuning read 6.5 % at n = 8 and 9.2 % at n = 6 at ff, fast passives, 1.32 V on both supplies
+       and −40 °C, which no corner ran.
+     - high
+     - Open.
+     - tuning_fast_cold and tuning_codes_fast_cold rows (codes bench).

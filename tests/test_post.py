@@ -138,6 +138,55 @@ def test_tuning_record_without_step(tmp_path):
 
 
 # --------------------------------------------------------------------------
+# Every code
+# --------------------------------------------------------------------------
+
+def code_records(folder, scales):
+    """Steps of codes 4 to 15, fc n x 100 kHz times its scale (1 where none is given)."""
+    for code in range(4, 16):
+        window = {4: 3e-6, 5: 2.4e-6}.get(code, 2e-6)
+        (folder / f"n{code}").mkdir(exist_ok=True)
+        write_step(folder / f"n{code}" / "step.txt", code * 100e3 * scales.get(code, 1.0), 0.72, -0.95,
+                   18e-9, window)
+
+
+@pytest.mark.parametrize("scales, binding, every, worst", [
+    ({4: 1.03, 8: 0.98, 6: 0.955}, 3.0, 4.5, 6),
+    ({4: 0.98, 8: 1.03, 11: 1.045}, 3.0, 4.5, 11),
+])
+def test_codes_figures(tmp_path, scales, binding, every, worst):
+    code_records(tmp_path, scales)
+    result, figures = run("post_codes.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["err_pct"] == pytest.approx(binding, abs=0.03)
+    assert figures["every_pct"] == pytest.approx(every, abs=0.03)
+    assert figures["worst_code"] == worst
+    for code in range(4, 15):
+        assert figures[f"err{code}_pct"] == pytest.approx(100 * (scales.get(code, 1.0) - 1), abs=0.03)
+    assert figures["q8"] == pytest.approx(0.72, abs=0.002)
+    assert figures["fc15_khz"] == pytest.approx(1500, rel=2e-3)
+
+
+def test_codes_reference_off(tmp_path):
+    code_records(tmp_path, {15: 1.05})
+    result, figures = run("post_codes.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["every_pct"] == pytest.approx(100 * (1 / 1.05 - 1) * -1, abs=0.03)
+    assert figures["err10_pct"] == pytest.approx(100 * (1 / 1.05 - 1), abs=0.03)
+
+
+def test_codes_missing_and_garbled(tmp_path):
+    code_records(tmp_path, {})
+    (tmp_path / "n9" / "step.txt").unlink()
+    shutil.copy(CASES / "step_short_row.txt", tmp_path / "n12" / "step.txt")
+    result, figures = run("post_codes.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "n9/step.txt: no such file" in result.stderr
+    assert "n12/step.txt: line 22 has 2 fields" in result.stderr
+
+
+# --------------------------------------------------------------------------
 # Range
 # --------------------------------------------------------------------------
 
