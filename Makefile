@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim typical figures table sweep compare crossed layout extract gen flow plots test pytest signoff clean
+.PHONY: all deps sim typical figures tracking table sweep compare crossed layout extract gen flow plots test pytest signoff clean
 
 all: cosim
 
@@ -70,18 +70,37 @@ doc/dtgm_layout.png: layout/dtgm.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/dtgm.py -rd out=build/layout/dtgm.gds -rd png=$@
 
 # ----------------------------------------------------------------------------
-# Block figures at typical and the window table made from them
+# Block figures, measured tracking and the window table made from them
 # ----------------------------------------------------------------------------
-FIGURES_RUN := build/figures
+# The table meets its target poles with the typical corner's block figures,
+# then centres codes 4 to 14 between the corners where the tracking stands
+# furthest apart, from their block figures and every code's step measured
+# there with the table of the time.
+FIGURES_RUN   := build/figures
+TRACKING_RUN  := build/tracking
+TABLE_CORNERS := slow_cold fast_cold
+AT_slow_cold  := --corner slow_cold --at temp=-40 --at vdd=1.08 --at vddd=1.08
+AT_fast_cold  := --corner fast_hot --at temp=-40 --at vdd=1.32 --at vddd=1.32
 
-# The record is copied whatever the rows of the run read, and a run that
+# Each record is copied whatever the rows of its run read, and a run that
 # wrote none makes the copy fail.
 figures: cosim deps extract
-	-$(SIGNOFF) sim signoff/clatune.toml model --corner typ --out $(FIGURES_RUN)
-	cp $(FIGURES_RUN)/spec/model/typ/figures.txt doc/block_figures_typ.txt
+	-$(SIGNOFF) sim signoff/clatune.toml model --corner typ --out $(FIGURES_RUN)/typ
+	-$(SIGNOFF) sim signoff/clatune.toml model $(AT_slow_cold) --samples 0 --out $(FIGURES_RUN)/slow_cold
+	-$(SIGNOFF) sim signoff/clatune.toml model $(AT_fast_cold) --samples 0 --out $(FIGURES_RUN)/fast_cold
+	cp $(FIGURES_RUN)/typ/spec/model/typ/figures.txt doc/block_figures_typ.txt
+	cp $(FIGURES_RUN)/slow_cold/spec/model/*/figures.txt doc/block_figures_slow_cold.txt
+	cp $(FIGURES_RUN)/fast_cold/spec/model/*/figures.txt doc/block_figures_fast_cold.txt
+
+tracking: cosim deps extract
+	-$(SIGNOFF) sim signoff/clatune.toml codes $(AT_slow_cold) --samples 0 --out $(TRACKING_RUN)/slow_cold
+	-$(SIGNOFF) sim signoff/clatune.toml codes $(AT_fast_cold) --samples 0 --out $(TRACKING_RUN)/fast_cold
+	cp $(TRACKING_RUN)/slow_cold/spec/codes/*/tracking.txt doc/tracking_slow_cold.txt
+	cp $(TRACKING_RUN)/fast_cold/spec/codes/*/tracking.txt doc/tracking_fast_cold.txt
 
 table: deps
 	cd python && $(PYTHON) -m clatune_meas.table --figures ../doc/block_figures_typ.txt --damping --fit-passes 2 \
+	  $(foreach corner,$(TABLE_CORNERS),--corner ../doc/block_figures_$(corner).txt ../doc/tracking_$(corner).txt) \
 	  --write ../rtl/pulsegen_table.sv
 
 # ----------------------------------------------------------------------------

@@ -9,8 +9,9 @@ Each failure met while the filter was built is kept below with its cause and its
 block. Sections 1.1 to 1.6 come from the first cut, section 1.7 from the move to the common-sample
 timing and the corners, section 1.8 from the model and the generator's flow, section 1.9 from
 the sampling edge and the block figures, section 1.10 from the CI budget and A1's recovery
-from the kick, section 1.11 from the op-amps' loops in each load state of the frame, and section
-1.12 from HD3 with fast transistors at the low supply.
+from the kick, section 1.11 from the op-amps' loops in each load state of the frame, section
+1.12 from HD3 with fast transistors at the low supply, and section 1.13 from the tuning with fast
+transistors at the high supply and -40 C.
 
 1.1 Transconductor cell (dtgm)
 ------------------------------
@@ -495,3 +496,53 @@ reads the same at this crossing within 0.01 dB, gave -45.3 dBc at worst, at this
 this crossing missed (-45.8 dBc next). Those 16 runs were a scratch configuration
 beside ``signoff/crossed/crossed.toml`` and are not committed; ``make crossed`` runs the hd3
 bench at three of them.
+
+1.13 Tuning with fast transistors at the high supply and -40 C
+--------------------------------------------------------------
+
+**Tuning of 6.5 % at n = 8 and 9.2 % at n = 6.** The corners pair fast transistors with 105 C,
+and the tuning bench ran every code only at typ. With fast transistors and passives, both
+supplies at 1.32 V and -40 C, the codes bench read -6.41 % at n = 4, -6.46 % at n = 8 and codes
+4 to 10 at -6.4 to -9.2 % (fc(15) 2096 kHz), against at most 5 %. The tuning bench read 6.45 %
+there. slow_cold read +3.3 % at n = 4 and +1.7 % at n = 8 with the same table, so a code's
+tracking lay 7 to 10 points apart between the two corners, and the table, placed from the typical
+block figures alone, sat 1.5 to 4.8 points towards slow_cold.
+
+The per-cycle calculation with each corner's block figures put the tracking 3.2 to 3.4 points
+above the transistors at codes 4 to 9 at the fast corner, rising to 1.2 points at n = 14, so a
+table centred by the calculation alone would have missed as well. Swapping one block figure at a
+time from slow_cold to the fast corner showed that the spread is not the forward-Euler warping of
+a faster Gm0/C alone (1.4 points at n = 4 with slow_cold's previous samples), but Gm0/C together
+with A2's sample lead and the previous samples. With A2's lead set to zero at both corners the
+calculation's spread at n = 4 fell from 8.5 to 4.7 points. A2 still ramps when the feedback cell
+samples it, which is the settling work of the plan and was not taken up here.
+
+The attempts are listed below. Each was run by the codes bench at both corners on a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - change
+     - fast corner, worst code
+     - slow_cold, worst code
+   * - none
+     - 9.21 % (n = 6), -6.41 % at n = 4
+     - 3.32 % (n = 4)
+   * - table centred over both corners' block figures and measured tracking, C1 84 pF
+     - 5.19 % (n = 5), -5.13 % at n = 4
+     - 5.02 % (n = 7), 4.64 % at n = 4
+   * - nulling resistor of A2 0.68 kOhm (calculation only, model bench figures)
+     - A2's lead 4.47 ns against 6.01
+     - 1.98 ns against 4.53; spread unchanged, not kept
+   * - C1 88 pF, table centred again, kept
+     - 4.53 % (n = 5), -4.32 % at n = 4
+     - 4.42 % (n = 4)
+
+**The table alone could not hold both corners.** The measured spread at n = 4 was 9.8 points
+with the first centred table, and one half cycle of damping moves fc by about 0.9 % at n = 4 with
+Q held within 0.64 to 0.775, so the best entry left 5.1 to 5.3 %. In the calculation a larger C1
+shrank the spread (8.4 to 6.3 points at n = 4 for C1 15 % larger, same windows), while C2 moved it
+by less than 0.4 point. At 10 % larger the widest windows no longer reached fc and Q at n = 15,
+and 5 % (88 pF) was taken. With it the spread at n = 4 read 8.7 points.
+

@@ -293,5 +293,6 @@ table below.
      - Tuning read 6.5 % at n = 8 and 9.2 % at n = 6 at ff, fast passives, 1.32 V on both supplies
        and −40 °C, which no corner ran.
      - high
-     - Open.
-     - tuning_fast_cold and tuning_codes_fast_cold rows (codes bench).
+     - C1 84 to 88 pF; the table centred between that crossing and slow_cold from their measured
+       tracking.
+     - tuning_fast_cold and tuning_codes_fast_cold rows (codes bench); the tuning row.

@@ -26,26 +26,27 @@ of this command, run from ``python/``::
 
 .. code-block:: text
 
-   signoff model bench at typ, commit 21a4671 with uncommitted changes (none to the decks or the circuits): charge line 0.04146 per cycle into A1 (Gm0 1.1150 mS) and 0.01832 into A2 (C2 190.16 pF), window loss 0.125 ns (0.135 ns into A2), 0.959 ns more as the track ends, sample lead 1.08 / 8.07 ns, sample gain and previous sample 0.9864 and 14.60 % on A1, 1.0046 and 9.59 % on A2, 0.9984 and 3.19 % at the input, lag 3.10 / 2.84 ns, A0 2702, C1 84.04 pF
-   Gm0 1.115 mS, C1 84.0 pF, C2 190.2 pF, lag 3.10 / 2.84 ns, residual 14.60 %, loss 0.125 ns, sample gain 0.9864
+   signoff model bench at typ, outside git: charge line 0.03985 per cycle into A1 (Gm0 1.1226 mS) and 0.01847 into A2 (C2 189.91 pF), window loss 0.110 ns (0.117 ns into A2), 0.927 ns more as the track ends, sample lead 1.01 / 7.25 ns, sample gain and previous sample 0.9893 and 13.84 % on A1, 1.0054 and 9.33 % on A2, 0.9985 and 3.23 % at the input, lag 3.54 / 3.35 ns, A0 2956, C1 88.04 pF
+   Gm0 1.123 mS, C1 88.0 pF, C2 189.9 pF, lag 3.54 / 3.35 ns, residual 13.84 %, loss 0.110 ns, sample gain 0.9893
      n   D   C | high fc kHz  ratio      Q  td ns | low fc kHz  ratio      Q   td ns |  pole fc pole Q
-     2   4   5 |      196.2  0.981  0.737   41.0 |       24.5  0.981  0.737  349.7 |    196.2  0.737
-     3   6   7 |      290.4  0.968  0.719   40.0 |       36.3  0.968  0.719  342.2 |    290.5  0.718
-     4   8  10 |      408.3  1.021  0.761   38.4 |       51.0  1.021  0.761  329.2 |    408.6  0.761
-     5  10  12 |      508.7  1.017  0.755   38.3 |       63.6  1.017  0.755  328.5 |    509.6  0.755
-     6  12  13 |      590.2  0.984  0.717   38.8 |       73.8  0.984  0.717  332.5 |    592.2  0.716
-     7  14  15 |      696.6  0.995  0.722   39.0 |       87.0  0.994  0.723  332.4 |    699.7  0.722
-     8  16  17 |      806.1  1.008  0.730   39.1 |      100.6  1.006  0.732  333.1 |    811.0  0.730
-     9  18  18 |      895.9  0.995  0.709   39.7 |      111.7  0.993  0.711  336.0 |    904.1  0.709
-    10  20  19 |      988.5  0.988  0.691   40.2 |      123.1  0.985  0.694  339.3 |   1001.7  0.691
-    11  22  21 |     1107.2  1.007  0.706   40.3 |      137.7  1.002  0.711  339.4 |   1126.2  0.707
-    12  24  22 |     1206.0  1.005  0.693   40.8 |      149.9  0.999  0.698  342.8 |   1234.9  0.694
-    13  25  23 |     1289.7  0.992  0.727   40.9 |      160.0  0.985  0.734  341.7 |   1321.4  0.731
-    14  27  24 |     1392.5  0.995  0.716   41.3 |      172.5  0.986  0.724  344.4 |   1438.4  0.721
-    15  29  26 |     1506.9  1.005  0.722   41.5 |      187.6  1.000  0.750  342.9 |   1566.2  0.732
+     2   4   5 |      193.7  0.969  0.759   43.3 |       24.2  0.969  0.759  368.2 |    193.7  0.759
+     3   7   8 |      308.4  1.028  0.676   40.4 |       38.5  1.028  0.676  345.3 |    308.5  0.676
+     4   8  10 |      401.7  1.004  0.785   39.5 |       50.2  1.004  0.785  338.1 |    402.1  0.785
+     5  10  12 |      499.8  1.000  0.779   39.1 |       62.5  1.000  0.779  334.6 |    500.6  0.779
+     6  12  14 |      600.4  1.001  0.780   38.8 |       75.1  1.001  0.780  332.6 |    602.0  0.779
+     7  14  16 |      704.0  1.006  0.784   38.8 |       87.9  1.005  0.784  331.6 |    706.3  0.784
+     8  17  17 |      796.3  0.995  0.698   39.6 |       99.4  0.994  0.699  336.5 |    801.5  0.697
+     9  18  19 |      897.1  0.997  0.768   39.3 |      111.9  0.995  0.770  333.6 |    902.8  0.769
+    10  20  20 |      986.1  0.986  0.749   39.7 |      122.9  0.983  0.752  336.1 |    995.1  0.750
+    11  23  21 |     1090.2  0.991  0.687   40.4 |      135.6  0.986  0.691  340.2 |   1108.2  0.687
+    12  24  23 |     1193.6  0.995  0.752   40.1 |      148.5  0.990  0.757  338.2 |   1211.8  0.755
+    13  26  23 |     1267.7  0.975  0.711   40.8 |      157.3  0.968  0.718  341.5 |   1296.7  0.714
+    14  28  24 |     1366.9  0.976  0.703   41.1 |      169.4  0.968  0.711  343.6 |   1408.0  0.706
+    15  29  26 |     1457.9  0.972  0.755   40.8 |      181.8  0.969  0.781  339.0 |   1497.0  0.763
 
 Both ranges share the equations per frame but one: the input and feedback windows at n = 15 in
 the high range open as the track ends and lose the extra charge, while in the low range they open
-112 cycles later. The step fits above read the two ranges 0.4 % apart at n = 15, and the
-passband fits of the model sweep 0.9 % apart.
+112 cycles later. The step fits above read the two ranges 0.2 % apart at n = 15. The passband
+fits of the model sweep, made with the earlier table (datasheet, section 7), read them 0.9 %
+apart.
 The corner behaviour is taken by the model bench at each corner (datasheet, section 7).

@@ -7,7 +7,7 @@
 * --------------------------------------------------------------------------
 * Every deck that holds the filter or one of its integrators takes C1 and C2
 * from here.
-.param cint1 = 84p   ; C1, with C2 sets fc near n x 100 kHz
+.param cint1 = 88p   ; C1, with C2 sets fc near n x 100 kHz
 .param cint2 = 192p  ; C2, with C1 sets Q
 
 * --------------------------------------------------------------------------

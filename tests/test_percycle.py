@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from clatune_meas import percycle, table
 from clatune_meas.percycle import CYCLE, Filter, on_flags, poles, simulate_step, step_fit
-from clatune_meas.table import build
+from clatune_meas.table import build, centre, corner_of, predicted
+from clatune_meas.tracking import Tracking, TrackingError, parse_tracking, record_text
 from clatune_meas.windows import TableError, generator_line, parse_table, read_table, render
 
 IDEAL = Filter(lag=0.0, residual=0.0)
@@ -201,6 +202,103 @@ def test_suggested_c1_meets_the_forward_euler_sum():
     target = {n: 2 - sum(table.target_poles(n)).real for n in codes}
     expected = sum((a * n) ** 2 for n in codes) / sum(a * n * target[n] for n in codes)
     assert table.suggest_c1(IDEAL, IDEAL.coupling) == pytest.approx(expected, rel=1e-3)
+
+
+# --------------------------------------------------------------------------
+# Centring over measured corners
+# --------------------------------------------------------------------------
+
+CENTRED = replace(Filter(), c1=82e-12)
+TRACKED = tuple(range(4, 16))
+
+
+def measured_corner(filt, damping, coupling, shifts):
+    """A corner whose transistors read the calculation's tracking plus shifts (fractions by code)."""
+    tabled = replace(filt, damping=tuple(damping), coupling=tuple(coupling))
+    fits = {code: step_fit(tabled, code, 16) for code in TRACKED}
+    errors = {code: fits[code].fc / fits[15].fc * 15 / code - 1 + shifts.get(code, 0.0) for code in TRACKED[:-1]}
+    tracking = Tracking(errors, {code: fits[code].q for code in TRACKED}, tuple(damping), tuple(coupling), "case")
+    return corner_of(FilterFigures(filt), tracking, "case")
+
+
+class FilterFigures:
+    """Block figures that give a chosen Filter, without its table."""
+
+    def __init__(self, filt):
+        self.fields = {key: value for key, value in filt.__dict__.items() if key not in ("damping", "coupling")}
+
+    def filter_fields(self):
+        return dict(self.fields)
+
+
+def test_corner_offsets_are_the_measured_shifts():
+    damping, coupling = build(CENTRED)
+    corner = measured_corner(CENTRED, damping, coupling, {6: 0.04, 9: -0.03})
+    assert corner.offsets[6] == pytest.approx(0.04, abs=1e-9)
+    assert corner.offsets[9] == pytest.approx(-0.03, abs=1e-9)
+    assert corner.offsets[4] == pytest.approx(0.0, abs=1e-9)
+    assert corner.q_scales[8] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_centring_moves_a_code_against_its_measured_error():
+    # A code read 4 % fast ends within half a step of n/15, where the table
+    # centred on the calculation alone leaves it about 4 % off: one half
+    # cycle moves fc by about 1/(2 n_C).
+    damping, coupling = build(CENTRED)
+    plain = measured_corner(CENTRED, damping, coupling, {})
+    shifted = measured_corner(CENTRED, damping, coupling, {6: 0.04})
+    plain_damping, plain_coupling = centre([plain], damping, coupling, passes=1, reach=2, keep=1)
+    new_damping, new_coupling = centre([shifted], damping, coupling, passes=1, reach=2, keep=1)
+    assert predicted(shifted, plain_damping, plain_coupling)[0][6] > 0.03
+    tracking, q, _ = predicted(shifted, new_damping, new_coupling)
+    for code in range(4, 15):
+        assert abs(tracking[code]) < 1 / (4 * new_coupling[code]) + 0.005, code
+    assert all(table.Q_BAND[0] <= value <= table.Q_BAND[1] for value in q.values())
+
+
+@pytest.mark.parametrize("first, second", [(0.05, -0.01), (-0.01, 0.05)])
+def test_centring_splits_two_corners(first, second):
+    # Two corners 6 points apart at code 8 are each left about 3 points off,
+    # whichever is given first.
+    damping, coupling = build(CENTRED)
+    corners = [measured_corner(CENTRED, damping, coupling, {8: shift}) for shift in (first, second)]
+    new_damping, new_coupling = centre(corners, damping, coupling, passes=1, reach=2, keep=1)
+    errors = sorted(predicted(corner, new_damping, new_coupling)[0][8] for corner in corners)
+    assert errors[0] == pytest.approx(-0.03, abs=1 / (4 * new_coupling[8]) + 0.005)
+    assert errors[1] == pytest.approx(0.03, abs=1 / (4 * new_coupling[8]) + 0.005)
+    assert errors[1] - errors[0] == pytest.approx(0.06, abs=0.005)
+
+
+def test_tracking_record_round_trip():
+    errors = {code: (code - 9) / 1000 for code in TRACKED[:-1]}
+    q = {code: 0.7 + code / 1000 for code in TRACKED}
+    damping = tuple(range(4, 20))
+    coupling = tuple(range(5, 21))
+    tracking = parse_tracking(record_text(errors, q, damping, coupling, "case run"))
+    assert tracking.run == "case run"
+    assert tracking.damping == damping and tracking.coupling == coupling
+    assert tracking.errors == pytest.approx(errors, abs=1e-6)
+    assert tracking.q == pytest.approx(q, abs=1e-4)
+
+
+GOOD_RECORD = record_text({code: 0.0 for code in TRACKED[:-1]}, {code: 0.7 for code in TRACKED},
+                          tuple([4] * 16), tuple([5] * 16), "case run")
+
+
+@pytest.mark.parametrize("text, reason", [
+    (GOOD_RECORD.replace("err7_pct = 0.0000\n", ""), "err7_pct is missing"),
+    (GOOD_RECORD.replace("q9 = 0.7000", "q9 = fast"), "q9 is not a number"),
+    (GOOD_RECORD.replace("q9 = 0.7000", "q9 = nan"), "q9 is not finite"),
+    (GOOD_RECORD.replace("damping_half = 4 4", "damping_half = 4"), "needs 16 entries"),
+    (GOOD_RECORD.replace("coupling_half = 5", "coupling_half = 1"), "needs 16 entries"),
+    (GOOD_RECORD + "# run: another\n", "expected one '# run:' line, found 2"),
+    (GOOD_RECORD + "q9 = 0.7\n", "q9 is given twice"),
+    (GOOD_RECORD + "gain = 1\n", "unknown names gain"),
+    (GOOD_RECORD + "not a line\n", "not a 'name = value' line"),
+])
+def test_garbled_tracking_record_fails(text, reason):
+    with pytest.raises(TrackingError, match=reason):
+        parse_tracking(text, "case")
 
 
 def test_table_round_trip(tmp_path):

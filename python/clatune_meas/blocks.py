@@ -155,7 +155,7 @@ class BlockFigures:
 # --------------------------------------------------------------------------
 
 def record_text(values, run):
-    lines = ["# Block figures written by benches/model.py (make figures keeps the typical corner's).",
+    lines = ["# Block figures written by benches/model.py (make figures keeps those that the table takes).",
              f"# run: {run}"]
     lines += [f"{name} = {values[name]:.6g}" for name in NAMES]
     return "\n".join(lines) + "\n"

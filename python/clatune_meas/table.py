@@ -6,18 +6,23 @@ import argparse
 import math
 import shlex
 import sys
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from scipy.optimize import minimize_scalar
 
 from .blocks import FiguresError, read_record
+from .figures import tuning_error
 from .percycle import Filter, poles, step_fit
 from .timing import CODES, CYCLE, HIGH_CYCLES
+from .tracking import CODES as TRACKED, TrackingError, read_tracking
 from .windows import ENTRIES, HALF_MAX, HALF_MIN, render
 
 TARGET_Q   = 1 / math.sqrt(2)
 Q_WEIGHT   = 0.25
+Q_BAND     = (0.64, 0.775)
+REACH      = 4
+REFINED    = 4
 
 
 # --------------------------------------------------------------------------
@@ -115,10 +120,142 @@ def suggest_c1(filt, coupling, scale=1.0):
         trial = replace(filt, c1=math.exp(log_c1), coupling=tuple(coupling), damping=None)
         return sum((pole_sum_product(poles(trial, code)[0])[0] - targets[code]) ** 2 for code in CODES)
 
-    centre = math.log(filt.c1)
-    result = minimize_scalar(cost, bounds=(centre - 1.0, centre + 1.0), method="bounded",
+    middle = math.log(filt.c1)
+    result = minimize_scalar(cost, bounds=(middle - 1.0, middle + 1.0), method="bounded",
                              options={"xatol": 1e-5})
     return math.exp(result.x)
+
+
+# --------------------------------------------------------------------------
+# Centring over measured corners
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    filt:     Filter    # block figures of the corner
+    offsets:  dict      # code: measured tracking less the calculation's, with the run's table
+    q_scales: dict      # code: measured Q over the calculation's
+    name:     str
+
+
+def corner_of(figures, tracking, name):
+    """A corner from its block figures and the transistors' tracking measured there.
+
+    The calculation runs with the table of the measured run, so each offset
+    is what the calculation misses at that code and corner.
+    """
+    filt = Filter(**figures.filter_fields(), damping=tracking.damping, coupling=tracking.coupling)
+    fits = {code: step_fit(filt, code, HIGH_CYCLES) for code in TRACKED}
+    calculated = tuning_error({code: fit.fc for code, fit in fits.items()})
+    offsets = {code: tracking.errors[code] - calculated[code] for code in TRACKED[:-1]}
+    q_scales = {code: tracking.q[code] / fits[code].q for code in TRACKED}
+    return Corner(filt, offsets, q_scales, name)
+
+
+def predicted(corner, damping, coupling):
+    """Tracking and Q that the transistors would read at a corner with this table."""
+    filt = replace(corner.filt, damping=tuple(damping), coupling=tuple(coupling))
+    fits = {code: step_fit(filt, code, HIGH_CYCLES) for code in TRACKED}
+    errors = tuning_error({code: fit.fc for code, fit in fits.items()})
+    tracking = {code: errors[code] + corner.offsets[code] for code in TRACKED[:-1]}
+    q = {code: fits[code].q * corner.q_scales[code] for code in TRACKED}
+    return tracking, q, fits
+
+
+def centre(corners, damping, coupling, use_damping=False, passes=2, reach=REACH, keep=REFINED):
+    """Widths of codes 4 to 15 that hold the worst corner's tracking nearest n/15.
+
+    Every Q that the corners would read stays within Q_BAND. Code 15 sets
+    each corner's reference, so each entry of code 15 within reach of the
+    built one is tried with codes 4 to 14 placed for it, and the entry whose
+    worst code stands nearest n/15 is kept. Each pass aims the poles where
+    the last table's step fits land, as build() does.
+    """
+    damping, coupling = list(damping), list(coupling)
+    for _ in range(passes):
+        states = []
+        for corner in corners:
+            _, _, fits = predicted(corner, damping, coupling)
+            tabled = replace(corner.filt, damping=tuple(damping), coupling=tuple(coupling))
+            ratios = {}
+            for code in TRACKED:
+                _, fc, q = poles(tabled, code)
+                ratios[code] = (fits[code].fc / fc, fits[code].q / q)
+            states.append((corner, ratios))
+
+        def reading(code, trial_damping, trial_coupling):
+            """(fc, Q) that each corner would read for one entry."""
+            readings = []
+            for corner, ratios in states:
+                _, fc, q = poles(with_widths(corner.filt, code, trial_damping, trial_coupling), code)
+                if not (fc > 0 and q > 0):
+                    return None
+                readings.append((ratios[code][0] * fc, ratios[code][1] * q * corner.q_scales[code]))
+            return readings
+
+        def entries(code):
+            base_damping = damping[code] if use_damping else 2 * code
+            dampings = (range(max(HALF_MIN, base_damping - reach), min(HALF_MAX, base_damping + reach) + 1)
+                        if use_damping else (base_damping,))
+            for trial_damping in dampings:
+                for trial_coupling in range(max(HALF_MIN, coupling[code] - reach),
+                                            min(HALF_MAX, coupling[code] + reach) + 1):
+                    found = reading(code, trial_damping, trial_coupling)
+                    if found and all(Q_BAND[0] <= q <= Q_BAND[1] for _, q in found):
+                        yield trial_damping, trial_coupling, found
+
+        lower = {code: list(entries(code)) for code in TRACKED[:-1]}
+        best = None
+        for top_damping, top_coupling, top in entries(15):
+            worst, chosen = 0.0, {15: (top_damping, top_coupling)}
+            for code in TRACKED[:-1]:
+                options = []
+                for trial_damping, trial_coupling, found in lower[code]:
+                    error = max(abs((fc / fc15) * 15 / code - 1 + corner.offsets[code])
+                                for (fc, _), (fc15, _), (corner, _) in zip(found, top, states))
+                    options.append((error, trial_damping, trial_coupling))
+                if not options:
+                    worst = math.inf
+                    break
+                error, trial_damping, trial_coupling = min(options)
+                worst = max(worst, error)
+                chosen[code] = (trial_damping, trial_coupling)
+            if best is None or worst < best[0]:
+                best = (worst, chosen)
+        if best is None or not math.isfinite(best[0]):
+            raise ValueError(f"no entry within reach keeps every Q within {Q_BAND[0]} to {Q_BAND[1]}")
+        for code, (trial_damping, trial_coupling) in best[1].items():
+            damping[code], coupling[code] = trial_damping, trial_coupling
+    return refine(corners, damping, coupling, lower, keep)
+
+
+def refine(corners, damping, coupling, lower, keep=REFINED):
+    """The best few entries of each code 4 to 14 by the poles, chosen again by the step fits."""
+    damping, coupling = list(damping), list(coupling)
+    references = [predicted(corner, damping, coupling)[2][15].fc for corner in corners]
+    for code in TRACKED[:-1]:
+        ranked = []
+        for trial_damping, trial_coupling, found in lower[code]:
+            error = max(abs(fc / reference * 15 / code - 1 + corner.offsets[code])
+                        for (fc, _), reference, corner in zip(found, references, corners))
+            ranked.append((error, trial_damping, trial_coupling))
+        options = []
+        for _, trial_damping, trial_coupling in sorted(ranked)[:keep]:
+            worst = 0.0
+            for corner, reference in zip(corners, references):
+                trial = with_widths(replace(corner.filt, damping=tuple(damping), coupling=tuple(coupling)),
+                                    code, trial_damping, trial_coupling)
+                fit = step_fit(trial, code, HIGH_CYCLES)
+                q = fit.q * corner.q_scales[code]
+                if not Q_BAND[0] <= q <= Q_BAND[1]:
+                    worst = math.inf
+                    break
+                worst = max(worst, abs(fit.fc / reference * 15 / code - 1 + corner.offsets[code]))
+            options.append((worst, trial_damping, trial_coupling))
+        worst, trial_damping, trial_coupling = min(options)
+        if math.isfinite(worst):
+            damping[code], coupling[code] = trial_damping, trial_coupling
+    return damping, coupling
 
 
 # --------------------------------------------------------------------------
@@ -134,15 +271,27 @@ def main(argv=None):
     parser.add_argument("--damping", action="store_true", help="also choose a damping table")
     parser.add_argument("--fit-passes", type=int, default=0, choices=range(0, 4),
                         help="passes that aim the poles where the step fits meet the target")
+    parser.add_argument("--corner", nargs=2, action="append", default=[], metavar=("FIGURES", "TRACKING"),
+                        help="a corner's block figures and the tracking of every code measured there; "
+                             "codes 4 to 15 are then centred over the corners given")
     parser.add_argument("--write", metavar="PATH", help="write the SystemVerilog table")
     arguments = parser.parse_args(argv)
 
     try:
         figures, run = read_record(arguments.figures)
-    except FiguresError as error:
+        measured = [(read_record(figures_path), read_tracking(tracking_path))
+                    for figures_path, tracking_path in arguments.corner]
+    except (FiguresError, TrackingError) as error:
         parser.exit(1, f"table: error: {error}\n")
     filt = Filter(**figures.filter_fields())
     damping, coupling = build(filt, use_damping=arguments.damping, fit_passes=arguments.fit_passes)
+    corners = [corner_of(corner_figures, tracking, tracking.run)
+               for (corner_figures, _), tracking in measured]
+    if corners:
+        try:
+            damping, coupling = centre(corners, damping, coupling, arguments.damping, arguments.fit_passes)
+        except ValueError as error:
+            parser.exit(1, f"table: error: {error}\n")
     tabled = replace(filt, damping=tuple(damping), coupling=tuple(coupling))
 
     print(f"{run}: {figures.summary()}")
@@ -157,10 +306,18 @@ def main(argv=None):
               f" {fit.q:6.3f}")
     print(f"suggested C1 {suggest_c1(filt, coupling) * 1e12:.1f} pF "
           f"(pole sum over codes 2 to 15, damping width n)")
+    for corner, ((_, figures_run), _) in zip(corners, measured):
+        tracking, q, _ = predicted(corner, damping, coupling)
+        print(f"{corner.name} (block figures of {figures_run}), expected tracking %, then Q:")
+        print("  " + " ".join(f"{100 * tracking[code]:+5.1f}" for code in TRACKED[:-1]))
+        print("  " + " ".join(f"{q[code]:5.3f}" for code in TRACKED))
 
     if arguments.write:
         command = "python3 -m clatune_meas.table " + " ".join(shlex.quote(item) for item in argv)
         notes = ["Block figures of " + run + ":"] + wrap(figures.summary())
+        for (_, figures_run), tracking in measured:
+            notes += ["Centred over the tracking of:"] + wrap(tracking.run)
+            notes += ["with the block figures of:"] + wrap(figures_run)
         Path(arguments.write).write_text(render(damping, coupling, command, notes))
         print(f"wrote {arguments.write}")
 

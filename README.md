@@ -27,7 +27,8 @@ same equations per frame. The input and feedback windows are n cycles wide. The 
 coupling windows take their widths in half cycles from a table (`rtl/pulsegen_table.sv`) that
 removes the forward-Euler warping. `make table` computes it from the per-frame poles with the
 block figures that the model bench measures at the typical corner (`doc/block_figures_typ.txt`),
-and nothing else.
+then centres codes 4 to 15 between slow_cold and fast transistors and passives at 1.32 V and
+-40 C, from the block figures and every code's measured tracking at those two corners.
 
 The product's datasheet is `doc/datasheet.rst`. It gives the pins, the frame timing and the
 window table, code and range changes and reset, the electrical characteristics over the corners
@@ -109,8 +110,9 @@ OPEN only. The other targets are listed below.
 | `make typical` | every bench of the specification's rows at typical, one after another, with the steps plotted in `build/step_typ.png` |
 | `make gen` | the generator's self-checking bench and reset test (`tb/run_gen.sh`) |
 | `make flow` | the stock OpenROAD flow of the generator (`flow/run.sh`) |
-| `make figures` | the model bench at typical, which keeps its block figures in `doc/block_figures_typ.txt` |
-| `make table` | the window table from those figures (`rtl/pulsegen_table.sv`) |
+| `make figures` | the model bench at typical and at the two corners that the table is centred over, which keeps their block figures in `doc/block_figures_*.txt` |
+| `make tracking` | the codes bench (every code 4 to 15) at those two corners, which keeps the tracking in `doc/tracking_*.txt` |
+| `make table` | the window table from those records (`rtl/pulsegen_table.sv`) |
 | `make model-sweep` | stepped sines and steps of every code of both ranges on the model, outside CI (`doc/model_sweep.csv` and plots) |
 | `make sweep` | steps of every code of both ranges on transistors at typical, outside CI (`doc/sweep_typ.csv` and plot) |
 | `make compare` | the model's steps against the transistors' at every code, from the last two sweeps |
