@@ -33,7 +33,7 @@ The main features are listed below.
    * - supply and temperature
      - 1.08 to 1.32 V, −40 to 105 °C
    * - analog power
-     - 5.93 mW at the typical corner, generator excluded (run J)
+     - 5.93 mW at the typical corner, generator excluded (run T)
    * - common mode
      - 0.30 V at the input and the output
    * - process
@@ -402,16 +402,24 @@ extracted runs. The runs that made the figures are listed below.
    * - run
      - made by
      - source
+   * - T
+     - ``.ci/run`` on a clean clone of commit 89460d0 (``signoff run`` on
+       ``signoff/clatune.toml``, ``signoff/review.toml`` and ``signoff/dtgm.toml``)
+     - extracted dtgm, other blocks schematic; model; logic
+   * - U
+     - ``signoff sim`` of the codes bench at typ and fast_hot on a scratch copy of commit
+       665cc17 with C1 = 88 pF and the table of ``doc/tracking_fast_cold.txt`` (code 10's damping
+       window 21 half cycles, against 20 in the committed table)
+     - extracted dtgm, other blocks schematic, every code
    * - J
-     - ``.ci/run`` on a clean clone of commit 23f2d89 (``signoff run`` on
-       ``signoff/clatune.toml``, ``signoff/review.toml`` and ``signoff/dtgm.toml``); run N, the
-       same on commit 314e334, read every figure the same
+     - ``.ci/run`` on a clean clone of commit 23f2d89, with C1 = 84 pF and the table from the
+       typical block figures alone
      - extracted dtgm, other blocks schematic; model; logic
    * - L
-     - ``signoff sim`` of the kick bench at the three corners, at commit 23f2d89
+     - ``signoff sim`` of the kick bench at the three corners, at commit 23f2d89 (C1 = 84 pF)
      - extracted dtgm, other blocks schematic
    * - Y
-     - ``make crossed`` at commit 23f2d89
+     - ``make crossed`` at commit 23f2d89 (C1 = 84 pF, the earlier table)
      - extracted dtgm, other blocks schematic, crossed corners
    * - E
      - ``.ci/run`` on a clean clone of commit 33e2d69, with the op-amp's earlier 0.68 kΩ
@@ -437,7 +445,7 @@ extracted runs. The runs that made the figures are listed below.
 ----------------------
 
 The rows of the specification are listed below with their limit, the typical figure and the
-worst figure over the three corners, all from run J on the extracted cell unless the source says
+worst figure over the three corners, all from run T on the extracted cell unless the source says
 otherwise. ``signoff`` judges each at every corner, and every row is met.
 
 .. list-table::
@@ -452,26 +460,26 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - bench
    * - tuning error, fc(n)/fc(15) against n/15, worst of n = 4 and 8
      - ≤ 5 %
-     - 1.46 %
-     - 3.32 % (slow_cold)
+     - 0.91 %
+     - 4.44 % (slow_cold)
      - extracted
      - tuning
    * - range error, low over high fc at n = 15 against 1/8
      - ≤ 5 %
-     - 1.20 %
-     - 3.19 % (fast_hot)
+     - 0.95 %
+     - 2.90 % (fast_hot)
      - extracted
      - range
    * - Q at n = 8
      - 0.636 to 0.778
-     - 0.705
-     - 0.700 (fast_hot), 0.723 (slow_cold)
+     - 0.668
+     - 0.662 (fast_hot), 0.684 (slow_cold)
      - extracted
      - tuning
    * - fc at n = 8
      - 720 to 880 kHz, typ only
-     - 803 kHz
-     - 721 kHz (slow_cold), 859 kHz (fast_hot), no limit
+     - 789 kHz
+     - 709 kHz (slow_cold), 846 kHz (fast_hot), no limit
      - extracted
      - tuning
    * - DC gain at n = 8
@@ -483,19 +491,19 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
    * - HD3, 300 mVppd at 500 kHz, n = 15
      - ≤ −45 dBc
      - −50.2 dBc
-     - −47.2 dBc (fast_hot)
+     - −47.1 dBc (fast_hot)
      - extracted
      - hd3
    * - input noise at 200 kHz, n = 15, worst of −40, 27 and 105 °C (estimate)
      - ≤ 50 nV/√Hz
-     - 42.2 nV/√Hz
+     - 42.3 nV/√Hz
      - 42.7 nV/√Hz (fast_hot)
      - extracted
      - noise
    * - op-amp phase margin, worst of both loops, three load states and three temperatures
      - ≥ 55°
-     - 75.4°
-     - 73.4° (fast_hot)
+     - 75.3°
+     - 73.2° (fast_hot)
      - extracted
      - opamp
    * - op-amp common-mode phase margin, same
@@ -512,8 +520,8 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - power
    * - model fc at n = 8 against the transistors at the same corner
      - ≤ 5 %
-     - 1.22 %
-     - 1.89 % (fast_hot)
+     - 0.91 %
+     - 1.43 % (slow_cold)
      - model and extracted
      - model
    * - generator's bench, mismatches
@@ -531,13 +539,13 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
    * - setup slack, slow and fast corners, 5 % derate
      - ≥ 0 ns
      -
-     - 0.254 ns (slow Liberty)
+     - 0.201 ns (slow Liberty)
      - routed layout
      - flow
    * - hold slack, slow and fast corners, 5 % derate
      - ≥ 0 ns
      -
-     - 0.076 ns (fast Liberty)
+     - 0.075 ns (fast Liberty)
      - routed layout
      - flow
    * - violations after detailed routing
@@ -547,14 +555,14 @@ otherwise. ``signoff`` judges each at every corner, and every row is met.
      - routed layout
      - flow
 
-The two stretch rows are printed and gate nothing. HD3 misses −55 dBc at every corner (−47.2 to
+The two stretch rows are printed and gate nothing. HD3 misses −55 dBc at every corner (−47.1 to
 −50.2 dBc), and the noise misses 35 nV/√Hz at 27 and 105 °C (34.4 nV/√Hz at −40 °C). The flow
-rows come from run J's own flow run.
+rows come from run T's own flow run.
 
 Of sixteen crossings of process, passives, supply and temperature run on a scratch copy (design
 failures, section 1.12), the five with the least HD3 margin have fast passives, and the least of all
 is fast transistors with both supplies at 1.08 V and 105 °C, where the project row hd3_fast_lowv
-reads −45.3 dBc against at most −45 dBc (run J, extracted). The cells' steering switches are 24 µm
+reads −45.3 dBc against at most −45 dBc (run T, extracted). The cells' steering switches are 24 µm
 wide, because at that crossing their gate drive sets the swing of the cell's output node, and the
 cell's output conductance turns that swing into distortion (design failures, section 1.12).
 
@@ -563,8 +571,10 @@ stage and everything it drives, and reads them with the filter's loads in the th
 of the frame: the track cycle (the output cells track, every window is off), a window (the
 virtual-ground cells steer, every cell holds) and the dump (every cell holds, every window is
 off). Its bias currents and V_CM come from bias blocks, as in the filter. The worst state is
-listed below for each corner (run J, extracted cell, op-amp schematic). Two project rows read the same figures at 1.08 and 1.32 V
-with the three temperatures at every corner, and their worst is 72.1° (fast_hot, 1.08 V, 105 °C)
+listed below for each corner (run J, extracted cell, op-amp schematic, C1 = 84 pF). In run T,
+with C1 = 88 pF, the worst differential loop read 75.3°, 78.7° and 73.2° and the worst
+common-mode loop 69.3°, 71.3° and 67.3° (typ, slow_cold, fast_hot). Two project rows read the same figures at 1.08 and 1.32 V
+with the three temperatures at every corner, and in run T their worst is 72.0° (fast_hot, 1.08 V, 105 °C)
 for the differential loops and 67.3° (fast_hot, 1.32 V, −40 °C) for the common-mode loops.
 
 .. list-table::
@@ -600,7 +610,7 @@ for the differential loops and 67.3° (fast_hot, 1.32 V, −40 °C) for the comm
 ------------
 
 The tuning bench was also run on five fixed-seed mismatch samples at the typical corner, each
-device with its own draw. The spread is given below (run J, extracted).
+device with its own draw. The spread is given below (run T, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -611,15 +621,15 @@ device with its own draw. The spread is given below (run J, extracted).
      - five samples
    * - tuning error
      - ≤ 5 %
-     - 1.10 to 1.94 %
+     - 0.42 to 1.42 %
    * - Q at n = 8
      - 0.636 to 0.778
-     - 0.697 to 0.716
+     - 0.660 to 0.678
 
 4.4 Fitted cutoffs
 ------------------
 
-The fitted cutoffs of the tuning bench at each corner are listed below (run J, extracted). The
+The fitted cutoffs of the tuning bench at each corner are listed below (run T, extracted). The
 absolute cutoff moves with Gm0/C over the corners, because it is untrimmed, while the ratios hold.
 
 .. list-table::
@@ -632,27 +642,86 @@ absolute cutoff moves with Gm0/C over the corners, because it is untrimmed, whil
      - Q, n = 15
      - tracking, n = 4 and 8
    * - typ
-     - 405.5 kHz
-     - 802.9 kHz
-     - 1527.7 kHz
-     - 0.689
-     - −0.46 and −1.46 %
+     - 394.8 kHz
+     - 788.9 kHz
+     - 1467.3 kHz
+     - 0.712
+     - +0.91 and +0.81 %
    * - slow_cold
-     - 366.2 kHz
-     - 720.9 kHz
-     - 1329.0 kHz
-     - 0.725
-     - +3.32 and +1.70 %
+     - 356.6 kHz
+     - 708.8 kHz
+     - 1280.6 kHz
+     - 0.748
+     - +4.44 and +3.78 %
    * - fast_hot
-     - 429.9 kHz
-     - 859.4 kHz
-     - 1662.5 kHz
-     - 0.687
-     - −3.03 and −3.08 %
+     - 418.5 kHz
+     - 846.2 kHz
+     - 1594.2 kHz
+     - 0.711
+     - −1.56 and −0.48 %
 
-The tracking spreads over about 6 points across the corners, because the widest windows leave
-the integrators the least time to settle, and the window table still comes from the block figures
-of an earlier op-amp (section 10).
+The codes bench steps every code 4 to 15 in its own simulation, fits each over the window of the
+every-code sweep (3 µs at n = 4, else 2 µs or 1.2 periods of n × 100 kHz), and reads
+fc(n)/fc(15) against n/15. Its tracking is listed below, at the crossing where fc(15) stands
+highest against the lower codes (run T, where fc(15) reads 1996 kHz), and at typ and fast_hot
+(run U). slow_cold stands furthest the other way. The table is centred between the two, from the
+records in ``doc/tracking_*.txt`` (section 3.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - n
+     - ff, fast passives, 1.32 V, −40 °C (run T)
+     - typ (run U)
+     - fast_hot (run U)
+   * - 4
+     - −4.32 %
+     - +0.94 %
+     - −1.53 %
+   * - 5
+     - −4.53 %
+     - +0.63 %
+     - −1.54 %
+   * - 6
+     - −4.12 %
+     - +0.90 %
+     - −1.06 %
+   * - 7
+     - −3.47 %
+     - +1.37 %
+     - −0.43 %
+   * - 8
+     - −3.46 %
+     - +0.83 %
+     - −0.44 %
+   * - 9
+     - −3.31 %
+     - +0.72 %
+     - −0.62 %
+   * - 10
+     - −3.69 %
+     - +1.36 %
+     - +0.53 %
+   * - 11
+     - −1.70 %
+     - +1.03 %
+     - +0.50 %
+   * - 12
+     - −1.16 %
+     - +1.26 %
+     - +0.56 %
+   * - 13
+     - −1.83 %
+     - −0.29 %
+     - −0.62 %
+   * - 14
+     - −0.34 %
+     - +0.20 %
+     - +0.25 %
+
+With the table of run U, slow_cold read +4.42 % at n = 4 and every code 4 to 14 between +0.89
+and +4.42 % (``doc/tracking_slow_cold.txt``). Run U's table differs from the committed one only
+in code 10's damping window, so its code 10 does not stand for the committed table.
 
 4.5 Block figures
 -----------------
@@ -661,7 +730,7 @@ The frame bench (``benches/frame.sp``) runs inside the model bench at every corn
 stiff input steers into A1 and a second into A2 for windows of 2, 4, 8, 12 and 15 cycles, each
 ending where the track cycle starts, and the damping and coupling cells on A1, the feedback cell
 on A2 and an input cell on the 50 Ω source sample with the filter's timing. Its figures are listed
-below (run J, extracted). The charge line is the settled change of the integrator per volt held
+below (run T, extracted). The charge line is the settled change of the integrator per volt held
 and per cycle over widths 2 to 12, its intercept the window loss, and the window of 15 cycles,
 which opens as its cell's track ends, loses the start loss more. The sample lead is the ramp time
 by which an integrator stands past its settled level when the cells sample it right after a
@@ -677,9 +746,9 @@ previous sample as the share of a 30 to 60 mV step that is left.
      - slow_cold
      - fast_hot
    * - charge line into A1, per cycle (Gm0 3.125 ns / C1)
-     - 0.04170
-     - 0.03792
-     - 0.04441
+     - 0.03985
+     - 0.03622
+     - 0.04245
    * - charge line into A2, per cycle
      - 0.01847
      - 0.01677
@@ -693,29 +762,29 @@ previous sample as the share of a 30 to 60 mV step that is left.
      - 1.34 ns
      - 0.76 ns
    * - sample lead of A1 and A2
-     - 0.79, 7.25 ns
-     - −0.13, 4.53 ns
-     - 0.43, 8.79 ns
+     - 1.01, 7.25 ns
+     - 0.04, 4.53 ns
+     - 0.72, 8.79 ns
    * - held value per volt, A1's cells, feedback cell, input cell
      - 0.989, 1.005, 0.998
      - 0.989, 1.005, 0.997
      - 0.985, 1.006, 0.998
    * - previous sample, A1's cells, feedback cell, input cell
-     - 13.9, 9.3, 3.2 %
-     - 20.8, 14.1, 9.5 %
-     - 12.3, 9.3, 2.2 %
+     - 13.8, 9.3, 3.2 %
+     - 20.7, 14.1, 9.5 %
+     - 12.4, 9.3, 2.2 %
    * - Gm0 of the reference cell, stiff input
      - 1.171 mS
      - 1.163 mS
      - 1.138 mS
    * - op-amp DC gain and lags of A1 and A2 at the corner's temperature
-     - 69.4 dB, 3.55 and 3.35 ns
-     - 71.4 dB, 3.43 and 3.25 ns
-     - 58.3 dB, 4.67 and 4.17 ns
+     - 69.4 dB, 3.54 and 3.35 ns
+     - 71.4 dB, 3.42 and 3.25 ns
+     - 58.3 dB, 4.65 and 4.17 ns
 
 The cell bench (``benches/cell.sp``) measures the track residual of every position as it runs in
 the filter, each with its own driver: a driver cell steps the node in a window that ends well
-before the track, so the op-amp's settling stays out of it. Its figures are listed below (run J,
+before the track, so the op-amp's settling stays out of it. Its figures are listed below (run T,
 extracted), as previous sample plus the kick left at a steady level. The row reads the worst
 position and misses at every corner.
 
@@ -730,15 +799,15 @@ position and misses at every corner.
    * - input, 25 Ω a side
      - 3.32 + 0.12 = 3.44 %
      - 9.12 + 0.36 = 9.48 %
-     - 2.43 + 0.70 = 3.13 %
+     - 2.43 − 0.71 = 3.14 %
    * - feedback, on A2
-     - 7.96 + 0.15 = 8.11 %
-     - 15.65 + 0.08 = 15.73 %
-     - 7.83 + 0.95 = 8.78 %
+     - 7.96 − 0.15 = 8.11 %
+     - 15.66 + 0.08 = 15.73 %
+     - 7.83 − 0.95 = 8.78 %
    * - damping and coupling, on A1
-     - 15.14 + 0.77 = 15.91 %
-     - 23.76 + 1.13 = 24.89 %
-     - 14.93 + 0.19 = 15.12 %
+     - 15.12 + 0.68 = 15.80 %
+     - 23.75 + 1.03 = 24.78 %
+     - 14.90 + 0.06 = 14.95 %
 
 The cause was measured before a lever was chosen, at slow_cold on the extracted cell before the
 gate plate got its own phase, by tracking for one, two and three cycles. The previous sample of
@@ -813,7 +882,7 @@ typ). None reaches 5 %, and the drawn cell keeps the sizes of the gate-plate fix
 is drawn. A track per group over the cycles that each window leaves free, and a faster A1, are
 the remaining levers (section 10).
 
-The driver figures are listed below (run J, extracted load).
+The driver figures are listed below (run T, extracted load).
 
 .. list-table::
    :header-rows: 1
@@ -906,7 +975,7 @@ bench current times an rppd.
 5. Typical characteristics
 ==========================
 
-The step responses of the tuning bench at the typical corner are plotted below (run J,
+The step responses of the tuning bench at the typical corner are plotted below (run T,
 extracted, drawn by ``tools/plot_step.py``).
 
 .. image:: step_typ.png
@@ -919,14 +988,14 @@ n = 15, where the input and feedback windows of the high range open as the track
 
 Tracking error and Q against the code are plotted below for the transistors and the model, drawn
 by ``tools/plot_datasheet.py``. The plot still shows the stage 3 design and window table (the
-transistor sweep at commit 461c120 and the model sweep at commit faa6db2), because the transistor
-sweep of every code with the present table was not finished in time (section 10). With the
-present table the model's own steps (run M) track n/15 within −3.7 to +2.0 % at codes 2 to 14 and
-read Q from 0.69 to 0.76 over the codes of both ranges.
+transistor sweep at commit 461c120 and the model sweep at commit faa6db2) and was not redrawn.
+The present table's every-code tracking on transistors is listed in section 4.4 (runs T and U).
+With an earlier table the model's own steps (run M) tracked n/15 within −3.7 to +2.0 % at codes
+2 to 14 and read Q from 0.69 to 0.76 over the codes of both ranges.
 
 .. image:: tracking_typ.png
 
-The noise estimate is broken down below by its parts at each corner and temperature (run J,
+The noise estimate is broken down below by its parts at each corner and temperature (run T,
 extracted, drawn by ``tools/plot_datasheet.py``). The parts add in power.
 
 .. image:: noise_breakdown.png
@@ -982,7 +1051,7 @@ The model bench (``benches/model.py``) takes every parameter from block simulati
 corner, through the sign-off netlist: the frame bench (section 4.5), A0 and the lags from the
 opamp bench, and C1 from the integrating networks at the corner's MIM, with C2 set by the charge
 line into A2. It runs the transistor step and the model's step at n = 8 and fits both with the
-same fitter. The figures are listed below (run J).
+same fitter. The figures are listed below (run T).
 
 .. list-table::
    :header-rows: 1
@@ -995,38 +1064,39 @@ same fitter. The figures are listed below (run J).
      - Q transistors
      - error (≤ 3 %, project row)
    * - typ
-     - 812.6 kHz
-     - 802.9 kHz
-     - 1.22 %
-     - 0.736
-     - 0.704
-     - 4.44 %, missed
+     - 796.0 kHz
+     - 788.9 kHz
+     - 0.91 %
+     - 0.698
+     - 0.668
+     - 4.49 %, missed
    * - slow_cold
-     - 733.8 kHz
-     - 720.9 kHz
-     - 1.79 %
-     - 0.762
-     - 0.723
+     - 718.9 kHz
+     - 708.8 kHz
+     - 1.43 %
+     - 0.721
+     - 0.684
      - 5.50 %, missed
    * - fast_hot
-     - 875.6 kHz
-     - 859.4 kHz
-     - 1.89 %
-     - 0.733
-     - 0.700
-     - 4.76 %, missed
+     - 857.6 kHz
+     - 846.2 kHz
+     - 1.35 %
+     - 0.695
+     - 0.662
+     - 4.95 %, missed
 
 Before the frame bench the model read Q 13 to 15 % above the transistors. Most of that was the
 feedback cell's sample of A2, which stands about 8 ns of the coupling ramp past A2's level and
 carries a share of V1 into A1 as damping, and the kick that the old cell bench read from a
 disturbed start ("clatune design failures", section 1.9). What was left in run C was 4.9 to
-6.3 %, and with the present op-amp and steering switches it is 4.4 to 5.5 % (run J). In run C, at the
+6.3 %, with the present op-amp and steering switches 4.4 to 5.5 % (run J), and with C1 at 88 pF
+4.5 to 5.5 % (run T). In run C, at the
 typical corner, the per-cycle calculation, which the model follows within 1 %, reads Q at n = 8 of
 0.730 with the measured previous samples, 0.724 with A1's set to zero and 0.708 with every
 position's set to zero, against 0.696 on transistors. A probe of the filter's step at n = 8, made
 before the gate plate got its own phase, showed the held values following A1 with less memory
 than the frame bench's steps of 30 to 60 mV give. Neither that difference nor the last 1.7 % is yet traced to a block figure, so
-the model_q8 row stands open. The step at n = 8 of both is plotted below (run J, typical corner).
+the model_q8 row stands open. The step at n = 8 of both is plotted below (run T, typical corner).
 
 .. image:: model_step_typ.png
 
@@ -1040,7 +1110,7 @@ written from the frame schedule of section 3.1. Its cases are every code of both
 and 1, code and range changes at and around the frame start and inside the windows, reset in the
 middle of a frame in either range and clock phase, and a seeded random sequence. The reset test
 starts every flop unknown and asserts reset with the clock stopped low, stopped high and running.
-The figures are listed below (run J).
+The figures are listed below (run T).
 
 .. list-table::
    :header-rows: 1
@@ -1048,7 +1118,7 @@ The figures are listed below (run J).
 
    * - figure
      - limit
-     - run J
+     - run T
    * - mismatches of the self-checking bench (368 frames, 32904 half cycles)
      - 0
      - 0
@@ -1057,10 +1127,10 @@ The figures are listed below (run J).
      - 0
    * - worst setup slack, slow and fast Liberty, 5 % derate, 320 MHz
      - ≥ 0 ns
-     - 0.254 ns
+     - 0.201 ns
    * - worst hold slack, same
      - ≥ 0 ns
-     - 0.076 ns
+     - 0.075 ns
    * - violations after detailed routing
      - 0
      - 0
@@ -1068,8 +1138,8 @@ The figures are listed below (run J).
 Two planted faults guard the generator and the model. An off-by-one in the rising-edge part of
 every window (``tests/faults/window_off_by_one.patch``) must fail the bench's row, and two digits
 swapped in C2 (``tests/faults/cint2_digits.patch``) must fail main_typ on the transistors while
-the model, which reads C2 from the netlist, moves with them. In run J the bench counted 1686
-mismatches with the window fault, and main_typ read 952.0 kHz (limit 720 to 880 kHz) with the C2
+the model, which reads C2 from the netlist, moves with them. In run T the bench counted 1698
+mismatches with the window fault, and main_typ read 936.0 kHz (limit 720 to 880 kHz) with the C2
 fault. The model bench was run with the C2 fault at stage 3 (a copy of commit 6db7403), where it
 read C2 = 129.1 pF and put the model at 955.5 kHz against 946.4 kHz on the transistors, up from
 792.0 kHz. It was not repeated with the frame bench, which now sets the model's C2 from the
@@ -1081,7 +1151,7 @@ charge line into A2.
 The transconductor cell is drawn in common centroid by ``layout/dtgm.py`` with the kit's PCells,
 and is 212.4 µm by 166.6 µm. ``signoff run signoff/dtgm.toml`` found it DRC clean and LVS matched,
 and its own row, the charge of an 8-cycle window against twice a 4-cycle one, lies within 0.40 %
-at every corner (limit 1 %, run J). The gate-plate switches take their own phase, trkg, on a lane
+at every corner (limit 1 %, run T). The gate-plate switches take their own phase, trkg, on a lane
 and port of their own. The filter benches simulate its extraction with the fingers
 merged back into multi-finger devices (``make extract``). A planted open in the degeneration
 resistor (``tests/faults/rs_open.patch``) fails LVS.
@@ -1102,35 +1172,33 @@ failure notes.
      - state
    * - track residual
      - a project row, missed at every corner after four recorded attempts: the A1 position
-       reads 15.9, 24.9 and 15.1 % (run J, section 4.5). Its best figures, 9.8, 20.4 and 11.2 %
+       reads 15.8, 24.8 and 15.0 % (run T, section 4.5). Its best figures, 9.8, 20.4 and 11.2 %
        (run E), came with a compensation zero that left the op-amp loops at 21 to 48° once the
        cells held. A1's slow part after the kick stays, because draining it within the track
        needs about 1.2 mW more. A track per group is not built, and the third switch attempt's
        sizes are not drawn.
    * - window table
-     - taken from the typical block figures of commit 21a4671, before the op-amp's output stage
-       was made stiffer and its nulling resistors lowered. With the present op-amp the same
-       figures at typical read A2's sample lead 7.25 ns against 8.07 and the lags 3.55 and
-       3.35 ns against 3.10 and 2.84 (run J). A table made from the block figures of the stiffer
-       output stage put the damping window at n = 15 at 30 half cycles, where it opens as its
-       own track ends (design review finding 29), and none was made from the present ones. It
-       is remade with the tracks per group.
+     - made by ``make table`` from the present circuit's block figures and centred between
+       slow_cold and fast transistors and passives at 1.32 V and −40 °C (section 3.2). Its
+       records come from scratch runs of the model and codes benches on commit 665cc17 with
+       C1 = 88 pF, and the table they ran with differs from the committed one only in code 10's
+       damping window (21 against 20 half cycles). Every code is read only at that fast corner
+       in CI, and at typ, slow_cold and fast_hot on a scratch copy (design failures, section
+       1.13). Slow transistors and passives at 1.08 V and 105 °C are not read: trk then rises
+       0.7 ns after its clock edge, after the benches launch their step, so the fit refuses the
+       record.
    * - model Q
      - a project row, missed: the model reads Q at n = 8 above the transistors at every corner
-       (4.4 to 5.5 %, run J, section 7). Its Q and tracking against the
-       transistors at every code are not yet compared, because the transistor sweep with the
-       present table was not finished.
+       (4.5 to 5.5 %, run T, section 7; 4.8 % at fast_hot in run J, before C1 went to
+       88 pF). Its Q and tracking against the transistors at every code are not yet compared.
    * - driver budgets
      - the slow_cold edge (172 ps) and the make-before-break overlap (100 ps at typ, 125 to
        149 ps at slow_cold) exceed the plan's budgets. They are not rows of the specification.
-       trk falls 2 to 13 ps before on rises (run J), as the plan asks.
+       trk falls 2 to 13 ps before on rises (run T), as the plan asks.
    * - CI time
-     - a pending item: runs N and P took 138.5 and 139.8 CPU-minutes on 8 cores, within the aim
-       of 150, but runs J and Q took 160.0 and 161.9 with the same circuits, all within 35
-       minutes.
-       The wider steering switches and NAND pairs raised the n = 8 step's Newton iterations by
-       3.6 %, the hd3_fast_lowv row adds an hd3 run, and the machine's speed drifted by a quarter
-       within the hour (README, section 4)
+     - a pending item: run T took 4105 s and 348.7 CPU-minutes on 8 cores, against 35 minutes
+       and 150. The machine ran the same step 1.7 times as slowly as in run J's time, and the
+       codes bench and the table's tests add to it (README, section 4).
    * - layout
      - only dtgm is drawn. Its wires are not matched beyond the devices, and no density or
        antenna check is run.

@@ -290,9 +290,7 @@ table below.
      - Steering switches 8 to 24 µm; the drivers' NAND pairs three times wider.
      - hd3_fast_lowv row; ``make crossed``.
    * - 34
-     - Tuning read 6.5 % at n = 8 and 9.2 % at n = 6 at ff, fast passives, 1.32 V on both supplies
-       and −40 °C, which no corner ran.
+     - Tuning 9.2 % (n = 6) at ff, fast passives, 1.32 V, −40 °C, which no corner ran.
      - high
-     - C1 84 to 88 pF; the table centred between that crossing and slow_cold from their measured
-       tracking.
-     - tuning_fast_cold and tuning_codes_fast_cold rows (codes bench); the tuning row.
+     - C1 88 pF; table centred between that crossing and slow_cold on measured tracking.
+     - tuning_fast_cold and tuning_codes_fast_cold rows.

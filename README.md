@@ -38,7 +38,7 @@ and in mismatch, the real-number model, the generator's verification and flow, a
 
 The rows of the specification are listed below at the typical corner (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, slow passives) and fast_hot (ff, 1.32 V, 105 C, fast passives).
-Every figure comes from run J, `.ci/run` on a clean clone of commit 23f2d89, which runs
+Every figure comes from run T, `.ci/run` on a clean clone of commit 89460d0, which runs
 `signoff run` on `signoff/clatune.toml`, `signoff/review.toml` and `signoff/dtgm.toml`. The
 analog figures are transistor-level simulations in ngspice with the drawn `dtgm` extracted and
 every other block as schematic with estimated wire loads, and the generator in Verilator through
@@ -46,45 +46,50 @@ d_cosim. signoff marks these rows as schematic in its own tables, because only `
 
 | row | limit | typ | slow_cold | fast_hot | source |
 |-----|-------|-----|-----------|----------|--------|
-| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 1.46 % | 3.32 % | 3.08 % | extracted |
-| tuning over five mismatch samples | at most 5 % | 1.10 to 1.94 % | | | extracted |
-| range, low over high fc at n = 15 against 1/8 | at most 5 % | 1.20 % | 2.31 % | 3.19 % | extracted |
-| Q at n = 8 | 0.636 to 0.778 | 0.705 | 0.723 | 0.700 | extracted |
-| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.697 to 0.716 | | | extracted |
-| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -50.2 dBc | -48.9 dBc | -47.2 dBc | extracted |
-| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 42.2 | 42.2 | 42.7 | extracted |
-| op-amp phase margin, worst of three load states and three temperatures | at least 55 deg | 75.4 deg | 78.8 deg | 73.4 deg | extracted |
-| op-amp common-mode phase margin, same | at least 55 deg | 69.3 deg | 71.2 deg | 67.3 deg | extracted |
+| tuning, worst of n = 4 and 8 against n = 15 | at most 5 % | 0.91 % | 4.44 % | 1.56 % | extracted |
+| tuning over five mismatch samples | at most 5 % | 0.42 to 1.42 % | | | extracted |
+| range, low over high fc at n = 15 against 1/8 | at most 5 % | 0.95 % | 2.02 % | 2.90 % | extracted |
+| Q at n = 8 | 0.636 to 0.778 | 0.668 | 0.684 | 0.662 | extracted |
+| Q at n = 8 over five mismatch samples | 0.636 to 0.778 | 0.660 to 0.678 | | | extracted |
+| HD3, 300 mVppd at 500 kHz, n = 15 | at most -45 dBc | -50.2 dBc | -48.7 dBc | -47.1 dBc | extracted |
+| input noise at 200 kHz, n = 15, estimate, worst of -40, 27 and 105 C | at most 50 nV/rtHz | 42.3 | 42.2 | 42.7 | extracted |
+| op-amp phase margin, worst of three load states and three temperatures | at least 55 deg | 75.3 deg | 78.7 deg | 73.2 deg | extracted |
+| op-amp common-mode phase margin, same | at least 55 deg | 69.3 deg | 71.3 deg | 67.3 deg | extracted |
 | analog power, generator excluded | at most 6 mW | 5.93 mW | | | extracted |
-| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 803 kHz | 721 kHz, no limit | 859 kHz, no limit | extracted |
+| fitted fc at n = 8 (main_typ) | 720 to 880 kHz | 789 kHz | 709 kHz, no limit | 846 kHz, no limit | extracted |
 | DC gain at n = 8 | -1 to +1 dB | +0.02 dB | +0.04 dB | -0.00 dB | extracted |
-| model fc at n = 8 against the transistors | at most 5 % | 1.22 % | 1.79 % | 1.89 % | model and extracted |
+| model fc at n = 8 against the transistors | at most 5 % | 0.91 % | 1.43 % | 1.35 % | model and extracted |
 | generator's self-checking bench, mismatches | 0 | 0 | | | logic |
 | reset test, outputs wrong or unknown after reset | 0 | 0 | | | logic |
-| generator setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.254 ns | | | routed layout |
-| generator hold slack, same | at least 0 ns | 0.076 ns | | | routed layout |
+| generator setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.201 ns | | | routed layout |
+| generator hold slack, same | at least 0 ns | 0.075 ns | | | routed layout |
 | generator violations after detailed routing | 0 | 0 | | | routed layout |
-| op-amp phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 75.3 deg | 76.0 deg | 72.1 deg | extracted |
-| op-amp common-mode phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 69.0 deg | 70.7 deg | 67.3 deg | extracted |
+| op-amp phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 75.1 deg | 76.0 deg | 72.0 deg | extracted |
+| op-amp common-mode phase margin at 1.08 and 1.32 V, project row | at least 55 deg | 69.0 deg | 70.8 deg | 67.3 deg | extracted |
 | HD3 with fast passives, both supplies at 1.08 V, 105 C, project row | at most -45 dBc | | | -45.3 dBc | extracted |
-| Q at n = 15, project row | 0.636 to 0.778 | 0.689 | 0.725 | 0.687 | extracted |
+| tuning with fast passives, both supplies at 1.32 V, -40 C, project row | at most 5 % | | | 4.32 % | extracted |
+| every code 4 to 14 against n = 15 at the same crossing, project row | at most 5 % | | | 4.53 % (n = 5) | extracted |
+| Q at n = 15, project row | 0.636 to 0.778 | 0.712 | 0.748 | 0.711 | extracted |
 | gate plate open before the far plate, project row | at least 50 ps | 146 ps | 246 ps | 98 ps | extracted |
 | V_CM switch on after both plates open, project row | at least 1 ps | 158 ps | 320 ps | 98 ps | extracted |
-| model Q at n = 8 against the transistors, project row | at most 3 % | 4.44 %, missed | 5.50 %, missed | 4.76 %, missed | model and extracted |
-| track residual, worst position, project row | at most 5 % | 15.9 %, missed | 24.9 %, missed | 15.1 %, missed | extracted |
+| model Q at n = 8 against the transistors, project row | at most 3 % | 4.49 %, missed | 5.50 %, missed | 4.95 %, missed | model and extracted |
+| track residual, worst position, project row | at most 5 % | 15.8 %, missed | 24.8 %, missed | 15.0 %, missed | extracted |
 
 Every row of the specification is met at every corner and in the mismatch run. The stretch rows
 gate nothing and miss: HD3 misses -55 dBc at every corner, and the noise misses 35 nV/rtHz at 27
-and 105 C (34.4 to 34.5 nV/rtHz at -40 C). The op-amp rows take the worst of both integrators in
+and 105 C (34.4 nV/rtHz at -40 C). The op-amp rows take the worst of both integrators in
 the three load states of the frame (track cycle, window and dump), and the project's rows read
 them again at both ends of the supply. HD3 keeps least margin with fast transistors and
-passives, both supplies at 1.08 V and 105 C, and a project row reads it there (-45.3 dBc against
--45 dBc). Two project rows are missed and stand in
+passives, both supplies at 1.08 V and 105 C, and a project row reads it there. The tuning keeps
+least margin between slow_cold and fast transistors and passives at 1.32 V and -40 C, where two
+project rows read the codes bench (every code 4 to 15). The window table is centred between
+those two corners from their measured tracking, and C1 is 88 pF, which narrows the spread
+between them (design failures, section 1.13). Two project rows are missed and stand in
 `signoff/pending`. The track residual is left by A1 still moving at the sample after the charge
 that its two sampling cells draw in the one track cycle. The op-amp's compensation zero sits near
 the crossover with every cell holding, so that no load state loses its margin, and A1 recovers
 from the kick more slowly than a lower zero would allow (datasheet, section 4.5). The model's Q is
-4.4 to 5.5 % above the transistors' (datasheet, section 7). The drawn cell passes
+4.5 to 5.5 % above the transistors' (datasheet, section 7). The drawn cell passes
 `signoff/dtgm.toml` (DRC clean, LVS matched, its charge row), and the four planted faults
 (`tests/faults/`) were caught.
 
@@ -157,23 +162,40 @@ The project is laid out as listed below.
 
 ## 4. CI time
 
-`.ci/run` on a clean clone of commit aee4e65 (run Q), the last commit before this record, passed
-in 2020 s with 161.9 CPU-minutes on 8 cores: within the aim of 35 minutes, over the aim of 150
-CPU-minutes. Every row's figure equals run J's. The same circuits passed within both aims in
-run N (commit 314e334, 1739 s, 138.5 CPU-minutes) and run P (commit 8f2f929, 1755 s, 139.8
-CPU-minutes), and missed the CPU aim in run J (commit 23f2d89, 1921 s, 160.0 CPU-minutes). Run
-I, on commit 68cbf3f, whose driver had its delay line three times as wide, took 1939 s and 153.4
-CPU-minutes. The aim of 150 CPU-minutes is therefore not held on every run, and it stands in
-`signoff/pending`. The transistor-level filter runs dominate: in run J the eight tuning runs took
-76 minutes, the four hd3 runs 17 and the range runs 15. Part of the rise over run F (126.0
-CPU-minutes) and run H (132.0), both on the earlier design, is the design: the wider steering
-switches and NAND pairs that HD3 needs at 1.08 V (design failures, section 1.12) raised the
-Newton iterations of the n = 8 step at typical by 3.6 % (61,509 against 59,370), and the project
-row at that crossing adds a fourth hd3 run. The rest is the machine, whose speed drifted within
-the hour: the n = 8 step of commit 460a510 took 141 to 152 s of CPU time in one set of six runs
-at once and 112 to 117 s in another, and that of commit 23f2d89 120 to 123 s beside it. The n = 8
-step took 324 s of CPU time in the profile below, on the machine of run E (4216 s and 325.8
-CPU-minutes). On 2 cores 162 CPU-minutes would take at least 81 minutes, within CI's 120.
+`.ci/run` on a clean clone of commit 89460d0 (run T) passed in 4105 s with 348.7 CPU-minutes on
+8 cores, over both aims (35 minutes and 150 CPU-minutes), and the aim stands in
+`signoff/pending`. Most of it is the machine: the n = 8 step of commit 4b34ca8, the last commit
+before the codes bench, took 204 s of CPU time alone on it right after run T, against 120 to
+123 s in run J's time, and every bench of run T took 1.6 to 2 times its run J minutes. The
+design's own share is the codes bench, whose twelve steps took 15.1 minutes with four at once
+(about 35 CPU-minutes at run J's speed), pytest, which rose from about 2 to 4.7 minutes with the
+table's centring tests, and 6 % more CPU for the n = 8 step with C1 at 88 pF and the new table
+(216 s against 204 s, the same machine). The earlier record follows. Run Q, on commit aee4e65,
+passed in 2020 s with 161.9 CPU-minutes, runs N and P within both aims (138.5 and 139.8
+CPU-minutes), and run J in 1921 s with 160.0 CPU-minutes. On 2 cores run T's 348.7 CPU-minutes
+would take at least 175 minutes, past CI's 120.
+
+The minutes of each run of run T, printed by `make signoff`, are listed below by bench.
+
+| configuration | part | bench | runs | minutes |
+|---------------|------|-------|------|---------|
+| clatune | rows | tuning | 8 | 143.2 |
+| clatune | rows | hd3 | 4 | 29.1 |
+| clatune | rows | range | 3 | 25.0 |
+| clatune | rows | model (two simulations at once) | 3 | 19.9 |
+| clatune | rows | opamp | 27 | 19.8 |
+| clatune | rows | codes (four simulations at once) | 1 | 15.1 |
+| clatune | fault | cint2_digits (tuning at typ) | 1 | 13.3 |
+| clatune | rows | power | 1 | 9.3 |
+| review | rows | cell | 3 | 8.2 |
+| dtgm | rows | dtgm | 3 | 7.0 |
+| clatune | fault | miller_cap (opamp) | 9 | 5.6 |
+| clatune | rows | flow | 1 | 4.4 |
+| clatune | rows | noise | 9 | 1.8 |
+| clatune | rows | clkdrv | 3 | 1.0 |
+| clatune | rows | gen | 1 | 0.7 |
+| clatune | fault | window_off_by_one (gen) | 1 | 0.6 |
+| all runs | | | 78 | 303.9 |
 
 ### 4.1 Profile of a filter run
 
@@ -223,7 +245,7 @@ most. Stage 4's CI ran its
 three configurations at once with every core each, up to 24 runs. `make signoff` now gives the
 filter's configuration every core but one and runs the others one after another on that core.
 
-### 4.2 Minutes by bench
+### 4.2 Minutes by bench in run J
 
 The minutes of each run of run J, printed by `make signoff` (`tools/run_times.py`, the wall time
 of each run on its own core), are listed below by bench.
