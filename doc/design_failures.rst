@@ -544,7 +544,9 @@ with the first centred table, and one half cycle of damping moves fc by about 0.
 Q held within 0.64 to 0.775, so the best entry left 5.1 to 5.3 %. In the calculation a larger C1
 shrank the spread (8.4 to 6.3 points at n = 4 for C1 15 % larger, same windows), while C2 moved it
 by less than 0.4 point. At 10 % larger the widest windows no longer reached fc and Q at n = 15,
-and 5 % (88 pF) was taken. With it the spread at n = 4 read 8.7 points. In run T, ``.ci/run`` on the committed table, the fast corner read -4.32 % at n = 4 and 4.53 %
+and 5 % (88 pF) was taken. With it the spread at n = 4 read 8.7 points.
+
+In run T, ``.ci/run`` on the committed table, the fast corner read -4.32 % at n = 4 and 4.53 %
 at worst (n = 5), and the tuning row read 4.44 % at slow_cold, 0.91 % at typ and 1.56 % at
-fast_hot. Q at n = 8 fell from 0.700 to 0.705 to 0.662 to 0.684 over the corners.
+fast_hot. Q at n = 8 read 0.662 to 0.684 over the corners, against 0.700 to 0.723 before.
 
