@@ -550,3 +550,11 @@ In run T, ``.ci/run`` on the committed table, the fast corner read -4.32 % at n 
 at worst (n = 5), and the tuning row read 4.44 % at slow_cold, 0.91 % at typ and 1.56 % at
 fast_hot. Q at n = 8 read 0.662 to 0.684 over the corners, against 0.700 to 0.723 before.
 
+**Step launched before the track at slow transistors, 1.08 V and 105 C.** With slow transistors
+and passives, both supplies at 1.08 V and 105 C, the model bench's n = 8 step was refused by the
+fit ("the step at 216.33 ns is not inside a track cycle"). trk crossed its mid level at 216.36 ns,
+0.7 ns after its clock edge, while the step benches launch their step at 216.30 ns. Every step
+bench shares that launch time, so the tuning and codes benches cannot read that crossing. Not
+fixed: a later launch leaves the input less of the track cycle at every other corner, and no
+bench was changed. The datasheet lists it under its limitations.
+
